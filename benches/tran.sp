@@ -1,0 +1,35 @@
+* tran.sp    6.5 GHz gain of the whole amplifier after power-up
+
+.include spice/lna_top.spice
+
+* ------------------------------------------------------------------------------
+* Supply, power-down release and tone
+* ------------------------------------------------------------------------------
+* The supply rises in 1 us and PD falls at 1.2 us, through 1 kohm with a
+* 100 ps edge. The tone (-30 dBm available, 20 mV peak open-circuit) starts at
+* 2 us, once the bias has settled, and the gain is read from 2.2 to 2.3 us.
+* Only the last 200 ns are kept.
+
+vdd    vdd   0     pwl(0 0 1u {vdd})
+vpd    pdin  0     pwl(0 {vdd} 1.2u {vdd} 1.2001u 0)
+rpd    pdin  pd    1k
+vsrc   src   0     dc 0 sin(0 20m 6.5e9 2u)
+rsrc   src   rfin  50
+rload  rfout 0     50
+
+xdut   vdd 0 pd rfin rfout lna_top
+
+.save v(src) v(rfout) i(vdd)
+.tran 5p 2.3u 2.1u 10p
+
+.control
+set num_threads=1
+run
+let supply_ma = -1000 * mean(i(vdd))
+set wr_singlescale
+set wr_vecnames
+wrdata tone.dat v(src) v(rfout)
+rusage cputime
+.endc
+
+.end

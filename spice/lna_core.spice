@@ -1,0 +1,45 @@
+* ==============================================================================
+* lna_core.spice    Drawn core of the UWB low-noise amplifier
+* ==============================================================================
+* Inductor terminals land on pads of their own (LN1, X2 three times, VBG, GATE,
+* SRC, LD, LR). The pads are TopMetal2 squares of 20 um with their via stacks,
+* estimated at 10 fF each.
+
+.include ladder.spice
+
+* ------------------------------------------------------------------------------
+* MIM sides from the ladder capacitances
+* ------------------------------------------------------------------------------
+* cap_cmim gives 1.5 fF/um2 and 40 aF/um of edge, so the side solves
+* 1.5 s^2 + 0.16 s = C in fF.
+
+.param c1_side = {(sqrt(0.0256 + 6 * c1 * 1e15) - 0.16) / 3 * 1e-6}
+.param cp_side = {(sqrt(0.0256 + 6 * cp * 1e15) - 0.16) / 3 * 1e-6}
+
+.subckt lna_core VDD VSS PD RFIN RFOUT LN1 X2 VBG GATE SRC LD LR
+
+* blocks
+xcas   GATE SRC VCAS LD LR VDD VSS     lna_cascode
+xfol   LD NTAIL RFOUT VDD VSS          lna_follower
+xbias  VDD VSS PD VBG VCAS NTAIL       lna_bias
+
+* ladder capacitors
+xc1    RFIN LN1 cap_cmim w={c1_side} l={c1_side} m=1
+xcp    X2 VSS   cap_cmim w={cp_side} l={cp_side} m=1
+
+* inductor pads
+xpln1  LN1  VSS cparasitic c=10f
+xpx2a  X2   VSS cparasitic c=10f
+xpx2b  X2   VSS cparasitic c=10f
+xpx2c  X2   VSS cparasitic c=10f
+xpvbg  VBG  VSS cparasitic c=10f
+xpgate GATE VSS cparasitic c=10f
+xpsrc  SRC  VSS cparasitic c=10f
+xpld   LD   VSS cparasitic c=10f
+xplr   LR   VSS cparasitic c=10f
+
+* RF ports
+xprfi  RFIN  VSS cparasitic c=30f
+xprfo  RFOUT VSS cparasitic c=30f
+
+.ends lna_core

@@ -1,0 +1,184 @@
+# ==============================================================================
+# test_tone.tcl    Tests of the single-tone gain post script
+# ==============================================================================
+
+set root    [file normalize [file join [file dirname [info script]] ..]]
+set cases   [file join $root tests cases]
+set scratch [file join $root build tests tone]
+set script  benches/post/tone.tcl
+file delete -force $scratch
+file mkdir $scratch
+set failures 0
+
+# ------------------------------------------------------------------------------
+# Procedures
+# ------------------------------------------------------------------------------
+
+proc case {name body} {
+    if {[catch {uplevel #0 $body} message]} {
+        puts "FAIL $name: $message"
+        incr ::failures
+    } else {
+        puts "PASS $name"
+    }
+}
+
+proc run {script args} {
+    set status [catch {exec [info nameofexecutable] [file join $::root $script] {*}$args 2>@1} output options]
+    if {$status} {
+        set code [dict get $options -errorcode]
+        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
+        set output [regsub {\n?child process exited abnormally$} $output {}]
+    }
+    list $status $output
+}
+
+proc figures {script args} {
+    lassign [run $script {*}$args] status output
+    if {$status} {
+        error "exit $status: $output"
+    }
+    set result [dict create]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
+        dict set result $name $value
+    }
+    return $result
+}
+
+proc expect {result name want tolerance} {
+    if {![dict exists $result $name]} {
+        error "no figure $name"
+    }
+    set got [dict get $result $name]
+    if {!(abs($got - $want) <= $tolerance)} {
+        error "$name = $got, expected $want within $tolerance"
+    }
+}
+
+# The script must exit non-zero, print no figure, and say why (pattern).
+proc refused {pattern script args} {
+    lassign [run $script {*}$args] status output
+    if {$status == 0} {
+        error "exit 0: $output"
+    }
+    if {[regexp -line {^\w+ = } $output]} {
+        error "exit $status, yet figures were printed: $output"
+    }
+    if {![string match -nocase *$pattern* $output]} {
+        error "exit $status, but the message is not about '$pattern': $output"
+    }
+}
+
+proc simulate {deck folder} {
+    file mkdir $folder
+    file copy -force $deck $folder
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b [file tail $deck] >& ngspice.log} message]
+    cd $here
+    if {$status} {
+        error "ngspice on [file tail $deck]: $message"
+    }
+}
+
+# Writes text as tone.dat in a new folder under the scratch area.
+proc place {name text} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set channel [open [file join $folder tone.dat] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
+}
+
+# A 6.5 GHz source of 10 mV and an output of 12.6 mV with its own phase, a
+# second harmonic and DC on both. Steps alternate between two lengths, so
+# the script has to interpolate.
+proc synthetic {header steps stop} {
+    set omega [expr {2 * acos(-1) * 6.5e9}]
+    set text " $header\n"
+    set t 0.0
+    set index 0
+    while {$t <= $stop} {
+        set source [expr {0.6 + 0.010 * sin($omega * $t + 0.3)}]
+        set output [expr {0.45 + 0.0126 * sin($omega * $t - 1.1) + 0.003 * sin(2 * $omega * $t)}]
+        append text [format " %15.8e %15.8e %15.8e\n" $t $source $output]
+        set t [expr {$t + [lindex $steps [expr {[incr index] % [llength $steps]}]]}]
+    }
+    return $text
+}
+
+# ------------------------------------------------------------------------------
+# Known amplitudes
+# ------------------------------------------------------------------------------
+
+set straight [synthetic "time            v(in)           v(out)" {1.5e-12 2.5e-12} 3.01e-9]
+set window   {-freq 6.5e9 -from 1e-9 -to 3e-9}
+
+case tone_synthetic {
+    set result [figures $script {*}$window [place synthetic $straight]]
+    expect $result gain_db    [expr {20 * log10(2 * 12.6 / 10)}] 0.01
+    expect $result vout_amp_v 0.0126 [expr {0.005 * 0.0126}]
+    expect $result vsrc_amp_v 0.0100 [expr {0.005 * 0.0100}]
+}
+
+# Swapping the names in the header swaps the signals, so the gain must change.
+case tone_swapped_columns {
+    set swapped [regsub {v\(in\)(\s+)v\(out\)} $straight {v(out)\1v(in)}]
+    set result [figures $script {*}$window [place swapped $swapped]]
+    expect $result gain_db [expr {20 * log10(2 * 10 / 12.6)}] 0.01
+}
+
+# Into 100 ohm from 50 ohm: 10 log10(4 x 50 / 100 x 1.26^2) = 5.02 dB.
+case tone_unequal_terminations {
+    set result [figures $script {*}$window -rl 100 [place terminations $straight]]
+    expect $result gain_db [expr {10 * log10(4 * 50.0 / 100 * 1.26**2)}] 0.01
+}
+
+# 10 mV behind 50 ohm into a matched 6 dB pad and 50 ohm: 2.5 mV, -6.02 dB.
+case tone_attenuator_ngspice {
+    set folder [file join $scratch attenuator]
+    simulate [file join $cases attenuator_tone.cir] $folder
+    set result [figures $script -freq 6.5e9 -from 1e-9 $folder]
+    expect $result gain_db    [expr {20 * log10(0.5)}] 0.02
+    expect $result vsrc_amp_v 0.0100 [expr {0.005 * 0.0100}]
+    expect $result vout_amp_v 0.0025 [expr {0.005 * 0.0025}]
+}
+
+# ------------------------------------------------------------------------------
+# Bad input
+# ------------------------------------------------------------------------------
+
+case tone_few_periods {
+    refused {fewer than 10} $script -freq 6.5e9 -from 1e-9 -to 2.4e-9 [place few $straight]
+}
+
+case tone_coarse_step {
+    set coarse [synthetic "time            v(in)           v(out)" {25e-12} 3.01e-9]
+    refused {fewer than 8 samples} $script {*}$window [place coarse $coarse]
+}
+
+case tone_missing_column {
+    refused {no column v(src)} $script {*}$window -input v(src) [place missing_column $straight]
+}
+
+case tone_missing_file {
+    file mkdir [file join $scratch empty]
+    refused {cannot read} $script {*}$window [file join $scratch empty]
+}
+
+case tone_garbled_number {
+    set lines [split $straight \n]
+    set text [join [lreplace $lines 5 5 [string map {e-12 e-1Z} [lindex $lines 5]]] \n]
+    refused {not a finite number} $script {*}$window [place garbled $text]
+}
+
+case tone_window_outside {
+    refused {does not lie in the data} $script -freq 6.5e9 -from 2.5e-9 -to 4e-9 [place outside $straight]
+}
+
+case tone_no_frequency {
+    refused {-freq is required} $script -from 1e-9 [place no_frequency $straight]
+}
+
+exit [expr {$failures > 0}]

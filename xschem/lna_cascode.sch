@@ -1,0 +1,53 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {lna_cascode.sch  input device, cascode and shunt-peaked load} -400 -560 0 0 0.4 0.4 {}
+T {W 320u in 160 fingers of 2u: gate capacitance with Miller, wiring and pad near the ladder C3 at 9 mA} 80 120 0 0 0.2 0.2 {}
+T {W 140u: less capacitance at LD, which sets the gain at 10.6 GHz} 80 -90 0 0 0.2 0.2 {}
+T {rppd 40u x 6u, about 41 ohm: RL + R(LL) near 48 ohm at 9 mA} 220 -420 0 0 0.2 0.2 {}
+T {2 pF: AC ground at the cascode gate} -320 -40 0 0 0.2 0.2 {}
+T {wire loads} 480 -300 0 0 0.2 0.2 {}
+N 20 -370 20 -340 {lab=VDD}
+N 20 -280 20 -250 {lab=LR}
+N 20 -60 20 -30 {lab=LD}
+N 20 30 20 70 {lab=D1}
+N 20 130 20 170 {lab=SRC}
+N -60 0 -20 0 {lab=VCAS}
+N -60 100 -20 100 {lab=GATE}
+C {sg13g2_pr/rppd.sym} 20 -310 0 0 {name=RL w=40u l=6u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 20 -370 0 0 {name=l1 lab=VDD}
+C {lab_pin.sym} 20 -250 0 0 {name=l2 lab=LR}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=140u ng=70 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -60 0 0 {name=l3 lab=LD}
+C {lab_pin.sym} -60 0 0 0 {name=l4 lab=VCAS}
+C {lab_pin.sym} 20 0 2 0 {name=l5 lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=M1 l=0.13u w=320u ng=160 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 70 0 0 {name=l6 lab=D1}
+C {lab_pin.sym} -60 100 0 0 {name=l7 lab=GATE}
+C {lab_pin.sym} 20 100 2 0 {name=l8 lab=VSS}
+C {lab_pin.sym} 20 170 0 0 {name=l9 lab=SRC}
+C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CCAS model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
+C {lab_pin.sym} -200 -30 0 0 {name=l10 lab=VCAS}
+C {lab_pin.sym} -200 30 0 0 {name=l11 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 480 -200 0 0 {name=CWG model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 480 -230 0 0 {name=l12 lab=GATE}
+C {lab_pin.sym} 480 -170 0 0 {name=l13 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 560 -200 0 0 {name=CWS model=cparasitic C=10f spiceprefix=X}
+C {lab_pin.sym} 560 -230 0 0 {name=l14 lab=SRC}
+C {lab_pin.sym} 560 -170 0 0 {name=l15 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 640 -200 0 0 {name=CWD model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 640 -230 0 0 {name=l16 lab=D1}
+C {lab_pin.sym} 640 -170 0 0 {name=l17 lab=VSS}
+C {sg13g2_pr/cap_cpara.sym} 720 -200 0 0 {name=CWL model=cparasitic C=20f spiceprefix=X}
+C {lab_pin.sym} 720 -230 0 0 {name=l18 lab=LD}
+C {lab_pin.sym} 720 -170 0 0 {name=l19 lab=VSS}
+C {iopin.sym} -380 -480 0 0 {name=p1 lab=GATE}
+C {iopin.sym} -380 -460 0 0 {name=p2 lab=SRC}
+C {iopin.sym} -380 -440 0 0 {name=p3 lab=VCAS}
+C {iopin.sym} -380 -420 0 0 {name=p4 lab=LD}
+C {iopin.sym} -380 -400 0 0 {name=p5 lab=LR}
+C {iopin.sym} -380 -380 0 0 {name=p6 lab=VDD}
+C {iopin.sym} -380 -360 0 0 {name=p7 lab=VSS}
