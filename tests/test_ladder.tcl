@@ -5,35 +5,12 @@
 set root    [file normalize [file join [file dirname [info script]] ..]]
 set scratch [file join $root build tests ladder]
 set script  scripts/ladder.tcl
-file delete -force $scratch
-file mkdir $scratch
-set failures 0
 
 # ------------------------------------------------------------------------------
 # Procedures
 # ------------------------------------------------------------------------------
 
-proc case {name body} {
-    if {[catch {uplevel #0 $body} message]} {
-        puts "FAIL $name: $message"
-        incr ::failures
-    } else {
-        puts "PASS $name"
-    }
-}
-
-proc run {args} {
-    set here [pwd]
-    cd $::root
-    set status [catch {exec [info nameofexecutable] $::script {*}$args 2>@1} output options]
-    cd $here
-    if {$status} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-        set output [regsub {\n?child process exited abnormally$} $output {}]
-    }
-    list $status $output
-}
+source [file join $root tests common.tcl]
 
 # Relative check to 0.5%.
 proc near {name got want} {
@@ -45,7 +22,7 @@ proc near {name got want} {
 # Runs the synthesis with a SPICE include and returns its .param values.
 proc synthesise {name args} {
     set include [file join $::scratch $name.spice]
-    lassign [run {*}$args -spice $include] status output
+    lassign [run $::script {*}$args -spice $include] status output
     if {$status} {
         error "exit $status: $output"
     }
@@ -62,7 +39,7 @@ proc synthesise {name args} {
 }
 
 proc refused {pattern args} {
-    lassign [run {*}$args] status output
+    lassign [run $::script {*}$args] status output
     if {$status == 0} {
         error "exit 0: $output"
     }
@@ -79,7 +56,7 @@ set design {-f1 2.8e9 -f2 11.0e9 -ripple 0.5 -order 3 -r0 50 -ls 0.3e-9}
 
 # Order 3 with 0.5 dB ripple: g = 1.5963, 1.0967, 1.5963 and a load of 1.
 case ladder_g_values {
-    lassign [run {*}$design] status output
+    lassign [run $::script {*}$design] status output
     if {$status} {
         error "exit $status: $output"
     }

@@ -6,87 +6,12 @@ set root    [file normalize [file join [file dirname [info script]] ..]]
 set cases   [file join $root tests cases]
 set scratch [file join $root build tests sp]
 set script  benches/post/sp.tcl
-file delete -force $scratch
-file mkdir $scratch
-set failures 0
 
 # ------------------------------------------------------------------------------
 # Procedures
 # ------------------------------------------------------------------------------
 
-proc case {name body} {
-    if {[catch {uplevel #0 $body} message]} {
-        puts "FAIL $name: $message"
-        incr ::failures
-    } else {
-        puts "PASS $name"
-    }
-}
-
-proc run {script args} {
-    set status [catch {exec [info nameofexecutable] [file join $::root $script] {*}$args 2>@1} output options]
-    if {$status} {
-        set code [dict get $options -errorcode]
-        set status [expr {[lindex $code 0] eq "CHILDSTATUS" ? [lindex $code 2] : -1}]
-        set output [regsub {\n?child process exited abnormally$} $output {}]
-    }
-    list $status $output
-}
-
-proc figures {script args} {
-    lassign [run $script {*}$args] status output
-    if {$status} {
-        error "exit $status: $output"
-    }
-    set result [dict create]
-    foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] {
-        dict set result $name $value
-    }
-    return $result
-}
-
-proc expect {result name want tolerance} {
-    if {![dict exists $result $name]} {
-        error "no figure $name"
-    }
-    set got [dict get $result $name]
-    if {!(abs($got - $want) <= $tolerance)} {
-        error "$name = $got, expected $want within $tolerance"
-    }
-}
-
-# The script must exit non-zero, print no figure, and say why (pattern).
-proc refused {pattern script args} {
-    lassign [run $script {*}$args] status output
-    if {$status == 0} {
-        error "exit 0: $output"
-    }
-    if {[regexp -line {^\w+ = } $output]} {
-        error "exit $status, yet figures were printed: $output"
-    }
-    if {![string match -nocase *$pattern* $output]} {
-        error "exit $status, but the message is not about '$pattern': $output"
-    }
-}
-
-proc simulate {deck folder} {
-    file mkdir $folder
-    file copy -force $deck $folder
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b [file tail $deck] >& ngspice.log} message]
-    cd $here
-    if {$status} {
-        error "ngspice on [file tail $deck]: $message"
-    }
-}
-
-proc slurp {path} {
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
+source [file join $root tests common.tcl]
 
 # Writes text as sp.dat in a new folder under the scratch area.
 proc place {name text} {
