@@ -13,9 +13,9 @@ CONFIG   := signoff/lna.toml
 # ------------------------------------------------------------------------------
 # Ls is a design value (50 ohm = 2 pi fT Ls), not a ladder element.
 
-LADDER_ARGS := -f1 2.8e9 -f2 11.0e9 -ripple 0.5 -order 3 -r0 50 -ls 0.35e-9
+LADDER_ARGS := -f1 3.0e9 -f2 11.0e9 -ripple 0.1 -order 3 -r0 50 -ls 0.3e-9
 
-.PHONY: all netlists ladder benches test signoff clean
+.PHONY: all netlists ladder benches plots test clean
 
 all: netlists benches
 
@@ -49,6 +49,15 @@ benches: netlists
 	for bench in $(BENCHES); do \
 	    echo; echo "== $$bench"; cat build/signoff/lna.sim.$$bench/spec/table.md; \
 	done
+
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# Drawn with gnuplot from the folders of the last signoff run, so run
+# make test first.
+
+plots:
+	tclsh scripts/plots.tcl build/signoff/lna doc/img
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

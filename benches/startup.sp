@@ -50,8 +50,8 @@ reset
 tran 50n 30u
 meas tran vref_forced avg v(xdut.xcore.xbias.nsrc) from=25u to=30u
 
-* 2.55 mV is 1 uA in RREF at tt
-if vref_forced > 2.55m
+* 3.6 mV is 1 uA in RREF at tt
+if vref_forced > 3.6m
   if $ramp_ref > -1000
     let iref_error_pct = 100*abs($ramp_ref - vref_forced)/vref_forced
     echo "iref_error_pct = $&iref_error_pct"

@@ -6,44 +6,45 @@
 Design notes
 =============
 
-Each note gives a failure seen in simulation, its cause and the fix. The runs
-are at the typical corner on the schematic unless a note says otherwise.
+Each note gives a failure seen in simulation, its cause and the fix. Figures
+are from the schematic. A note names ``signoff run`` where the figure comes
+from a whole run of ``signoff/lna.toml``, and ``signoff sim`` where it comes
+from one bench at the corners given.
 
 1. Input match with M1 sized from Cgs alone
 ===========================================
 
 M1 was first sized to 360 um (180 fingers of 2 um), where its Cgg at 9 mA is
-0.50 pF, close to the ladder's C3 of 0.531 pF. With the gate wiring and pad
-(30 fF), the Miller capacitance of Cgd and Ls of 0.28 nH, S11 rose to -5.4 dB
-at 3.7 GHz. A run that drives the gate through a DC block, with the ladder
-removed, showed an effective gate capacitance of 0.645 pF and a real part of
-only 23 ohm at 3 GHz, rising to 31 ohm at 8.5 GHz.
+0.50 pF, close to the first ladder's C3 of 0.531 pF. With the gate wiring and
+pad (30 fF), the Miller capacitance of Cgd and Ls of 0.28 nH, S11 rose to
+-5.4 dB at 3.7 GHz (``signoff sim``, sp at tt). A run that drives the gate
+through a DC block, with the ladder removed, showed an effective gate
+capacitance of 0.645 pF and a real part of only 23 ohm at 3 GHz, rising to
+31 ohm at 8.5 GHz.
 
-Fix: M1 is 320 um (160 fingers) and Ls is 0.35 nH, so the gate impedance
-sits closer to the third resonator of the ladder. S11 is -6.2 dB at its worst
-(3.9 GHz).
+Fix: M1 is 320 um (160 fingers). Ls and the ladder were set again in note 6.
 
 2. Load capacitance above its budget
 ====================================
 
-The plan budgets 180 fF at LD. The first cut carries about 230 fF there (a
+The plan budgets 180 fF at LD. The first cut carried about 230 fF there (a
 current driven into LD with LL replaced by its resistance), made of M2's drain
 junction and Cgd, the follower's input through Cc, and 40 fF of estimated
-wiring and pads at LD and LR. S21 at 10.6 GHz is then 7.0 dB at the typical
-corner. M2 was cut from 180 um to 140 um and MF from 120 um to 90 um, which
-raised S21 at 10.6 GHz from 5.6 dB to 7.0 dB. Wider follower devices load LD
-more than they add gain.
-
-This is not closed. The row s21_band stands in the pending list with its
-figure.
+wiring and pads at LD and LR. S21 at 10.6 GHz was then 6.8 dB at tt and 4.4
+dB at ss_hot (``signoff run``). M2 at 140 um was the largest single part
+(about 98 fF). Fix in note 6.
 
 3. M1 close to the linear region
 ================================
 
-With VCAS at 0.95 V and M2 at 140 um, M1's drain sits near 0.2 V and M1 is at
-the edge of saturation, so raising its current lowered the gain. A VCAS of
-1.0 to 1.05 V puts M1's drain near 0.3 V and raises S21 at 3.1 GHz by about
-1 dB, at the cost of headroom at LD at 1.08 V.
+With VCAS at 0.95 V and M2 at 140 um, M1's drain sat near 0.2 V at tt and
+M1 was at the edge of saturation, so raising its current lowered the gain. A
+higher VCAS put M1's drain near 0.3 V and raised S21 at 3.1 GHz by about
+1 dB. VCAS is now 1.14 V at tt (M1's drain 0.33 V). At 1.08 V the PMOS
+source feeding the VCAS stack runs out of headroom, so VCAS cannot follow M2's
+larger gate-source voltage at ss_cold, where M1's drain is 0.189 V against
+the design's own floor of 0.2 V (row m1_drain, pending). M1's saturation
+voltage is about 0.1 V there.
 
 4. Noise vectors with spaces in their names
 ===========================================
@@ -52,11 +53,92 @@ ngspice names the noise parts of the kit's rppd (an OSDI r3_cmc device) with
 spaces, for example ``onoise_n.xdut.xcore.xcas.xrl.nr1_body 1/f noise``, and
 ``wrdata all`` writes those names as they are. The noise post-processing read
 more header words than data columns and stopped. The reader now joins a word
-that holds none of ``_ . ( #`` to the name before it, and a test covers it.
+that holds none of ``_ . ( #`` to the name before it, and the test case
+``noise_spaced_names`` covers it.
 
-5. Transient time step
-======================
+5. Bias noise through the follower's tail
+=========================================
 
-The tran bench limits the step to 10 ps over the whole run, which took 18 s.
-Leaving the step to ngspice's error control took 31 s, because the 6.5 GHz
-tone forces short steps with more rejected ones.
+With NTAIL wired straight to the gate of MT, the noise of the bias cell's
+tail mirror (MPTAIL and MTAIL) reached the output through MT. Their shares of
+F - 1 at 3.1 GHz were 0.39 and 0.17, and NF at tt was 5.52 dB (``signoff
+sim``, noise at tt). A 5 kohm rppd and a 1.9 pF MIM at MT's gate filter it.
+NF at tt fell to 4.77 dB.
+
+6. S21, first attempt: load capacitance and follower
+====================================================
+
+The first recorded attempt on row s21_band worked on the signal path at the
+same power. M2 went from 140 um to 110 um, MF from 90 um to 70 um in 5 um
+fingers at 3.25 mA (tail MT 40 um in 20 fingers, fed 1:20 from MTAIL), Cc
+from 1.9 pF to 2.9 pF, and LL from 1.8 nH to 2.1 nH. The ladder was
+synthesised over 3.0 to 11.0 GHz with 0.1 dB ripple and Ls of 0.30 nH, which
+matched better than the 2.8 to 11.0 GHz, 0.5 dB ladder with this M1 (S11
+-7.26 dB at ff_cold, the corner of review finding R1). The replica was halved
+to 4 fingers (225 uA) to fund the follower, and the VCAS source doubled. Runs
+that did not help are kept in the attempt's record: a narrower M2 alone
+(lower M1 drain), a wider MF (loads LD), a longer LL with the 140 um M2
+(peaks too low), other design bands and ripples (S11 above -6 dB at ss_hot or
+ff_cold).
+
+Result (``signoff run``): least S21 9.14 dB at tt, 6.40 dB at ss_hot,
+6.83 dB at ss_cold, 9.51 dB at ff_cold. NF 4.26 dB at tt, 5.20 dB at ss_hot.
+Power 14.54 mW at tt, 13.91 to 14.90 mW over the ten mismatch samples.
+
+7. S21, second attempt: a reference that tracks M1
+==================================================
+
+The beta multiplier, with both NMOS at L = 2 um, gave a current that follows
+1/(mu Cox R^2). At ss_cold the cascode current fell to 5.3 mA (60% of tt),
+because mobility rises at cold and the wcs rppd is 10% high, while M1 at
+L = 0.13 um gains little gm from the higher mobility. The reference was
+changed to a threshold difference: MREF1 became a short device like M1
+(2 x 2u/0.13u) and MREF4 stayed long (16 x 2u/2u), so the voltage across
+RREF (3.6 kohm) is the difference of their gate-source voltages, about
+0.18 V, and rises with M1's threshold at ss and at cold. The PMOS mirrors went
+to L = 0.5 um so that MREF4 stays saturated at 1.08 V, and the tail mirror to
+30 fingers (3.75 mA in MT), because tail current bought more gain than
+cascode current. Short-channel beta multipliers (both NMOS at 0.13 um or
+0.5 um) spread worse over the corners, and a gate-source-over-R reference did
+not fit in 1.08 V.
+
+Result (``signoff sim``, sp and power at the four corners): least S21
+9.35 dB at tt, 6.74 dB at ss_hot, 8.46 dB at ss_cold, 10.87 dB at ff_cold.
+The cascode current is 8.65, 7.36, 7.91 and 10.34 mA.
+
+8. S21, third attempt: the load at ss_hot
+=========================================
+
+At ss_hot the two band edges trade against each other. RL from 41 ohm to
+34 ohm with LL from 2.1 nH to 2.3 nH gave the best balance, 7.23 dB at
+3.1 GHz and 6.91 dB at 10.6 GHz. Other settings moved the two edges in
+opposite directions with a sum near 14 dB: RL 34 ohm with LL 2.1 or 2.2 nH
+(6.66 and 6.59 dB least), RL 30 ohm with LL 2.2 nH (6.68 dB), M2 at 100 um
+(6.61 dB), MF at 60 or 90 um (6.59 and 6.27 dB). A wider M2 lifts M1's drain
+but costs about 0.4 dB at 10.6 GHz for each 10 um (120 um: 6.55 dB, 130 um:
+6.16 dB).
+
+Result (``signoff run``): least S21 9.50 dB at tt, 6.91 dB at ss_hot,
+8.59 dB at ss_cold, 11.05 dB at ff_cold, all at 10.6 GHz. Row s21_band stays
+in the pending list with this figure.
+
+9. Replica current low by the resistance of Ls
+==============================================
+
+The replica of M1 first had its source at VSS while M1's source sees the
+series resistance of Ls (1.2 to 1.4 ohm). M1 then ran 11% below the replica's
+scaled current in a development run (7.99 mA against 8.97 mA). RDEG in the
+replica's source copies that resistance scaled by the replica ratio (49 ohm
+for 1.23 ohm times 40).
+
+10. Start-up removed at tt and ss_hot
+=====================================
+
+With the start-up device removed, leakage alone starts the reference within
+the 100 us ramp at tt, ss_hot and ff_cold, so the planted fault is caught
+only at ss_cold (error 99.9999%). In the power bench, whose supply rises in
+1 us, the reference stays off at tt, ss_cold and ff_cold and the bench
+withholds power_mw. It starts at ss_hot (``signoff sim``, power at the four
+corners on a patched copy). With the start-up held on, the kick current
+shifts the PMOS mirror, the cascode carries 18.7 mA and the power is
+32.6 mW at tt, so the power row fails as well.

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {==========================================================================} -700 -500 0 0 0.3 0.3 {}
-T {lna_bias.sch    Beta-multiplier bias generator of the LNA} -700 -470 0 0 0.3 0.3 {}
+T {lna_bias.sch    Threshold-difference bias generator of the LNA} -700 -470 0 0 0.3 0.3 {}
 T {==========================================================================} -700 -440 0 0 0.3 0.3 {}
 
 T {---- Ports ----} -700 -360 0 0 0.3 0.3 {}
@@ -16,8 +16,8 @@ C {opin.sym} -600 -210 0 0 {name=p4 lab=VBG}
 C {opin.sym} -600 -180 0 0 {name=p5 lab=VCAS}
 C {opin.sym} -600 -150 0 0 {name=p6 lab=NTAIL}
 
-T {---- Beta multiplier ----} -40 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPREF1 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {---- Reference ----} -40 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPREF1 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 20 -30 20 -50 {lab=VDD}
 C {lab_pin.sym} 20 -50 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=PGATE}
@@ -25,10 +25,10 @@ N 20 30 20 50 {lab=NGATE}
 C {lab_pin.sym} 20 50 0 1 {name=l3 lab=NGATE}
 N 20 0 100 0 {lab=VDD}
 C {lab_pin.sym} 100 0 0 1 {name=l4 lab=VDD}
-T {4 x 2u/1u, long L for ratio
-without cascodes} -60 75 0 0 0.2 0.2 {}
+T {8 x 2u/0.5u, low VSG so MREF4
+stays saturated at 1.08 V} -60 75 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPREF4 l=1u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=MPREF4 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 320 -30 320 -50 {lab=VDD}
 C {lab_pin.sym} 320 -50 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 280 0 0 0 {name=l6 lab=PGATE}
@@ -39,7 +39,7 @@ C {lab_pin.sym} 400 0 0 1 {name=l8 lab=VDD}
 T {diode, equal to MPREF1
 for a 1:1 loop} 240 75 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MREF1 l=2u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=MREF1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 20 270 20 250 {lab=NGATE}
 C {lab_pin.sym} 20 250 0 1 {name=l9 lab=NGATE}
 C {lab_pin.sym} -20 300 0 0 {name=l10 lab=NGATE}
@@ -47,8 +47,8 @@ N 20 330 20 350 {lab=VSS}
 C {lab_pin.sym} 20 350 0 1 {name=l11 lab=VSS}
 N 20 300 100 300 {lab=VSS}
 C {lab_pin.sym} 100 300 0 1 {name=l12 lab=VSS}
-T {4 x 2u/2u, unit side of the 1:4 pair,
-large for a small offset across RREF} -60 375 0 0 0.2 0.2 {}
+T {2 x 2u/0.13u like M1. Its VGS less that of MREF4 is
+across RREF, so the current rises at ss and cold} -60 375 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 300 0 0 {name=MREF4 l=2u w=32u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 270 320 250 {lab=PGATE}
@@ -58,15 +58,15 @@ N 320 330 320 350 {lab=NSRC}
 C {lab_pin.sym} 320 350 0 1 {name=l15 lab=NSRC}
 N 320 300 400 300 {lab=VSS}
 C {lab_pin.sym} 400 300 0 1 {name=l16 lab=VSS}
-T {16 x 2u/2u, four times MREF1
-in whole fingers} 240 375 0 0 0.2 0.2 {}
+T {16 x 2u/2u, long L for a low threshold
+that moves less than that of MREF1} 240 375 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 300 550 0 0 {name=RREF w=2u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 550 0 0 {name=RREF w=2u l=28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 300 520 300 500 {lab=NSRC}
 C {lab_pin.sym} 300 500 0 1 {name=l17 lab=NSRC}
 N 300 580 300 600 {lab=VSS}
 C {lab_pin.sym} 300 600 0 1 {name=l18 lab=VSS}
-T {2.55 kohm sets 50 uA at tt} 240 625 0 0 0.2 0.2 {}
+T {3.6 kohm, about 0.18 V sets 50 uA at tt} 240 625 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CPGATE model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 N 520 -30 520 -50 {lab=VDD}
@@ -104,8 +104,8 @@ N 20 1230 20 1250 {lab=VSS}
 C {lab_pin.sym} 20 1250 0 1 {name=l25 lab=VSS}
 N 20 1200 100 1200 {lab=VSS}
 C {lab_pin.sym} 100 1200 0 1 {name=l26 lab=VSS}
-T {one finger of MREF1, overrides
-MPULL once the loop runs} -60 1275 0 0 0.2 0.2 {}
+T {2u/2u, overrides MPULL
+once the loop runs} -60 1275 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 950 0 0 {name=MKICK l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 320 920 320 900 {lab=PGATE}
@@ -118,7 +118,7 @@ C {lab_pin.sym} 400 950 0 1 {name=l30 lab=VSS}
 T {pulls PGATE down while KICKGATE
 is high, RKICK sets the kick} 240 1025 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RKICK w=2u l=19.5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 300 1200 0 0 {name=RKICK w=2u l=28u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 300 1170 300 1150 {lab=KICKSRC}
 C {lab_pin.sym} 300 1150 0 1 {name=l31 lab=KICKSRC}
 N 300 1230 300 1250 {lab=VSS}
@@ -128,7 +128,7 @@ is the kick share of the reference current.
 It also limits the kick.} 240 1275 0 0 0.2 0.2 {}
 
 T {---- Cascode gate VCAS ----} 660 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPCAS l=1u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPCAS l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 720 -30 720 -50 {lab=VDD}
 C {lab_pin.sym} 720 -50 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 680 0 0 0 {name=l34 lab=PGATE}
@@ -136,8 +136,8 @@ N 720 30 720 50 {lab=VCAS}
 C {lab_pin.sym} 720 50 0 1 {name=l35 lab=VCAS}
 N 720 0 800 0 {lab=VDD}
 C {lab_pin.sym} 800 0 0 1 {name=l36 lab=VDD}
-T {2 fingers, 25 uA
-into the stack} 640 75 0 0 0.2 0.2 {}
+T {8 x 2u/0.5u, about 50 uA, so VCAS
+reaches 1.14 V at tt} 640 75 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MCAS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 720 270 720 250 {lab=VCAS}
@@ -150,13 +150,13 @@ C {lab_pin.sym} 800 300 0 1 {name=l40 lab=VSS}
 T {0.5u at the current density of M2,
 bulk at VSS for the same body effect} 640 375 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 700 550 0 0 {name=RCAS w=1u l=76u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 550 0 0 {name=RCAS w=1u l=58u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 700 520 700 500 {lab=CASMID}
 C {lab_pin.sym} 700 500 0 1 {name=l41 lab=CASMID}
 N 700 580 700 600 {lab=VSS}
 C {lab_pin.sym} 700 600 0 1 {name=l42 lab=VSS}
-T {19.8 kohm lifts VCAS by the drain
-voltage of M1, about 0.28 V at tt} 640 625 0 0 0.2 0.2 {}
+T {15 kohm holds the drain of M1
+near 0.32 V at tt with M2 at 110u} 640 625 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CCAS model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 N 1000 270 1000 250 {lab=VCAS}
@@ -166,7 +166,7 @@ C {lab_pin.sym} 1000 350 0 1 {name=l44 lab=VSS}
 T {2.4 pF bypass} 940 375 0 0 0.2 0.2 {}
 
 T {---- M1 replica and VBG filter ----} 1260 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPREP l=1u w=72u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPREP l=0.5u w=72u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 -30 1320 -50 {lab=VDD}
 C {lab_pin.sym} 1320 -50 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l46 lab=PGATE}
@@ -174,10 +174,10 @@ N 1320 30 1320 50 {lab=REPGATE}
 C {lab_pin.sym} 1320 50 0 1 {name=l47 lab=REPGATE}
 N 1320 0 1400 0 {lab=VDD}
 C {lab_pin.sym} 1400 0 0 1 {name=l48 lab=VDD}
-T {36 fingers, 450 uA
-(9 mA x 8 / 160)} 1240 75 0 0 0.2 0.2 {}
+T {36 x 2u/0.5u, 225 uA
+(9 mA x 4 / 160)} 1240 75 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MCREP l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MCREP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320 270 1320 250 {lab=REPGATE}
 C {lab_pin.sym} 1320 250 0 1 {name=l49 lab=REPGATE}
 C {lab_pin.sym} 1280 300 0 0 {name=l50 lab=VCAS}
@@ -185,10 +185,10 @@ N 1320 330 1320 350 {lab=REPMID}
 C {lab_pin.sym} 1320 350 0 1 {name=l51 lab=REPMID}
 N 1320 300 1400 300 {lab=VSS}
 C {lab_pin.sym} 1400 300 0 1 {name=l52 lab=VSS}
-T {M2 scaled by 8 / 160, holds
-REPMID at the drain of M1} 1240 375 0 0 0.2 0.2 {}
+T {two fingers, near M2 scaled by 4 / 160,
+holds REPMID at the drain of M1} 1240 375 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 550 0 0 {name=MREP l=0.13u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 550 0 0 {name=MREP l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320 520 1320 500 {lab=REPMID}
 C {lab_pin.sym} 1320 500 0 1 {name=l53 lab=REPMID}
 C {lab_pin.sym} 1280 550 0 0 {name=l54 lab=REPGATE}
@@ -196,16 +196,16 @@ N 1320 580 1320 600 {lab=REPSRC}
 C {lab_pin.sym} 1320 600 0 1 {name=l55 lab=REPSRC}
 N 1320 550 1400 550 {lab=VSS}
 C {lab_pin.sym} 1400 550 0 1 {name=l56 lab=VSS}
-T {M1 scaled by 8 / 160,
+T {M1 scaled by 4 / 160,
 same 2u fingers and L} 1240 625 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1300 730 0 0 {name=RDEG w=20u l=1.93u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 730 0 0 {name=RDEG w=11.8u l=1.93u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1300 700 1300 680 {lab=REPSRC}
 C {lab_pin.sym} 1300 680 0 1 {name=l111 lab=REPSRC}
 N 1300 760 1300 780 {lab=VSS}
 C {lab_pin.sym} 1300 780 0 1 {name=l112 lab=VSS}
-T {29 ohm copies the 1.43 ohm of Ls
-in the source of M1, scaled by 160 / 8} 1440 720 0 0 0.2 0.2 {}
+T {49 ohm copies the 1.23 ohm of Ls
+in the source of M1, scaled by 160 / 4} 1440 720 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=RFILT w=1u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 270 1600 250 {lab=REPGATE}
@@ -238,7 +238,7 @@ C {lab_pin.sym} 2200 600 0 1 {name=l66 lab=VSS}
 T {four 62u squares, 23 pF (20.8 pF at cap_bcs)} 1540 625 0 0 0.2 0.2 {}
 
 T {---- Tail gate NTAIL ----} 2560 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MPTAIL l=1u w=44u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MPTAIL l=0.5u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2620 -30 2620 -50 {lab=VDD}
 C {lab_pin.sym} 2620 -50 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 2580 0 0 0 {name=l68 lab=PGATE}
@@ -246,10 +246,10 @@ N 2620 30 2620 50 {lab=NTAIL}
 C {lab_pin.sym} 2620 50 0 1 {name=l69 lab=NTAIL}
 N 2620 0 2700 0 {lab=VDD}
 C {lab_pin.sym} 2700 0 0 1 {name=l70 lab=VDD}
-T {22 fingers (275 uA) make up for
-the lower drain voltage of MT} 2540 75 0 0 0.2 0.2 {}
+T {30 x 2u/0.5u, 188 uA for 3.75 mA in MT.
+Tail current buys more gain than cascode current} 2540 75 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 300 0 0 {name=MTAIL l=0.26u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 300 0 0 {name=MTAIL l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 270 2620 250 {lab=NTAIL}
 C {lab_pin.sym} 2620 250 0 1 {name=l71 lab=NTAIL}
 C {lab_pin.sym} 2580 300 0 0 {name=l72 lab=NTAIL}
@@ -257,8 +257,8 @@ N 2620 330 2620 350 {lab=VSS}
 C {lab_pin.sym} 2620 350 0 1 {name=l73 lab=VSS}
 N 2620 300 2700 300 {lab=VSS}
 C {lab_pin.sym} 2700 300 0 1 {name=l74 lab=VSS}
-T {one finger of MT,
-1:10 mirror} 2540 375 0 0 0.2 0.2 {}
+T {one 2u finger of MT,
+1:20 mirror} 2540 375 0 0 0.2 0.2 {}
 
 T {---- Power-down ----} 1060 830 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=MINVP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

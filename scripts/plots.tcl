@@ -1,0 +1,97 @@
+# ==============================================================================
+# plots.tcl    Datasheet plots from the sign-off run
+# ==============================================================================
+#
+# Usage: tclsh scripts/plots.tcl ?RUN? ?OUT?
+#
+# RUN defaults to build/signoff/lna (the folder of signoff run) and OUT to
+# doc/img. gnuplot draws the PNG files.
+
+source [file join [file dirname [info script]] .. benches post rf.tcl]
+
+set run     [expr {[llength $argv] > 0 ? [lindex $argv 0] : "build/signoff/lna"}]
+set out     [expr {[llength $argv] > 1 ? [lindex $argv 1] : "doc/img"}]
+set corners {tt ss_hot ss_cold ff_cold}
+set scratch [file join build plots]
+file mkdir $scratch $out
+
+# ------------------------------------------------------------------------------
+# Data
+# ------------------------------------------------------------------------------
+
+proc write_rows {path columns} {
+    set channel [open $path w]
+    set count [llength [lindex $columns 0]]
+    for {set index 0} {$index < $count} {incr index} {
+        puts $channel [join [lmap column $columns {lindex $column $index}] " "]
+    }
+    close $channel
+}
+
+rf::main {
+    foreach corner $corners {
+        set data [rf::load [file join $run spec sp $corner sp.dat]]
+        set frequency [rf::scale $data frequency]
+        set ghz [lmap f $frequency {expr {$f / 1e9}}]
+        set columns [list $ghz]
+        foreach name {S_2_1 S_1_1 S_2_2} {
+            lappend columns [lmap value [rf::column $data $name complex] {rf::db20 [rf::cabs $value]}]
+        }
+        write_rows [file join $scratch sp_$corner.txt] $columns
+
+        set data [rf::load [file join $run spec noise $corner noise.dat]]
+        set frequency [rf::scale $data frequency]
+        set kelvin [expr {[lindex [rf::column $data source_temp] 0] + 273.15}]
+        set ohm [lindex [rf::column $data source_res] 0]
+        set k $rf::boltzmann
+        set figure [lmap density [rf::column $data inoise_spectrum] {
+            rf::db10 [expr {1 + ($density**2 - 4 * $k * $kelvin * $ohm) / (4 * $k * 290 * $ohm)}]
+        }]
+        write_rows [file join $scratch nf_$corner.txt] [list [lmap f $frequency {expr {$f / 1e9}}] $figure]
+    }
+
+    # --------------------------------------------------------------------------
+    # Plots
+    # --------------------------------------------------------------------------
+
+    set common {
+        set terminal pngcairo size 720,440 font ",10" noenhanced
+        set grid
+        set key outside right
+        set xlabel "Frequency (GHz)"
+        set object 1 rectangle from 3.1, graph 0 to 10.6, graph 1 fillcolor rgb "#eeeeee" behind
+    }
+    set lines {}
+    foreach corner $corners {
+        lappend lines "'$scratch/sp_$corner.txt' using 1:2 with lines lw 2 title 'S21 $corner'"
+    }
+    foreach corner $corners {
+        lappend lines "'$scratch/sp_$corner.txt' using 1:3 with lines dt 2 title 'S11 $corner'"
+    }
+    foreach corner $corners {
+        lappend lines "'$scratch/sp_$corner.txt' using 1:4 with lines dt 3 title 'S22 $corner'"
+    }
+    set script "$common
+        set output '$out/sparameters.png'
+        set xrange \[0:14\]
+        set yrange \[-30:20\]
+        set ylabel 'dB'
+        plot [join $lines {, }]
+    "
+    set lines {}
+    foreach corner $corners {
+        lappend lines "'$scratch/nf_$corner.txt' using 1:2 with lines lw 2 title '$corner'"
+    }
+    append script "
+        set output '$out/noise_figure.png'
+        set xrange \[3:11\]
+        set yrange \[0:7\]
+        set ylabel 'Noise figure (dB)'
+        unset object 1
+        plot [join $lines {, }]
+    "
+    set channel [open [file join $scratch plots.gp] w]
+    puts $channel $script
+    close $channel
+    exec gnuplot [file join $scratch plots.gp]
+}

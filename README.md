@@ -28,7 +28,22 @@ The table gives the rows of the specification as the sign-off run
 schematic (the core is not drawn yet), at the worst of the corners tt,
 ss_hot, ss_cold and ff_cold unless the row says otherwise.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| S21, least over the band (dB) | at least 8 | 9.50 | **6.91** (missed) | 8.59 | 11.05 |
+| Noise figure, greatest over the band (dB) | at most 5.5 | 4.19 | 4.95 | 3.51 | 3.60 |
+| S11, greatest over the band (dB) | at most -6 | -7.05 | -6.54 | -6.81 | -7.28 |
+| S22, greatest over the band (dB) | at most -8 | -11.75 | -13.15 | -12.08 | -9.29 |
+| Rollett K, least over 0.1 to 30 GHz | above 1 | 10.6 | 15.1 | 13.3 | 7.7 |
+| Gain at 6.5 GHz, transient of the whole circuit (dB) | at least 8 | 14.94 | 12.34 | 14.06 | 16.68 |
+| Supply power (mW) | at most 16 at tt | 15.09 | | | |
+| Start-up error after a 100 us ramp (%) | at most 5 | 0.00006 | 0.0002 | 0.00005 | 0.0002 |
+| Start-up branch once running (%) | at most 1 | 0.0004 | 0.0010 | 0.0000004 | 0.00004 |
+| Noise figure at 6.5 GHz (dB), stretch | at most 3.5 at tt | 2.34 | | | |
+
+The ten mismatch samples at tt give a least S21 of 9.31 dB, a greatest noise
+figure of 4.23 dB and at most 15.59 mW. The Verilog-A model and its rows
+(S21 against the transistors, IIP3) are not built yet.
 
 Rows that are not met, and parts not built yet, are listed in
 `signoff/pending` with their figures.
@@ -40,9 +55,11 @@ make        # netlists from the xschem sources, benches at tt, result tables
 make test   # the project's own tests, then signoff run on each configuration
 ```
 
-`make ladder` regenerates `spice/ladder.spice` from `scripts/ladder.tcl`.
-The design notes are in `doc/design_notes.rst` and the review table in
-`doc/design_review.rst`.
+`make ladder` regenerates `spice/ladder.spice` from `scripts/ladder.tcl`,
+and `make plots` redraws the datasheet's plots from the last sign-off run
+(it needs gnuplot, Debian's gnuplot-nox). The datasheet is
+`doc/datasheet.rst`, the design notes are in `doc/design_notes.rst` and the
+review table in `doc/design_review.rst`.
 
 ## Sign-off
 
