@@ -7,8 +7,9 @@
 * ------------------------------------------------------------------------------
 * The supply rises in 1 us and PD falls at 1.2 us, through 1 kohm with a
 * 100 ps edge. The tone (-30 dBm available, 20 mV peak open-circuit) starts at
-* 2 us, once the bias has settled, and the gain is read from 2.2 to 2.3 us.
-* Only the last 200 ns are kept.
+* 2 us, once the bias has settled, and the gain is read from 2.05 to 2.1 us.
+* A 10 ps step limit over the power-up took 2 minutes, so the limit is 100 ps
+* and the error control alone sets the step (about 4 ps) during the tone.
 
 vdd    vdd   0     pwl(0 0 1u {vdd})
 vpd    pdin  0     pwl(0 {vdd} 1.2u {vdd} 1.2001u 0)
@@ -20,7 +21,7 @@ rload  rfout 0     50
 xdut   vdd 0 pd rfin rfout lna_top
 
 .save v(src) v(rfout) i(vdd)
-.tran 5p 2.3u 2.1u 10p
+.tran 5p 2.1u 2.04u 100p
 
 .control
 set num_threads=1
@@ -29,7 +30,8 @@ let supply_ma = -1000 * mean(i(vdd))
 set wr_singlescale
 set wr_vecnames
 wrdata tone.dat v(src) v(rfout)
-rusage cputime
+rusage trantime
+rusage tranpoints
 .endc
 
 .end

@@ -142,3 +142,15 @@ withholds power_mw. It starts at ss_hot (``signoff sim``, power at the four
 corners on a patched copy). With the start-up held on, the kick current
 shifts the PMOS mirror, the cascode carries 18.7 mA and the power is
 32.6 mW at tt, so the power row fails as well.
+
+11. Transient time
+==================
+
+With the whole bias cell in place, the tran bench took 2 minutes a corner
+with its step held to 10 ps from power-up to the end of the tone, and 2.6
+minutes with no step limit, where the error control chose shorter steps
+still. The step limit is now 100 ps, which the power-up needs, and during the
+tone the error control keeps the step near 4 ps by itself. The gain is read
+over 2.05 to 2.1 us (325 periods). The run takes 20 s of analysis time a
+corner, and the gain moved by 0.006 dB (``signoff sim``, tran at tt and
+ss_hot).

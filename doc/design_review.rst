@@ -103,8 +103,9 @@ from ``signoff run signoff/lna.toml`` unless a row names another run.
      - medium
      - The tran bench powers up in 1 us, releases PD at 1.2 us and starts
        the tone at 2 us. The slow ramp is the startup bench's alone.
-     - tran bench: 18 to 20 s of CPU time a corner at a 10 ps step limit.
-       The whole sign-off run takes under 2 minutes on 8 cores.
+     - tran bench prints its analysis time: about 20 s a corner with a
+       100 ps step limit (2 minutes at 10 ps, design note 11). The whole
+       sign-off run takes under 2 minutes on 8 cores.
    * - R9
      - No configuration runs DRC, LVS and extraction, so every row is judged
        on the schematic.
