@@ -1,4 +1,7 @@
+LNA noise figure from .noise
+* ==============================================================================
 * noise.sp    Noise figure of the whole amplifier from .noise
+* ==============================================================================
 
 .include spice/lna_top.spice
 

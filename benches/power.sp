@@ -1,4 +1,7 @@
+LNA supply power and power-down current
+* ==============================================================================
 * power.sp    Supply power after power-up, and power-down current
+* ==============================================================================
 
 .include spice/lna_top.spice
 

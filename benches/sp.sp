@@ -1,4 +1,7 @@
+LNA S-parameters and stability
+* ==============================================================================
 * sp.sp    S-parameters and stability of the whole amplifier
+* ==============================================================================
 
 .include spice/lna_top.spice
 

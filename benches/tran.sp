@@ -1,4 +1,7 @@
+LNA 6.5 GHz gain after power-up
+* ==============================================================================
 * tran.sp    6.5 GHz gain of the whole amplifier after power-up
+* ==============================================================================
 
 .include spice/lna_top.spice
 

@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {lna_cascode.sch  input device, cascode and shunt-peaked load} -400 -560 0 0 0.4 0.4 {}
+T {==========================================================================} -400 -620 0 0 0.3 0.3 {}
+T {lna_cascode.sch    Input device, cascode and shunt-peaked load} -400 -590 0 0 0.3 0.3 {}
+T {==========================================================================} -400 -560 0 0 0.3 0.3 {}
 T {W 320u in 160 fingers of 2u: gate capacitance with Miller, wiring and pad near the ladder C3 at 9 mA} 80 120 0 0 0.2 0.2 {}
 T {W 110u: its drain and Cgd are the largest load on LD. Narrower lowers M1 drain at ss_hot} 80 -90 0 0 0.2 0.2 {}
 T {rppd 40u x 5u, about 34 ohm: RL + R(LL) near 44 ohm with LL 2.3 nH, for headroom at 1.08 V} 220 -420 0 0 0.2 0.2 {}

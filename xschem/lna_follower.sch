@@ -4,7 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {lna_follower.sch  source follower driving 50 ohm} -400 -560 0 0 0.4 0.4 {}
+T {==========================================================================} -400 -620 0 0 0.3 0.3 {}
+T {lna_follower.sch    Source follower driving 50 ohm} -400 -590 0 0 0.3 0.3 {}
+T {==========================================================================} -400 -560 0 0 0.3 0.3 {}
 T {2.9 pF: passes LD to the follower with under 0.3 dB loss at 3.1 GHz} -330 -220 0 0 0.2 0.2 {}
 T {rppd 1u x 40u, about 10 kohm: gate biased towards VDD} -330 -400 0 0 0.2 0.2 {}
 T {W 70u in 5u fingers at 3.75 mA: more gm into 50 ohm, less load on LD} 80 -160 0 0 0.2 0.2 {}
