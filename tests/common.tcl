@@ -2,7 +2,8 @@
 # common.tcl    Procedures shared by the post-script tests
 # ==============================================================================
 #
-# The test sets root, scratch and script before it sources this file.
+# The test sets root, scratch, script and datafile before it sources this
+# file.
 
 set failures 0
 file delete -force $scratch
@@ -88,4 +89,14 @@ proc slurp {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# Writes text as the data file of the script in a new folder of the scratch area.
+proc place {name text} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    set channel [open [file join $folder $::datafile] w]
+    puts -nonewline $channel $text
+    close $channel
+    return $folder
 }

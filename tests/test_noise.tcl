@@ -5,7 +5,8 @@
 set root      [file normalize [file join [file dirname [info script]] ..]]
 set cases     [file join $root tests cases]
 set scratch   [file join $root build tests noise]
-set script    benches/post/noise.tcl
+set datafile noise.dat
+set script     benches/post/noise.tcl
 set boltzmann 1.380649e-23
 
 # ------------------------------------------------------------------------------
@@ -13,16 +14,6 @@ set boltzmann 1.380649e-23
 # ------------------------------------------------------------------------------
 
 source [file join $root tests common.tcl]
-
-# Writes text as noise.dat in a new folder under the scratch area.
-proc place {name text} {
-    set folder [file join $::scratch $name]
-    file mkdir $folder
-    set channel [open [file join $folder noise.dat] w]
-    puts -nonewline $channel $text
-    close $channel
-    return $folder
-}
 
 # Rows of a network with a given NF (dB) at each frequency, power gain 0.25
 # and a 50 ohm source at 27 C. M1 makes 3/4 of F - 1 and RL the rest. The

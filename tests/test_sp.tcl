@@ -2,26 +2,17 @@
 # test_sp.tcl    Tests of the S-parameter post script
 # ==============================================================================
 
-set root    [file normalize [file join [file dirname [info script]] ..]]
-set cases   [file join $root tests cases]
-set scratch [file join $root build tests sp]
-set script  benches/post/sp.tcl
+set root     [file normalize [file join [file dirname [info script]] ..]]
+set cases    [file join $root tests cases]
+set scratch  [file join $root build tests sp]
+set datafile sp.dat
+set script   benches/post/sp.tcl
 
 # ------------------------------------------------------------------------------
 # Procedures
 # ------------------------------------------------------------------------------
 
 source [file join $root tests common.tcl]
-
-# Writes text as sp.dat in a new folder under the scratch area.
-proc place {name text} {
-    set folder [file join $::scratch $name]
-    file mkdir $folder
-    set channel [open [file join $folder sp.dat] w]
-    puts -nonewline $channel $text
-    close $channel
-    return $folder
-}
 
 proc db {x} {
     expr {20 * log10($x)}

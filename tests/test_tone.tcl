@@ -2,26 +2,17 @@
 # test_tone.tcl    Tests of the single-tone gain post script
 # ==============================================================================
 
-set root    [file normalize [file join [file dirname [info script]] ..]]
-set cases   [file join $root tests cases]
-set scratch [file join $root build tests tone]
-set script  benches/post/tone.tcl
+set root     [file normalize [file join [file dirname [info script]] ..]]
+set cases    [file join $root tests cases]
+set scratch  [file join $root build tests tone]
+set datafile tone.dat
+set script   benches/post/tone.tcl
 
 # ------------------------------------------------------------------------------
 # Procedures
 # ------------------------------------------------------------------------------
 
 source [file join $root tests common.tcl]
-
-# Writes text as tone.dat in a new folder under the scratch area.
-proc place {name text} {
-    set folder [file join $::scratch $name]
-    file mkdir $folder
-    set channel [open [file join $folder tone.dat] w]
-    puts -nonewline $channel $text
-    close $channel
-    return $folder
-}
 
 # A 6.5 GHz source of 10 mV and an output of 12.6 mV with its own phase, a
 # second harmonic and DC on both. Steps alternate between two lengths, so
