@@ -2,9 +2,9 @@
 # test_ladder.tcl    Tests of the input ladder synthesis
 # ==============================================================================
 
-set root     [file normalize [file join [file dirname [info script]] ..]]
-set scratch  [file join $root build tests ladder]
-set script   scripts/ladder.tcl
+set root      [file normalize [file join [file dirname [info script]] ..]]
+set scratch   [file join $root build tests ladder]
+set script    scripts/ladder.tcl
 
 # ------------------------------------------------------------------------------
 # Procedures

@@ -5,8 +5,8 @@
 set root      [file normalize [file join [file dirname [info script]] ..]]
 set cases     [file join $root tests cases]
 set scratch   [file join $root build tests noise]
-set datafile noise.dat
-set script     benches/post/noise.tcl
+set datafile  noise.dat
+set script    benches/post/noise.tcl
 set boltzmann 1.380649e-23
 
 # ------------------------------------------------------------------------------

@@ -2,11 +2,11 @@
 # test_sp.tcl    Tests of the S-parameter post script
 # ==============================================================================
 
-set root     [file normalize [file join [file dirname [info script]] ..]]
-set cases    [file join $root tests cases]
-set scratch  [file join $root build tests sp]
-set datafile sp.dat
-set script   benches/post/sp.tcl
+set root      [file normalize [file join [file dirname [info script]] ..]]
+set cases     [file join $root tests cases]
+set scratch   [file join $root build tests sp]
+set datafile  sp.dat
+set script    benches/post/sp.tcl
 
 # ------------------------------------------------------------------------------
 # Procedures

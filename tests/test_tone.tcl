@@ -2,11 +2,11 @@
 # test_tone.tcl    Tests of the single-tone gain post script
 # ==============================================================================
 
-set root     [file normalize [file join [file dirname [info script]] ..]]
-set cases    [file join $root tests cases]
-set scratch  [file join $root build tests tone]
-set datafile tone.dat
-set script   benches/post/tone.tcl
+set root      [file normalize [file join [file dirname [info script]] ..]]
+set cases     [file join $root tests cases]
+set scratch   [file join $root build tests tone]
+set datafile  tone.dat
+set script    benches/post/tone.tcl
 
 # ------------------------------------------------------------------------------
 # Procedures
