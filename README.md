@@ -23,10 +23,11 @@ kept outside the drawn core and landing on its pads.
 
 ## Results
 
-The table gives the rows of the specification as the sign-off run
-`signoff run signoff/lna.toml` printed them. Every figure is from the
-schematic (the core is not drawn yet), at the worst of the corners tt,
-ss_hot, ss_cold and ff_cold unless the row says otherwise.
+The table gives the rows of the specification at each corner, as the
+sign-off run `signoff run signoff/lna.toml` printed them. Every figure is
+from the schematic, because the core is not drawn yet. The corners are tt
+(1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold
+(1.32 V, -40 C), with the passives at their matching corners.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
