@@ -158,6 +158,14 @@ case noise_band_not_covered {
     refused {do not cover} $script [place band_short [join [lreplace $lines 1 2] \n]]
 }
 
+case noise_no_devices {
+    set text $good
+    foreach name {onoise_m.xdut.xm1 onoise_m.xdut.xm1_id onoise_rl onoise_rsrc} {
+        set text [drop_column $text $name]
+    }
+    refused {no onoise_ device columns} $script [place no_devices $text]
+}
+
 case noise_wrong_source {
     refused {onoise_rs } $script -source rs [place wrong_source $good]
 }

@@ -64,8 +64,7 @@ rf::main {
         }
     }
     if {[llength $totals] == 0} {
-        puts stderr "noise.tcl: no onoise_ device columns, so no shares"
-        return
+        rf::fail "no onoise_ device columns, so no shares (run .noise with pts_per_summary 1)"
     }
     if {$source ni $totals} {
         rf::fail "no column onoise_$source for the source resistor"
