@@ -41,11 +41,10 @@ rf::main {
 
         set data [rf::load [file join $run spec noise $corner noise.dat]]
         set frequency [rf::scale $data frequency]
-        set kelvin [expr {[lindex [rf::column $data source_temp] 0] + 273.15}]
+        set celsius [lindex [rf::column $data source_temp] 0]
         set ohm [lindex [rf::column $data source_res] 0]
-        set k $rf::boltzmann
         set figure [lmap density [rf::column $data inoise_spectrum] {
-            rf::db10 [expr {1 + ($density**2 - 4 * $k * $kelvin * $ohm) / (4 * $k * 290 * $ohm)}]
+            rf::noise_figure_db $density $celsius $ohm
         }]
         write_rows [file join $scratch nf_$corner.txt] [list [lmap f $frequency {expr {$f / 1e9}}] $figure]
     }

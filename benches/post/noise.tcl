@@ -34,8 +34,7 @@ rf::main {
 
     # noise figure with the source referred to 290 K
     foreach input $inoise celsius $temperature rs $resistance {
-        set excess [expr {$input**2 - 4 * $k * ($celsius + $kelvin) * $rs}]
-        lappend nf_db [rf::db10 [expr {1 + $excess / (4 * $k * $reference * $rs)}]]
+        lappend nf_db [rf::noise_figure_db $input $celsius $rs]
     }
     rf::emit nf_max_db  [lindex [rf::worst $frequency $nf_db $band_low $band_high max] 0]
     rf::emit nf_3g1_db  [rf::at $frequency $nf_db 3.1e9]

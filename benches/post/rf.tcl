@@ -198,6 +198,18 @@ proc rf::db10 {ratio} {
 }
 
 # ------------------------------------------------------------------------------
+# Noise figure
+# ------------------------------------------------------------------------------
+
+# F in dB from the input-referred density, with the source resistor's own
+# noise at its simulated temperature replaced by that of 290 K.
+proc rf::noise_figure_db {density celsius ohm} {
+    variable boltzmann
+    set excess [expr {$density**2 - 4 * $boltzmann * ($celsius + 273.15) * $ohm}]
+    db10 [expr {1 + $excess / (4 * $boltzmann * 290.0 * $ohm)}]
+}
+
+# ------------------------------------------------------------------------------
 # Windows
 # ------------------------------------------------------------------------------
 
