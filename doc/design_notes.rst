@@ -76,7 +76,7 @@ synthesised over 3.0 to 11.0 GHz with 0.1 dB ripple and Ls of 0.30 nH, which
 matched better than the 2.8 to 11.0 GHz, 0.5 dB ladder with this M1 (S11
 -7.26 dB at ff_cold, the corner of review finding R1). The replica was halved
 to 4 fingers (225 uA) to fund the follower, and the VCAS source doubled. Runs
-that did not help are kept in the attempt's record: a narrower M2 alone
+that did not help (``signoff sim``, sp at tt and ss_hot): a narrower M2 alone
 (lower M1 drain), a wider MF (loads LD), a longer LL with the 140 um M2
 (peaks too low), other design bands and ripples (S11 above -6 dB at ss_hot or
 ff_cold).
@@ -89,7 +89,8 @@ Power 14.54 mW at tt, 13.91 to 14.90 mW over the ten mismatch samples.
 ==================================================
 
 The beta multiplier, with both NMOS at L = 2 um, gave a current that follows
-1/(mu Cox R^2). At ss_cold the cascode current fell to 5.3 mA (60% of tt),
+1/(mu Cox R^2). At ss_cold the cascode current fell to 5.3 mA (60% of tt,
+``signoff run``),
 because mobility rises at cold and the wcs rppd is 10% high, while M1 at
 L = 0.13 um gains little gm from the higher mobility. The reference was
 changed to a threshold difference: MREF1 became a short device like M1
@@ -99,8 +100,9 @@ RREF (3.6 kohm) is the difference of their gate-source voltages, about
 to L = 0.5 um so that MREF4 stays saturated at 1.08 V, and the tail mirror to
 30 fingers (3.75 mA in MT), because tail current bought more gain than
 cascode current. Short-channel beta multipliers (both NMOS at 0.13 um or
-0.5 um) spread worse over the corners, and a gate-source-over-R reference did
-not fit in 1.08 V.
+0.5 um) spread worse over the corners (``signoff sim``, sp and power at the
+four corners), and a gate-source-over-R reference did not fit in 1.08 V
+(development runs of the bias cell in a plain ngspice deck, outside signoff).
 
 Result (``signoff sim``, sp and power at the four corners): least S21
 9.35 dB at tt, 6.74 dB at ss_hot, 8.46 dB at ss_cold, 10.87 dB at ff_cold.
@@ -112,7 +114,8 @@ The cascode current is 8.65, 7.36, 7.91 and 10.34 mA.
 At ss_hot the two band edges trade against each other. RL from 41 ohm to
 34 ohm with LL from 2.1 nH to 2.3 nH gave the best balance, 7.23 dB at
 3.1 GHz and 6.91 dB at 10.6 GHz. Other settings moved the two edges in
-opposite directions with a sum near 14 dB: RL 34 ohm with LL 2.1 or 2.2 nH
+opposite directions with a sum near 14 dB (``signoff sim``, sp at tt and
+ss_hot, least S21 at ss_hot given): RL 34 ohm with LL 2.1 or 2.2 nH
 (6.66 and 6.59 dB least), RL 30 ohm with LL 2.2 nH (6.68 dB), M2 at 100 um
 (6.61 dB), MF at 60 or 90 um (6.59 and 6.27 dB). A wider M2 lifts M1's drain
 but costs about 0.4 dB at 10.6 GHz for each 10 um (120 um: 6.55 dB, 130 um:
@@ -127,7 +130,8 @@ in the pending list with this figure.
 
 The replica of M1 first had its source at VSS while M1's source sees the
 series resistance of Ls (1.2 to 1.4 ohm). M1 then ran 11% below the replica's
-scaled current in a development run (7.99 mA against 8.97 mA). RDEG in the
+scaled current in a development run of the bias cell with M1 and M2 in a
+plain ngspice deck, outside signoff (7.99 mA against 8.97 mA). RDEG in the
 replica's source copies that resistance scaled by the replica ratio (49 ohm
 for 1.23 ohm times 40).
 
