@@ -2,8 +2,8 @@
 * lna_core.spice    Drawn core of the UWB low-noise amplifier
 * ==============================================================================
 * Inductor terminals land on pads of their own (LN1, X2 three times, VBG, GATE,
-* SRC, LD, LR). The pads are TopMetal2 squares of 20 um with their via stacks,
-* estimated at 10 fF each.
+* SRC, LD, LR). A MIM's bottom plate (its second terminal) faces the substrate,
+* so C1 puts it on RFIN, away from the ladder's inner node.
 
 .include ladder.spice
 
@@ -24,22 +24,7 @@ xfol   LD NTAIL RFOUT VDD VSS          lna_follower
 xbias  VDD VSS PD VBG VCAS NTAIL       lna_bias
 
 * ladder capacitors
-xc1    RFIN LN1 cap_cmim w={c1_side} l={c1_side} m=1
+xc1    LN1 RFIN cap_cmim w={c1_side} l={c1_side} m=1
 xcp    X2 VSS   cap_cmim w={cp_side} l={cp_side} m=1
-
-* inductor pads
-xpln1  LN1  VSS cparasitic c=10f
-xpx2a  X2   VSS cparasitic c=10f
-xpx2b  X2   VSS cparasitic c=10f
-xpx2c  X2   VSS cparasitic c=10f
-xpvbg  VBG  VSS cparasitic c=10f
-xpgate GATE VSS cparasitic c=10f
-xpsrc  SRC  VSS cparasitic c=10f
-xpld   LD   VSS cparasitic c=10f
-xplr   LR   VSS cparasitic c=10f
-
-* RF ports
-xprfi  RFIN  VSS cparasitic c=30f
-xprfo  RFOUT VSS cparasitic c=30f
 
 .ends lna_core

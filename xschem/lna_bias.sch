@@ -69,11 +69,11 @@ C {lab_pin.sym} 300 600 0 1 {name=l18 lab=VSS}
 T {3.6 kohm, about 0.18 V sets 50 uA at tt} 240 625 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CPGATE model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
-N 520 -30 520 -50 {lab=VDD}
-C {lab_pin.sym} 520 -50 0 1 {name=l107 lab=VDD}
-N 520 30 520 50 {lab=PGATE}
-C {lab_pin.sym} 520 50 0 1 {name=l108 lab=PGATE}
-T {1 pF, PGATE
+N 520 -30 520 -50 {lab=PGATE}
+C {lab_pin.sym} 520 -50 0 1 {name=l107 lab=PGATE}
+N 520 30 520 50 {lab=VDD}
+C {lab_pin.sym} 520 50 0 1 {name=l108 lab=VDD}
+T {1 pF, plate on VDD, PGATE
 follows VDD steps} 460 75 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 520 550 0 0 {name=CNGATE model=cap_cmim w=26u l=26u m=1 spiceprefix=X}

@@ -11,7 +11,6 @@ T {W 320u in 160 fingers of 2u: gate capacitance with Miller, wiring and pad nea
 T {W 110u: its drain and Cgd are the largest load on LD. Narrower lowers M1 drain at ss_hot} 80 -90 0 0 0.2 0.2 {}
 T {rppd 40u x 5u, about 34 ohm: RL + R(LL) near 44 ohm with LL 2.3 nH, for headroom at 1.08 V} 220 -420 0 0 0.2 0.2 {}
 T {2 pF: AC ground at the cascode gate} -320 -40 0 0 0.2 0.2 {}
-T {wire loads} 480 -300 0 0 0.2 0.2 {}
 N 20 -370 20 -340 {lab=VDD}
 N 20 -280 20 -250 {lab=LR}
 N 20 -60 20 -30 {lab=LD}
@@ -34,18 +33,6 @@ C {lab_pin.sym} 20 170 0 0 {name=l9 lab=SRC}
 C {sg13g2_pr/cap_cmim.sym} -200 0 0 0 {name=CCAS model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -30 0 0 {name=l10 lab=VCAS}
 C {lab_pin.sym} -200 30 0 0 {name=l11 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 480 -200 0 0 {name=CWG model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 480 -230 0 0 {name=l12 lab=GATE}
-C {lab_pin.sym} 480 -170 0 0 {name=l13 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 560 -200 0 0 {name=CWS model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 560 -230 0 0 {name=l14 lab=SRC}
-C {lab_pin.sym} 560 -170 0 0 {name=l15 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 -200 0 0 {name=CWD model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 -230 0 0 {name=l16 lab=D1}
-C {lab_pin.sym} 640 -170 0 0 {name=l17 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 720 -200 0 0 {name=CWL model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 720 -230 0 0 {name=l18 lab=LD}
-C {lab_pin.sym} 720 -170 0 0 {name=l19 lab=VSS}
 C {iopin.sym} -380 -480 0 0 {name=p1 lab=GATE}
 C {iopin.sym} -380 -460 0 0 {name=p2 lab=SRC}
 C {iopin.sym} -380 -440 0 0 {name=p3 lab=VCAS}

@@ -13,7 +13,6 @@ T {W 70u in 5u fingers at 3.75 mA: more gm into 50 ohm, less load on LD} 80 -160
 T {W 40u in 20 fingers, L 0.26u: tail sink mirrored from NTAIL} 80 20 0 0 0.2 0.2 {}
 T {5 kohm and 1.9 pF keep the bias noise on NTAIL out of the output, which it reaches through MT} -330 170 0 0 0.2 0.2 {}
 T {5.4 pF: DC block, under 10 ohm at 3.1 GHz} 260 -100 0 0 0.2 0.2 {}
-T {wire loads} 480 -300 0 0 0.2 0.2 {}
 N -200 -260 -200 -240 {lab=LD}
 N -200 -180 -200 -130 {lab=FG}
 N -200 -130 -20 -130 {lab=FG}
@@ -45,15 +44,6 @@ C {lab_pin.sym} 20 90 0 0 {name=l9 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 200 -30 0 0 {name=COUT model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -60 0 0 {name=l10 lab=FS}
 C {lab_pin.sym} 200 0 0 0 {name=l11 lab=RFOUT}
-C {sg13g2_pr/cap_cpara.sym} 480 -200 0 0 {name=CWG model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 480 -230 0 0 {name=l12 lab=FG}
-C {lab_pin.sym} 480 -170 0 0 {name=l13 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 560 -200 0 0 {name=CWS model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 560 -230 0 0 {name=l14 lab=FS}
-C {lab_pin.sym} 560 -170 0 0 {name=l15 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 -200 0 0 {name=CWO model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 640 -230 0 0 {name=l16 lab=RFOUT}
-C {lab_pin.sym} 640 -170 0 0 {name=l17 lab=VSS}
 C {iopin.sym} -380 -480 0 0 {name=p1 lab=LD}
 C {iopin.sym} -380 -460 0 0 {name=p2 lab=NTAIL}
 C {iopin.sym} -380 -440 0 0 {name=p3 lab=RFOUT}
