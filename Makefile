@@ -13,7 +13,7 @@ CONFIG   := signoff/lna.toml
 # ------------------------------------------------------------------------------
 # Ls is a design value (50 ohm = 2 pi fT Ls), not a ladder element.
 
-LADDER_ARGS := -f1 3.0e9 -f2 11.0e9 -ripple 0.1 -order 3 -r0 50 -ls 0.3e-9
+LADDER_ARGS := -f1 3.0e9 -f2 11.0e9 -ripple 0.1 -order 3 -r0 50 -ls 0.28e-9
 
 .PHONY: all netlists ladder benches plots test clean
 

@@ -21,27 +21,33 @@ RLOAD  RFOUT  VSS    50
 
 xdut VDD VSS PD RFIN RFOUT lna_top
 
-* The forced run starts from the on-state of the loop. With force = 0 these are
-* the values that the ramp run starts from anyway.
+* The forced run starts both loops from their on-state. With force = 0 these
+* are the values that the ramp run starts from anyway.
 .ic v(xdut.xcore.xbias.ngate)={0.5*force} v(xdut.xcore.xbias.pgate)={(vdd-0.55)*force}
++   v(xdut.xcore.xbias.fngate)={0.3*force} v(xdut.xcore.xbias.fpgate)={(vdd-0.5)*force}
 
 .control
 set num_threads=1
 
 * Currents are read as voltages across RREF and RKICK, which are drawn alike, so their ratio needs no resistor value.
-save v(xdut.xcore.xbias.nsrc) v(xdut.xcore.xbias.kicksrc)
+* The follower loop's current is read across RFREF.
+save v(xdut.xcore.xbias.nsrc) v(xdut.xcore.xbias.kicksrc) v(xdut.xcore.xbias.fsrc)
 
 * failed measures fall back to these
 let vref_ramp   = -1000
 let vkick_ramp  = -1000
 let vref_forced = -1000
+let vfol_ramp   = -1000
+let vfol_forced = -1000
 
 * ramp
 tran 100n 130u
 meas tran vref_ramp avg v(xdut.xcore.xbias.nsrc) from=120u to=130u
 meas tran vkick_ramp avg v(xdut.xcore.xbias.kicksrc) from=120u to=130u
+meas tran vfol_ramp avg v(xdut.xcore.xbias.fsrc) from=120u to=130u
 set ramp_ref = $&vref_ramp
 set ramp_kick = $&vkick_ramp
+set ramp_fol = $&vfol_ramp
 
 * forced on-state
 reset
@@ -49,12 +55,25 @@ alterparam force=1
 reset
 tran 50n 30u
 meas tran vref_forced avg v(xdut.xcore.xbias.nsrc) from=25u to=30u
+meas tran vfol_forced avg v(xdut.xcore.xbias.fsrc) from=25u to=30u
 
-* 3.6 mV is 1 uA in RREF at tt
+* 3.6 mV is 1 uA in RREF at tt and 5.2 mV 1 uA in RFREF. The error printed
+* is the worse of the two loops.
 if vref_forced > 3.6m
   if $ramp_ref > -1000
-    let iref_error_pct = 100*abs($ramp_ref - vref_forced)/vref_forced
-    echo "iref_error_pct = $&iref_error_pct"
+    if vfol_forced > 5.2m
+      if $ramp_fol > -1000
+        let main_error = 100*abs($ramp_ref - vref_forced)/vref_forced
+        let follower_error = 100*abs($ramp_fol - vfol_forced)/vfol_forced
+        let iref_error_pct = main_error
+        if follower_error > main_error
+          let iref_error_pct = follower_error
+        end
+        echo "main_error_pct = $&main_error"
+        echo "follower_error_pct = $&follower_error"
+        echo "iref_error_pct = $&iref_error_pct"
+      end
+    end
   end
   if $ramp_kick > -1000
     let kick_pct = 100*abs($ramp_kick)/vref_forced

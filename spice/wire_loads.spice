@@ -8,7 +8,7 @@
 * A MIM's bottom plate (Metal5) to substrate is 7.136 aF/um2 plus 27.53 aF/um
 * of edge in the kit's extraction rules, which cap_cmim leaves out.
 
-.param pad_load  = 10f
+.param pad_load  = 5f
 .param c1_plate  = {(7.136e-3 * (c1_side * 1e6)**2 + 27.53e-3 * 4 * c1_side * 1e6) * 1e-15}
 
 * ------------------------------------------------------------------------------
@@ -39,7 +39,7 @@ xpad_rfout  rfout                  0  cparasitic c=30f
 xwire_gate  xdut.gate              0  cparasitic c=20f
 xwire_src   xdut.src               0  cparasitic c=10f
 xwire_d1    xdut.xcore.xcas.d1     0  cparasitic c=5f
-xwire_ld    xdut.ld                0  cparasitic c=20f
+xwire_ld    xdut.ld                0  cparasitic c=10f
 xwire_fg    xdut.xcore.xfol.fg     0  cparasitic c=10f
 xwire_fs    xdut.xcore.xfol.fs     0  cparasitic c=20f
 xwire_rfout rfout                  0  cparasitic c=20f
@@ -47,8 +47,8 @@ xwire_rfout rfout                  0  cparasitic c=20f
 * ------------------------------------------------------------------------------
 * Bottom plates of the signal-path MIMs
 * ------------------------------------------------------------------------------
-* Cc 44 um square: 13.8 + 4.8 fF. Cout 60 um square: 25.7 + 6.6 fF.
+* Cc 30.5 um square: 6.6 + 3.4 fF. Cout 60 um square: 25.7 + 6.6 fF.
 
 xplate_c1   rfin                   0  cparasitic c={c1_plate}
-xplate_cc   xdut.xcore.xfol.fg     0  cparasitic c=18.7f
+xplate_cc   xdut.xcore.xfol.fg     0  cparasitic c=10f
 xplate_cout xdut.xcore.xfol.fs     0  cparasitic c=32.3f

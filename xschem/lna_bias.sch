@@ -128,35 +128,16 @@ is the kick share of the reference current.
 It also limits the kick.} 240 1275 0 0 0.2 0.2 {}
 
 T {---- Cascode gate VCAS ----} 660 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPCAS l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 0 0 0 {name=MPCAS l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 720 -30 720 -50 {lab=VDD}
 C {lab_pin.sym} 720 -50 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 680 0 0 0 {name=l34 lab=PGATE}
+C {lab_pin.sym} 680 0 0 0 {name=l34 lab=PD}
 N 720 30 720 50 {lab=VCAS}
 C {lab_pin.sym} 720 50 0 1 {name=l35 lab=VCAS}
 N 720 0 800 0 {lab=VDD}
 C {lab_pin.sym} 800 0 0 1 {name=l36 lab=VDD}
-T {8 x 2u/0.5u, about 50 uA, so VCAS
-reaches 1.14 V at tt} 640 75 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_lv_nmos.sym} 700 300 0 0 {name=MCAS l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-N 720 270 720 250 {lab=VCAS}
-C {lab_pin.sym} 720 250 0 1 {name=l37 lab=VCAS}
-C {lab_pin.sym} 680 300 0 0 {name=l38 lab=VCAS}
-N 720 330 720 350 {lab=CASMID}
-C {lab_pin.sym} 720 350 0 1 {name=l39 lab=CASMID}
-N 720 300 800 300 {lab=VSS}
-C {lab_pin.sym} 800 300 0 1 {name=l40 lab=VSS}
-T {0.5u at the current density of M2,
-bulk at VSS for the same body effect} 640 375 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/rppd.sym} 700 550 0 0 {name=RCAS w=1u l=58u model=rppd body=VSS spiceprefix=X b=0 m=1}
-N 700 520 700 500 {lab=CASMID}
-C {lab_pin.sym} 700 500 0 1 {name=l41 lab=CASMID}
-N 700 580 700 600 {lab=VSS}
-C {lab_pin.sym} 700 600 0 1 {name=l42 lab=VSS}
-T {15 kohm holds the drain of M1
-near 0.32 V at tt with M2 at 110u} 640 625 0 0 0.2 0.2 {}
+T {switch: VCAS at VDD while PD is low,
+for the most drain voltage on M1 at 1.08 V} 640 75 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CCAS model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 N 1000 270 1000 250 {lab=VCAS}
@@ -166,7 +147,7 @@ C {lab_pin.sym} 1000 350 0 1 {name=l44 lab=VSS}
 T {2.4 pF bypass} 940 375 0 0 0.2 0.2 {}
 
 T {---- M1 replica and VBG filter ----} 1260 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPREP l=0.5u w=72u ng=36 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPREP l=0.5u w=58u ng=29 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 -30 1320 -50 {lab=VDD}
 C {lab_pin.sym} 1320 -50 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l46 lab=PGATE}
@@ -174,8 +155,8 @@ N 1320 30 1320 50 {lab=REPGATE}
 C {lab_pin.sym} 1320 50 0 1 {name=l47 lab=REPGATE}
 N 1320 0 1400 0 {lab=VDD}
 C {lab_pin.sym} 1400 0 0 1 {name=l48 lab=VDD}
-T {36 x 2u/0.5u, 225 uA
-(9 mA x 4 / 160)} 1240 75 0 0 0.2 0.2 {}
+T {29 x 2u/0.5u, about 180 uA
+(7.2 mA in M1 x 4 / 160)} 1240 75 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MCREP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320 270 1320 250 {lab=REPGATE}
@@ -238,16 +219,16 @@ C {lab_pin.sym} 2200 600 0 1 {name=l66 lab=VSS}
 T {four 62u squares, 23 pF (20.8 pF at cap_bcs)} 1540 625 0 0 0.2 0.2 {}
 
 T {---- Tail gate NTAIL ----} 2560 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MPTAIL l=0.5u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2600 0 0 0 {name=MPTAIL l=1u w=84u ng=42 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 2620 -30 2620 -50 {lab=VDD}
 C {lab_pin.sym} 2620 -50 0 1 {name=l67 lab=VDD}
-C {lab_pin.sym} 2580 0 0 0 {name=l68 lab=PGATE}
+C {lab_pin.sym} 2580 0 0 0 {name=l68 lab=FPGATE}
 N 2620 30 2620 50 {lab=NTAIL}
 C {lab_pin.sym} 2620 50 0 1 {name=l69 lab=NTAIL}
 N 2620 0 2700 0 {lab=VDD}
 C {lab_pin.sym} 2700 0 0 1 {name=l70 lab=VDD}
-T {30 x 2u/0.5u, 188 uA for 3.75 mA in MT.
-Tail current buys more gain than cascode current} 2540 75 0 0 0.2 0.2 {}
+T {42 x 2u/1u, 5.25 times the follower
+reference, about 95 uA for 5 mA in MT} 2540 75 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 2600 300 0 0 {name=MTAIL l=0.26u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 270 2620 250 {lab=NTAIL}
@@ -258,7 +239,89 @@ C {lab_pin.sym} 2620 350 0 1 {name=l73 lab=VSS}
 N 2620 300 2700 300 {lab=VSS}
 C {lab_pin.sym} 2700 300 0 1 {name=l74 lab=VSS}
 T {one 2u finger of MT,
-1:20 mirror} 2540 375 0 0 0.2 0.2 {}
+1:54 mirror} 2540 375 0 0 0.2 0.2 {}
+
+
+T {---- Follower gm reference ----} 3160 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3200 0 0 0 {name=MPFREF1 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3220 -30 3220 -50 {lab=VDD}
+C {lab_pin.sym} 3220 -50 0 1 {name=l200 lab=VDD}
+C {lab_pin.sym} 3180 0 0 0 {name=l201 lab=FPGATE}
+N 3220 30 3220 50 {lab=FPGATE}
+C {lab_pin.sym} 3220 50 0 1 {name=l202 lab=FPGATE}
+N 3220 0 3300 0 {lab=VDD}
+C {lab_pin.sym} 3300 0 0 1 {name=l203 lab=VDD}
+T {8 x 2u/1u: L 1u keeps the tail current
+from rising with VDD at ff_cold} 3140 75 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 3500 0 0 0 {name=MPFREF2 l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3520 -30 3520 -50 {lab=VDD}
+C {lab_pin.sym} 3520 -50 0 1 {name=l204 lab=VDD}
+C {lab_pin.sym} 3480 0 0 0 {name=l205 lab=FPGATE}
+N 3520 30 3520 50 {lab=FNGATE}
+C {lab_pin.sym} 3520 50 0 1 {name=l206 lab=FNGATE}
+N 3520 0 3600 0 {lab=VDD}
+C {lab_pin.sym} 3600 0 0 1 {name=l207 lab=VDD}
+T {equal to MPFREF1} 3440 75 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 3200 300 0 0 {name=MFREF1 l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3220 270 3220 250 {lab=FNGATE}
+C {lab_pin.sym} 3220 250 0 1 {name=l208 lab=FNGATE}
+C {lab_pin.sym} 3180 300 0 0 {name=l209 lab=FNGATE}
+N 3220 330 3220 350 {lab=VSS}
+C {lab_pin.sym} 3220 350 0 1 {name=l210 lab=VSS}
+N 3220 300 3300 300 {lab=VSS}
+C {lab_pin.sym} 3300 300 0 1 {name=l211 lab=VSS}
+T {10 x 2u/1u in weak inversion} 3140 375 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 3500 300 0 0 {name=MFREF8 l=1u w=160u ng=80 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3520 270 3520 250 {lab=FPGATE}
+C {lab_pin.sym} 3520 250 0 1 {name=l212 lab=FPGATE}
+C {lab_pin.sym} 3480 300 0 0 {name=l213 lab=FNGATE}
+N 3520 330 3520 350 {lab=FSRC}
+C {lab_pin.sym} 3520 350 0 1 {name=l214 lab=FSRC}
+N 3520 300 3600 300 {lab=VSS}
+C {lab_pin.sym} 3600 300 0 1 {name=l215 lab=VSS}
+T {eight times MFREF1, so RFREF carries
+kT/q ln 8 and the current is PTAT over R} 3440 375 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/rppd.sym} 3500 550 0 0 {name=RFREF w=1u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
+N 3500 520 3500 500 {lab=FSRC}
+C {lab_pin.sym} 3500 500 0 1 {name=l216 lab=FSRC}
+N 3500 580 3500 600 {lab=VSS}
+C {lab_pin.sym} 3500 600 0 1 {name=l217 lab=VSS}
+T {5.2 kohm, about 17 uA at tt} 3440 625 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=MPINJ l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3820 -30 3820 -50 {lab=VDD}
+C {lab_pin.sym} 3820 -50 0 1 {name=l218 lab=VDD}
+C {lab_pin.sym} 3780 0 0 0 {name=l219 lab=PGATE}
+N 3820 30 3820 50 {lab=FNGATE}
+C {lab_pin.sym} 3820 50 0 1 {name=l220 lab=FNGATE}
+N 3820 0 3900 0 {lab=VDD}
+C {lab_pin.sym} 3900 0 0 1 {name=l221 lab=VDD}
+T {about 1 uA from the main loop,
+so the follower loop cannot rest at zero} 3740 75 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 3800 300 0 0 {name=MOFFFP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 3820 270 3820 250 {lab=VDD}
+C {lab_pin.sym} 3820 250 0 1 {name=l222 lab=VDD}
+C {lab_pin.sym} 3780 300 0 0 {name=l223 lab=PDB}
+N 3820 330 3820 350 {lab=FPGATE}
+C {lab_pin.sym} 3820 350 0 1 {name=l224 lab=FPGATE}
+N 3820 300 3900 300 {lab=VDD}
+C {lab_pin.sym} 3900 300 0 1 {name=l225 lab=VDD}
+T {opens the follower mirror} 3740 375 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_nmos.sym} 3800 550 0 0 {name=MOFFFN l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+N 3820 520 3820 500 {lab=FNGATE}
+C {lab_pin.sym} 3820 500 0 1 {name=l226 lab=FNGATE}
+C {lab_pin.sym} 3780 550 0 0 {name=l227 lab=PD}
+N 3820 580 3820 600 {lab=VSS}
+C {lab_pin.sym} 3820 600 0 1 {name=l228 lab=VSS}
+N 3820 550 3900 550 {lab=VSS}
+C {lab_pin.sym} 3900 550 0 1 {name=l229 lab=VSS}
+T {FNGATE to VSS} 3740 625 0 0 0.2 0.2 {}
 
 T {---- Power-down ----} 1060 830 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 950 0 0 {name=MINVP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}

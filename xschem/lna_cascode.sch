@@ -7,9 +7,9 @@ E {}
 T {==========================================================================} -400 -620 0 0 0.3 0.3 {}
 T {lna_cascode.sch    Input device, cascode and shunt-peaked load} -400 -590 0 0 0.3 0.3 {}
 T {==========================================================================} -400 -560 0 0 0.3 0.3 {}
-T {W 320u in 160 fingers of 2u: gate capacitance with Miller, wiring and pad near the ladder C3 at 9 mA} 80 120 0 0 0.2 0.2 {}
-T {W 110u: its drain and Cgd are the largest load on LD. Narrower lowers M1 drain at ss_hot} 80 -90 0 0 0.2 0.2 {}
-T {rppd 40u x 5u, about 34 ohm: RL + R(LL) near 44 ohm with LL 2.3 nH, for headroom at 1.08 V} 220 -420 0 0 0.2 0.2 {}
+T {W 320u in 160 fingers of 2u: gate capacitance with Miller, wiring and pad near the ladder C3} 80 120 0 0 0.2 0.2 {}
+T {W 90u: its drain and Cgd load LD. 80u drops M1 drain to 0.20 V at ss_cold} 80 -90 0 0 0.2 0.2 {}
+T {rppd 30u x 5u, about 45 ohm: lifts 3.1 GHz, LD stays near 0.72 V at ss_hot} 220 -420 0 0 0.2 0.2 {}
 T {2 pF: AC ground at the cascode gate} -320 -40 0 0 0.2 0.2 {}
 N 20 -370 20 -340 {lab=VDD}
 N 20 -280 20 -250 {lab=LR}
@@ -18,10 +18,10 @@ N 20 30 20 70 {lab=D1}
 N 20 130 20 170 {lab=SRC}
 N -60 0 -20 0 {lab=VCAS}
 N -60 100 -20 100 {lab=GATE}
-C {sg13g2_pr/rppd.sym} 20 -310 0 0 {name=RL w=40u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -310 0 0 {name=RL w=30u l=5u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -370 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 -250 0 0 {name=l2 lab=LR}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=110u ng=55 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2 l=0.13u w=90u ng=45 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -60 0 0 {name=l3 lab=LD}
 C {lab_pin.sym} -60 0 0 0 {name=l4 lab=VCAS}
 C {lab_pin.sym} 20 0 2 0 {name=l5 lab=VSS}
