@@ -15,7 +15,7 @@ CONFIG   := signoff/lna.toml
 
 LADDER_ARGS := -f1 3.0e9 -f2 11.0e9 -ripple 0.1 -order 3 -r0 50 -ls 0.28e-9
 
-.PHONY: all netlists ladder benches plots test clean
+.PHONY: all netlists ladder layout benches plots test clean
 
 all: netlists benches
 
@@ -35,6 +35,30 @@ build/xschem/%.spice: xschem/%.sch
 
 ladder:
 	tclsh scripts/ladder.tcl $(LADDER_ARGS) -spice spice/ladder.spice
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+# The LVS schematic of the core is one flat file: the ladder values, the leaf
+# netlists with their .subckt lines restored, and the core itself. Magic
+# writes rppd without EXTBlock, which layout/extblock.tcl adds to the GDS.
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: build/layout/lna_core.gds build/spice/lna_core.spice
+
+build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.tcl spice/ladder.spice
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl
+	tclsh layout/extblock.tcl build/layout/lna_core_magic.gds $@
+
+build/spice/lna_core.spice: spice/ladder.spice spice/lna_core.spice $(NETLISTS)
+	@mkdir -p build/spice
+	{ cat spice/ladder.spice; \
+	  for netlist in $(NETLISTS); do \
+	      sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$netlist; \
+	  done; \
+	  grep -v '^\.include' spice/lna_core.spice; } > $@
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner

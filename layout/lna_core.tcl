@@ -52,14 +52,27 @@ set size {
     MSWN     {w 1.0   l 0.13  nf 1}
     MINVN    {w 0.5   l 0.13  nf 1}
     MOFFK    {w 0.5   l 0.13  nf 1}
-
-    C1       {side 22.34}
-    CP       {side 17.38}
 }
 
 proc size {device key} {
     return [dict get $::size $device $key]
 }
+
+# Ladder MIMs: the side solves 1.5 s^2 + 0.16 s = C (fF), as in
+# spice/lna_core.spice, on the 0.01 um grid.
+set handle [open spice/ladder.spice]
+foreach line [split [read $handle] \n] {
+    if {[regexp {^\.param\s+(c1|cp)\s*=\s*(\S+)} $line - name value]} {
+        set side [expr {(sqrt(0.0256 + 6 * $value * 1e15) - 0.16) / 3}]
+        dict set size [string toupper $name] [dict create side [expr {round($side * 100) / 100.0}]]
+    }
+}
+close $handle
+if {![dict exists $size C1] || ![dict exists $size CP]} {
+    error "spice/ladder.spice lacks c1 or cp"
+}
+
+load lna_core
 
 # ------------------------------------------------------------------------------
 # Drawing primitives
@@ -77,7 +90,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 # Magic's via regions carry their own cut border; the metals around them are
 # grown here to meet the enclosure rules (0.05 for Via1 to Via4, 0.32 of
-# TopMetal1 around TopVia1).
+# TopMetal1 around TopVia1) and the 1.64 um width of TopMetal1.
 proc via {level x1 y1 x2 y2} {
     set lower m$level
     set upper m[expr {$level + 1}]
@@ -87,8 +100,15 @@ proc via {level x1 y1 x2 y2} {
         default {set grow {0.05 0.05}}
     }
     lassign $grow low high
+    set least [dict get {1 0.2 2 0.2 3 0.2 4 0.2 5 0.62 6 1.9} $level]
+    if {$x2 - $x1 < $least - 1e-6 || $y2 - $y1 < $least - 1e-6} {
+        error "via$level at ($x1, $y1) is smaller than $least um and would get no cut"
+    }
     rect $lower [expr {$x1 - $low}] [expr {$y1 - $low}] [expr {$x2 + $low}] [expr {$y2 + $low}]
-    rect $upper [expr {$x1 - $high}] [expr {$y1 - $high}] [expr {$x2 + $high}] [expr {$y2 + $high}]
+    set wide [expr {$level == 5 ? max(0, (1.64 - ($x2 - $x1) - 2 * $high) / 2) : 0}]
+    set tall [expr {$level == 5 ? max(0, (1.64 - ($y2 - $y1) - 2 * $high) / 2) : 0}]
+    rect $upper [expr {$x1 - $high - $wide}] [expr {$y1 - $high - $tall}] \
+        [expr {$x2 + $high + $wide}] [expr {$y2 + $high + $tall}]
     rect via$level $x1 $y1 $x2 $y2
 }
 
@@ -299,10 +319,16 @@ proc ntap {x1 y1 x2 y2} {
     rect m1 [expr {$x1 - 0.05}] [expr {$y1 - 0.05}] [expr {$x2 + 0.05}] [expr {$y2 + 0.05}]
 }
 
-# Inductor and port pad: TopMetal2 square on TopMetal1 through TopVia2.
-proc pad {x y} {
+# Inductor and port pad: TopMetal2 square on TopMetal1 through TopVia2. The
+# port label goes on one pad of each net.
+set labels {}
+
+proc pad {x y {net ""}} {
     rect m7 $x $y [expr {$x + 20}] [expr {$y + 20}]
     via 6 $x $y [expr {$x + 20}] [expr {$y + 20}]
+    if {$net ne ""} {
+        lappend ::labels $net [expr {$x + 10}] [expr {$y + 10}]
+    }
 }
 
 # ------------------------------------------------------------------------------
@@ -563,14 +589,314 @@ set biasEnd $x
 # Channel
 # ------------------------------------------------------------------------------
 
-set exitLeft 1.0
-foreach net {VSS VDD PD VBG} {
-    pin $net 5 $exitLeft -20.0 exit
-    set exitLeft [expr {$exitLeft - 1.0}]
+# Trunks leave the channel on Metal5 through the lower row: PD and VBG at the
+# left end, the supplies, NTAIL and VCAS between the replica and M1.
+set trunk [dict create]
+set trunkX 1.0
+foreach net {PD VBG} {
+    dict set trunk $net $trunkX
+    set trunkX [expr {$trunkX - 2.0}]
 }
-set exitRight [expr {[dict get $mrep right] + 1.5}]
-foreach net {VCAS NTAIL} {
-    pin $net 5 $exitRight -20.0 exit
-    set exitRight [expr {$exitRight + 1.0}]
+set trunkX [expr {[dict get $mrep right] + 1.5}]
+foreach net {VSS VDD NTAIL VCAS} {
+    dict set trunk $net $trunkX
+    set trunkX [expr {$trunkX + 1.0}]
 }
+set m1X [expr {$trunkX + 2.5}]
+
+proc trunk {net y} {
+    pin $net 5 [dict get $::trunk $net] $y exit
+}
+
+
+# ==============================================================================
+# Cascode
+# ==============================================================================
+# M1 is one row of fingers in line with its replica MREP, gates on top. M2
+# sits below in pieces spread along M1, gates at the bottom. The drain strips
+# of M1 and the source strips of M2 meet on one Metal1 and Metal2 bar, D1.
+
+set m1 [mos M1 nmos $m1X [expr {$lowerY - 0.18}] [size M1 w] [size M1 l] [size M1 nf] top \
+    {SRC D1} D1 GATE "" {busheight 0.8 busext 0 gateheight 1.2}]
+set m1Left  [dict get $m1 xa]
+set m1Right [dict get $m1 xe]
+set center  [expr {($m1Left + $m1Right) / 2}]
+lassign [dict get $m1 bus] - d1Bottom d1Right d1Top
+
+# D1 bar doubled on Metal2, source strap doubled on Metal3 and Metal4
+rect via1 [expr {$m1Left + 0.2}] [expr {$d1Bottom + 0.15}] [expr {$d1Right - 0.2}] [expr {$d1Top - 0.15}]
+rect m2 $m1Left [expr {$d1Bottom + 0.1}] $d1Right [expr {$d1Top - 0.1}]
+stack [expr {$m1Left + 0.3}] [expr {$lowerY + 0.25}] [expr {$m1Right - 0.3}] [expr {$lowerY + 1.75}] 2 4
+
+set pieces [size M2 pieces]
+set m2Fingers [expr {[size M2 nf] / $pieces}]
+set m2Width [expr {$m2Fingers * ([size M2 l] + 0.38) + 0.3}]
+set m2Bottom [expr {$lowerY - 3.3}]
+set ldStacks {}
+for {set i 0} {$i < $pieces} {incr i} {
+    set middle [expr {$m1Left + ($i + 0.5) * ($m1Right - $m1Left) / $pieces}]
+    set x [expr {$middle - $m2Width / 2}]
+    set piece [mos M2_$i nmos $x [expr {$m2Bottom - 0.37}] [size M2 w] [size M2 l] $m2Fingers bot \
+        {D1 LD} D1 VCAS "" {busheight 0.8 busext 0}]
+    stack [expr {$x + 0.4}] [expr {$m2Bottom + 0.4}] [expr {$x + $m2Width - 0.4}] [expr {$m2Bottom + 1.6}] 2 6
+    lappend ldStacks $middle
+}
+lassign [dict get $piece gate] vcasBottom vcasTop
+
+# LD strap on TopMetal1 over the pieces
+set ldLeft  [expr {[lindex $ldStacks 0] - $m2Width / 2 + 0.08}]
+set ldRight [expr {[lindex $ldStacks end] + $m2Width / 2 - 0.08}]
+rect m6 $ldLeft [expr {$m2Bottom + 0.08}] $ldRight [expr {$m2Bottom + 1.92}]
+
+# VCAS bar under the pieces, fed by its trunk
+set vcasX [dict get $trunk VCAS]
+rect m1 [expr {$vcasX - 0.55}] $vcasBottom [expr {[lindex $ldStacks end] + $m2Width / 2 - 0.3}] $vcasTop
+set vcasY [expr {($vcasBottom + $vcasTop) / 2}]
+rect m1 [expr {$vcasX - 0.55}] [expr {$vcasY - 0.55}] [expr {$vcasX + 0.55}] [expr {$vcasY + 0.55}]
+stack [expr {$vcasX - 0.5}] [expr {$vcasY - 0.5}] [expr {$vcasX + 0.5}] [expr {$vcasY + 0.5}] 1 6
+trunk VCAS $vcasY
+
+# substrate tie of the cascode
+set cascodeTie [expr {$vcasBottom - 1.0}]
+ptap $m1Left $cascodeTie $m1Right [expr {$cascodeTie + 0.4}]
+
+# GATE and SRC pads above M1
+lassign [dict get $m1 gate] gateBottom gateTop
+set padY [expr {$gateTop + 4.0}]
+stack [expr {$center + 3.0}] [expr {$gateBottom + 0.2}] [expr {$center + 7.0}] [expr {$gateTop - 0.2}] 1 6
+rect m6 [expr {$center + 3.0}] [expr {$gateBottom}] [expr {$center + 7.0}] [expr {$padY + 1.0}]
+pad [expr {$center + 2.0}] $padY GATE
+stack [expr {$center - 7.0}] [expr {$lowerY + 0.7}] [expr {$center - 3.0}] [expr {$lowerY + 1.6}] 4 6
+rect m6 [expr {$center - 7.0}] [expr {$lowerY + 0.4}] [expr {$center - 3.0}] [expr {$padY + 1.0}]
+pad [expr {$center - 22.0}] $padY SRC
+
+# ==============================================================================
+# Load and follower
+# ==============================================================================
+# Cc hangs below the middle of the M2 pieces, the LD pad beside it, so that LD
+# is the TopMetal1 strap, the MIM top plate and the pad and little else.
+
+set strapY  -138.0
+set vddY    -62.0
+
+# Cc, LD pad, LR pad and RL
+set ccSide [size CC side]
+set ccTop  -2.5
+set cc [mim CC [expr {$center - ($ccSide + 1.2) / 2}] [expr {$ccTop - $ccSide - 1.2}] $ccSide]
+lassign [dict get $cc top] ctx1 cty1 ctx2 cty2
+lassign [dict get $cc bottom] cbx1 cby1 cbx2 cby2
+rect m6 [expr {$center - 3.0}] [expr {$cty2 - 1.0}] [expr {$center + 3.0}] [expr {$m2Bottom + 1.0}]
+
+set ldPadX [expr {$cbx1 - 24.0}]
+pad $ldPadX [expr {$ccTop - 20.8}] LD
+rect m6 [expr {$ldPadX + 19.0}] [expr {$ccTop - 16.0}] [expr {$ctx1 + 1.0}] [expr {$ccTop - 6.0}]
+
+set lrPadY [expr {$ccTop - 45.8}]
+pad $ldPadX $lrPadY LR
+set rlY [expr {$lrPadY - 10.0 - [size RL l]}]
+set rl [res RL $ldPadX $rlY [size RL w] [size RL l] VDD LR]
+lassign [dict get $rl top] h1 h2
+rect m1 [expr {$ldPadX + 0.02}] $h1 [expr {$ldPadX + [size RL w] - 0.02}] [expr {$h2 + 2.0}]
+stack [expr {$ldPadX + 2.0}] [expr {$h2 + 0.9}] [expr {$ldPadX + 18.0}] [expr {$h2 + 1.8}] 1 6
+rect m6 [expr {$ldPadX + 2.0}] [expr {$h2 + 0.6}] [expr {$ldPadX + 18.0}] [expr {$lrPadY + 1.0}]
+lassign [dict get $rl bottom] h1 h2
+rect m1 [expr {$ldPadX + 0.02}] [expr {$h1 - 2.8}] [expr {$ldPadX + [size RL w] - 0.02}] $h2
+stack [expr {$ldPadX + 4.0}] [expr {$h1 - 2.6}] [expr {$ldPadX + 20.0}] [expr {$h1 - 0.6}] 1 7
+
+# MF, its gate on the Cc bottom plate and RB, its drain on the VDD strap
+set fx [expr {$center + 22.0}]
+set mf [mos MF nmos $fx -26.0 [size MF w] [size MF l] [size MF nf] top {FS VDD} FS FG "" {busheight 1.2}]
+lassign [dict get $mf bus] bx1 by1 bx2 by2
+stack [expr {$bx1 + 0.2}] [expr {$by1 + 0.25}] [expr {$bx2 - 0.1}] [expr {$by2 - 0.25}] 1 6
+set mfRight [dict get $mf xe]
+stack [expr {$fx + 0.3}] -23.0 [expr {$mfRight - 0.3}] -17.0 2 7
+lassign [dict get $mf gate] g1 g2
+stack [expr {$fx + 0.5}] [expr {$g1 + 0.1}] [expr {$mfRight - 0.5}] [expr {$g2 - 0.1}] 1 5
+rect m5 $cbx2 [expr {$g1 - 0.05}] [expr {$mfRight - 0.45}] [expr {$g2 + 1.2}]
+
+set rbX [expr {$center + 17.5}]
+set rb [res RB $rbX [expr {$g2 - 1.5 - [size RB l] - 0.86}] [size RB w] [size RB l] VDD FG]
+lassign [dict get $rb top] h1 h2
+rect m1 [expr {$rbX + 0.02}] $h1 [expr {$rbX + 0.98}] [expr {$h2 + 1.6}]
+stack [expr {$rbX + 0.1}] [expr {$h2 + 0.8}] [expr {$rbX + 0.9}] [expr {$h2 + 1.5}] 1 5
+rect m5 $cbx2 [expr {$h2 + 0.75}] [expr {$rbX + 1.0}] [expr {$g2 + 1.2}]
+lassign [dict get $rb bottom] h1 h2
+rect m1 [expr {$rbX - 0.5}] [expr {$h1 - 2.6}] [expr {$rbX + 1.5}] $h2
+stack [expr {$rbX - 0.5}] [expr {$h1 - 2.6}] [expr {$rbX + 1.5}] [expr {$h1 - 0.6}] 1 7
+rect m7 [expr {$rbX - 0.5}] [expr {$vddY - 2.0}] [expr {$rbX + 1.5}] [expr {$h1 - 0.6}]
+
+# VDD strap on TopMetal2 from the pad to RL, RB and MF
+set vddPadX 244.0
+pad $vddPadX [expr {$vddY - 10.0}] VDD
+rect m7 [expr {$vddPadX + 19.0}] [expr {$vddY - 2.0}] [expr {$fx + 4.4}] [expr {$vddY + 2.0}]
+rect m7 [expr {$fx - 0.6}] [expr {$vddY - 2.0}] [expr {$fx + 4.4}] -16.5
+
+# MT with its own tie, FS on TopMetal1 to Cout
+set mt [mos MT nmos $fx -34.2 [size MT w] [size MT l] [size MT nf] top {VSS FS} VSS TG "" {}]
+set mtRight [dict get $mt xe]
+lassign [dict get $mt bus] bx1 by1 bx2 by2
+set mtTie [expr {$by1 - 1.0}]
+ptap [expr {$bx1 + 0.3}] $mtTie $mtRight [expr {$mtTie + 0.4}]
+rect m1 $bx1 [expr {$mtTie + 0.2}] $bx2 $by2
+lassign [dict get $mt tracks] - track
+lassign $track t1 t2
+stack [expr {$fx + 1.0}] [expr {$t1 + 0.25}] [expr {$mtRight - 5.0}] [expr {$t2 - 0.25}] 2 6
+lassign [dict get $mf bus] - mfBus1
+rect m6 [expr {$fx + 0.5}] [expr {$t1}] [expr {$fx + 3.5}] [expr {$mfBus1 + 0.3}]
+
+set coutSide [size COUT side]
+set coutX [expr {$mtRight + 3.5}]
+set cout [mim COUT $coutX [expr {-1.5 - $coutSide - 1.2}] $coutSide]
+lassign [dict get $cout top] otx1 oty1 otx2 oty2
+lassign [dict get $cout bottom] obx1 oby1 obx2 oby2
+rect m6 [expr {$mtRight - 6.0}] [expr {$t1 - 0.2}] [expr {$otx1 + 1.5}] [expr {$t2 + 2.5}]
+
+# RFOUT pad off the Cout bottom plate
+set rfoutY -36.0
+rect m5 [expr {$obx2 - 1.0}] [expr {$rfoutY + 2.0}] [expr {$obx2 + 5.0}] [expr {$rfoutY + 10.0}]
+via 5 [expr {$obx2 + 1.5}] [expr {$rfoutY + 2.5}] [expr {$obx2 + 4.5}] [expr {$rfoutY + 9.5}]
+rect m6 [expr {$obx2 + 1.2}] [expr {$rfoutY + 2.2}] [expr {$obx2 + 8.0}] [expr {$rfoutY + 9.8}]
+pad [expr {$obx2 + 7.0}] $rfoutY RFOUT
+
+# CT under MT, its top plate reached from the gate bar's end on Metal5
+set ctSide [size CT side]
+set ct [mim CT $fx [expr {$mtTie - 3.0 - $ctSide - 1.2}] $ctSide]
+lassign [dict get $ct top] ttx1 tty1 ttx2 tty2
+lassign [dict get $ct bottom] tbx1 tby1 tbx2 tby2
+lassign [dict get $mt gate] g1 g2
+set tgX [expr {$mtRight - 2.4}]
+stack $tgX [expr {$g1 + 0.1}] [expr {$tgX + 1.8}] [expr {$g2 - 0.1}] 1 5
+rect m5 $tgX [expr {$g1 + 0.1}] [expr {$tgX + 1.8}] [expr {$tby2 + 1.0}]
+via 5 $tgX [expr {$tby2 + 0.7}] [expr {$tgX + 1.8}] [expr {$tby2 + 1.7}]
+rect m6 [expr {$tgX - 0.32}] [expr {$tty2 - 1.0}] [expr {$tgX + 2.12}] [expr {$tby2 + 2.02}]
+rect m5 [expr {$fx + 1.95}] [expr {$mtTie + 0.2}] [expr {$fx + 12.05}] [expr {$tby2 - 0.5}]
+stack [expr {$fx + 2.0}] [expr {$mtTie + 0.0}] [expr {$fx + 12.0}] [expr {$mtTie + 0.4}] 1 5
+rect m5 [expr {$fx + 2.0}] $strapY [expr {$fx + 12.0}] [expr {$tby1 + 0.5}]
+
+# RT beside CT, NTAIL on Metal4 from its trunk
+set rtX [expr {$tbx2 + 3.0}]
+set rtY [expr {$oby1 - 4.0 - [size RT l] - 0.86}]
+set rt [res RT $rtX $rtY [size RT w] [size RT l] NTAIL TG]
+lassign [dict get $rt top] h1 h2
+rect m1 [expr {$rtX + 0.02}] $h1 [expr {$rtX + 0.98}] [expr {$h2 + 1.6}]
+stack [expr {$rtX + 0.1}] [expr {$h2 + 0.7}] [expr {$rtX + 0.9}] [expr {$h2 + 1.5}] 1 6
+rect m6 [expr {$ttx2 - 1.0}] [expr {$h2 + 0.3}] [expr {$rtX + 1.3}] [expr {$h2 + 1.94}]
+lassign [dict get $rt bottom] h1 h2
+set ntailY [expr {$h1 - 2.0}]
+rect m1 [expr {$rtX + 0.02}] [expr {$ntailY - 0.3}] [expr {$rtX + 0.98}] $h2
+stack [expr {$rtX + 0.1}] [expr {$ntailY - 0.2}] [expr {$rtX + 0.9}] [expr {$ntailY + 0.4}] 1 4
+set ntailX [dict get $trunk NTAIL]
+rect m4 [expr {$ntailX - 0.5}] [expr {$ntailY - 0.25}] [expr {$rtX + 0.95}] [expr {$ntailY + 0.45}]
+rect via4 [expr {$ntailX - 0.1}] [expr {$ntailY - 0.15}] [expr {$ntailX + 0.1}] [expr {$ntailY + 0.35}]
+trunk NTAIL [expr {$ntailY + 0.1}]
+
+# VDD trunk to the strap, VSS trunk to CCAS and the strap, cascode tie to the strap
+set vddX [dict get $trunk VDD]
+via 5 [expr {$vddX - 0.5}] [expr {$vddY - 0.5}] [expr {$vddX + 0.5}] [expr {$vddY + 0.5}]
+rect m6 [expr {$vddPadX + 19.0}] [expr {$vddY - 1.0}] [expr {$vddX + 0.82}] [expr {$vddY + 1.0}]
+via 6 [expr {$vddPadX + 20.0}] [expr {$vddY - 1.0}] [expr {$vddPadX + 22.0}] [expr {$vddY + 1.0}]
+trunk VDD $vddY
+
+set vssX [dict get $trunk VSS]
+trunk VSS [expr {$strapY + 2.0}]
+set tieX [expr {$m1Left + 0.5}]
+stack $tieX [expr {$cascodeTie + 0.05}] [expr {$tieX + 1.0}] [expr {$cascodeTie + 0.35}] 1 5
+rect m5 $tieX $strapY [expr {$tieX + 1.0}] [expr {$cascodeTie + 0.4}]
+
+# ==============================================================================
+# Bypass and ladder capacitors, pads
+# ==============================================================================
+
+# CCAS beside the supply trunks, top plate to the VCAS stack, bottom plate
+# merged with the VSS trunk
+set ccasSide [size CCAS side]
+set ccasX [expr {$vssX - 3.5 - $ccasSide - 1.2}]
+set ccas [mim CCAS $ccasX [expr {-2.5 - $ccasSide - 1.2}] $ccasSide]
+lassign [dict get $ccas top] x1 y1 x2 y2
+rect m6 [expr {$x2 - 3.0}] [expr {$y2 - 1.0}] [expr {$vcasX + 0.82}] [expr {$vcasY + 0.82}]
+rect m5 [expr {$ccasX + $ccasSide + 1.0}] -30.0 [expr {$vssX + 0.15}] -10.0
+
+# VBG filter, four MIMs in a square with joined plates
+set filtSide [size CFILT side]
+set filtStep [expr {$filtSide + 1.2 + 3.0}]
+set filtX 100.0
+set filtY [expr {-2.5 - 2 * $filtStep + 3.0}]
+foreach {name i j} {CFILT1 0 0 CFILT2 1 0 CFILT3 0 1 CFILT4 1 1} {
+    mim $name [expr {$filtX + $i * $filtStep}] [expr {$filtY + $j * $filtStep}] $filtSide
+}
+set filtEnd [expr {$filtX + 2 * $filtStep - 3.0}]
+set filtMid [expr {$filtX + $filtStep - 3.0}]
+set filtMidY [expr {$filtY + $filtStep - 3.0}]
+foreach offset {20.0 40.0} {
+    rect m6 [expr {$filtMid - 1.0}] [expr {$filtY + $offset}] [expr {$filtMid + 4.0}] [expr {$filtY + $offset + 6.0}]
+    rect m6 [expr {$filtMid - 1.0}] [expr {$filtY + $filtStep + $offset}] [expr {$filtMid + 4.0}] [expr {$filtY + $filtStep + $offset + 6.0}]
+    rect m6 [expr {$filtX + $offset}] [expr {$filtMidY - 1.0}] [expr {$filtX + $offset + 6.0}] [expr {$filtMidY + 4.0}]
+    rect m6 [expr {$filtX + $filtStep + $offset}] [expr {$filtMidY - 1.0}] [expr {$filtX + $filtStep + $offset + 6.0}] [expr {$filtMidY + 4.0}]
+    rect m5 $filtMid [expr {$filtY + $offset + 8.0}] [expr {$filtMid + 3.0}] [expr {$filtY + $offset + 12.0}]
+    rect m5 $filtMid [expr {$filtY + $filtStep + $offset + 8.0}] [expr {$filtMid + 3.0}] [expr {$filtY + $filtStep + $offset + 12.0}]
+    rect m5 [expr {$filtX + $offset + 8.0}] $filtMidY [expr {$filtX + $offset + 12.0}] [expr {$filtMidY + 3.0}]
+    rect m5 [expr {$filtX + $filtStep + $offset + 8.0}] $filtMidY [expr {$filtX + $filtStep + $offset + 12.0}] [expr {$filtMidY + 3.0}]
+}
+rect m5 $filtX $strapY $filtEnd $filtY
+
+# VBG pad beside the filter, fed on Metal4 from its trunk
+set vbgPadX [expr {$filtX - 22.0}]
+pad $vbgPadX -27.0 VBG
+rect m6 [expr {$vbgPadX + 19.0}] -20.0 [expr {$filtX + 2.0}] -14.0
+set vbgX [dict get $trunk VBG]
+set vbgY -1.15
+rect m4 [expr {$vbgX - 0.4}] [expr {$vbgY - 0.35}] [expr {$vbgPadX + 11.0}] [expr {$vbgY + 0.35}]
+rect via4 [expr {$vbgX - 0.1}] [expr {$vbgY - 0.25}] [expr {$vbgX + 0.1}] [expr {$vbgY + 0.25}]
+trunk VBG $vbgY
+stack [expr {$vbgPadX + 9.0}] [expr {$vbgY - 0.5}] [expr {$vbgPadX + 10.5}] [expr {$vbgY + 0.5}] 4 6
+rect m6 [expr {$vbgPadX + 8.5}] [expr {$vbgY + 0.5}] [expr {$vbgPadX + 11.0}] -8.0
+
+# C1 between the RFIN and LN1 pads
+set c1Side [size C1 side]
+set c1 [mim C1 28.0 [expr {-3.5 - $c1Side - 1.2}] $c1Side]
+lassign [dict get $c1 top] x1 y1 x2 y2
+lassign [dict get $c1 bottom] bx1 by1 bx2 by2
+pad 5.0 -27.0 RFIN
+rect m5 23.5 [expr {$by1 + 4.0}] [expr {$bx1 + 1.0}] [expr {$by1 + 12.0}]
+via 5 23.8 [expr {$by1 + 4.3}] 25.3 [expr {$by1 + 11.7}]
+pad [expr {$bx2 + 4.0}] -27.0 LN1
+rect m6 [expr {$x2 - 1.0}] -20.0 [expr {$bx2 + 5.0}] -12.0
+
+# Cp and the three X2 pads
+set cpSide [size CP side]
+set cp [mim CP 28.0 [expr {-37.0 - $cpSide - 1.2}] $cpSide]
+lassign [dict get $cp top] x1 y1 x2 y2
+lassign [dict get $cp bottom] bx1 by1 bx2 by2
+pad 5.0 -57.0 X2
+pad [expr {$bx2 + 4.0}] -57.0
+pad 5.0 -87.0
+rect m6 24.0 -50.0 [expr {$x1 + 1.0}] -44.0
+rect m6 [expr {$x2 - 1.0}] -50.0 [expr {$bx2 + 5.0}] -44.0
+rect m6 10.0 -68.0 20.0 -56.0
+rect m5 [expr {$bx1 + 6.0}] $strapY [expr {$bx1 + 10.0}] [expr {$by1 + 1.0}]
+
+# PD and VSS pads
+pad 5.0 -117.0 PD
+set pdX [dict get $trunk PD]
+via 5 [expr {$pdX - 0.5}] -108.0 [expr {$pdX + 0.5}] -107.0
+rect m6 [expr {$pdX - 0.82}] -108.32 6.0 -106.68
+trunk PD -107.5
+set vssPadX 52.0
+pad $vssPadX -117.0 VSS
+via 5 [expr {$vssPadX + 2.0}] -115.0 [expr {$vssPadX + 18.0}] -99.0
+rect m5 [expr {$vssPadX + 2.0}] $strapY [expr {$vssPadX + 18.0}] -115.0
+
+# VSS strap on Metal5 along the bottom
+rect m5 3.0 $strapY [expr {$fx + 12.0}] [expr {$strapY + 4.0}]
+
 set bias [channel $channelY $tracks]
+
+# ==============================================================================
+# Ports and output
+# ==============================================================================
+
+foreach {net x y} $labels {
+    terminal $net m7 $x $y
+}
+gds write build/layout/lna_core_magic.gds
+quit -noprompt
