@@ -60,6 +60,35 @@ plots:
 	tclsh scripts/plots.tcl build/signoff/lna doc/img
 
 # ------------------------------------------------------------------------------
+# Sweeps outside CI
+# ------------------------------------------------------------------------------
+# Each writes a table into doc/records/, misses included, from its own folder
+# under build/sweeps/.
+
+CROSSINGS := ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff_wcs_cold,ff_wcs_hot_lv,tt_lv,tt_hv,sf_hot_lv,fs_hot_lv,sf_cold_hv,fs_cold_hv
+SWEEP     := signoff sim -j 4
+RECORD    := tclsh scripts/record.tcl
+
+.PHONY: sweeps crossings mismatch ll-sweep
+
+sweeps: crossings mismatch ll-sweep
+
+crossings: netlists
+	-$(SWEEP) sweeps/crossings.toml sp noise power startup --corner $(CROSSINGS) --samples 0 --out build/sweeps/crossings
+	@mkdir -p doc/records
+	$(RECORD) build/sweeps/crossings "Crossings of the corner ranges" cascode_ma supply_ma pd_current_ua > doc/records/crossings.md
+
+mismatch: netlists
+	-$(SWEEP) $(CONFIG) sp noise power --corner ss_hot --samples 10 --out build/sweeps/mismatch
+	@mkdir -p doc/records
+	$(RECORD) build/sweeps/mismatch "Ten mismatch samples at ss_hot" > doc/records/mismatch_ss_hot.md
+
+ll-sweep: netlists
+	-$(SWEEP) $(CONFIG) sp noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ll=1.84n,2.3n,2.76n --out build/sweeps/ll
+	@mkdir -p doc/records
+	$(RECORD) build/sweeps/ll "LL at 0.8, 1.0 and 1.2 times 2.3 nH" > doc/records/ll_sweep.md
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 

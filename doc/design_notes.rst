@@ -158,3 +158,79 @@ tone the error control keeps the step near 4 ps by itself. The gain is read
 over 2.05 to 2.1 us (325 periods). The run takes 20 s of analysis time a
 corner, and the gain moved by 0.006 dB (``signoff sim``, tran at tt and
 ss_hot).
+
+12. MIM bottom plates in the wire loads
+=======================================
+
+cap_cmim models the MIM alone. Its Metal5 bottom plate adds 7.136 aF/um2
+and 27.53 aF/um of edge to the substrate, about 19 fF for Cc (44 um) on the
+follower's gate and 32 fF for Cout (60 um) on the follower's source. With
+the plates of C1, Cc and Cout added to the wire loads, and the plates of the
+bypass and shunt MIMs put on VSS (CPGATE's on VDD), the first circuit lost
+1.4 to 1.5 dB at 10.6 GHz (``signoff sim``, sp, noise and power at the four
+corners): least S21 8.07 dB at tt, 5.38 dB at ss_hot, 7.04 dB at ss_cold and
+10.13 dB at ff_cold, all at 10.6 GHz. NF, S11 and S22 moved by 0.1 dB or
+less. The wire loads now live in ``spice/wire_loads.spice``, which only the
+undrawn schematic includes.
+
+13. S21, fourth attempt: a change of design
+===========================================
+
+Three retunes of the first circuit had failed (notes 6 to 8), so the design
+was changed where M1, the follower and LD had lost gain at ss_hot:
+
+* VCAS is tied to VDD through the power-down switch MPCAS. MCAS and RCAS
+  are gone. M1's drain rose by 40 mV at ss_hot and ss_cold.
+* The current is split 7.0 mA in the cascode and 5 mA in the follower (8.7
+  and 3.75 mA before). M2 is 90 um, RL 30 um wide (about 45 ohm), LL
+  2.3 nH and Ls 0.28 nH, with the ladder synthesised again.
+* Cc is 1.4 pF with its bottom plate on the follower's gate (10 fF), and
+  MF 70 um in 10 um fingers.
+* The follower's tail comes from a loop of its own, a weak-inversion beta
+  multiplier (MFREF1 and MFREF8, K = 8, RFREF 5.2 kohm) whose current is
+  PTAT over R. MPINJ feeds it about 1 uA from the main loop, so it cannot
+  rest at zero current. The main reference followed M1's threshold and gave
+  the follower 20% less current at ss_hot than at tt.
+* Pads are estimated at 5 fF each (a 20 um TopMetal2 pad extracts to 4.9 fF)
+  and LD's wiring at 10 fF.
+
+The steps, each run with ``signoff sim`` (sp and power at the four corners,
+schematic with the plates), are given below as least S21 at ss_hot and S22
+at ff_cold, the two figures that traded against each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - S21 at ss_hot (dB)
+     - S22 at ff_cold (dB)
+   * - VCAS = VDD, split, M2 80 um, MF 85 um, tail from the main reference
+     - 7.75
+     - -6.75
+   * - tail from the PTAT loop, RL 39 um wide
+     - 7.91
+     - -7.74
+   * - RL 30 um wide
+     - 8.02
+     - -8.08
+   * - LL 2.3 nH
+     - 8.16
+     - -8.09
+   * - MF 70 um in 7 fingers
+     - 8.12
+     - -8.71
+   * - M2 90 um, tail mirror 84 um at L 1 um (this design)
+     - 8.10
+     - -8.41
+
+M2 at 80 um left M1's drain at 0.201 V at ss_cold, so it went to 90 um.
+Two trials failed: a beta multiplier at L 0.13 um for the follower (its gm
+fell 24% at ss_hot, because the threshold shift dominates at that length,
+``ngspice`` deck of the loop with MF alone), and the tail MT at L 0.5 um
+(S22 -7.40 dB at ff_hot_hv, from the larger drain junction at the output).
+
+Result (``signoff run``, schematic with estimates): least S21 10.13 dB at
+tt, 8.10 dB at ss_hot, 8.98 dB at ss_cold and 11.13 dB at ff_cold. NF is
+4.96 dB at worst (ss_hot), S11 -6.82 dB, S22 -8.41 dB (ff_cold), power
+14.52 mW at tt. M1's drain is 0.218 V at ss_cold. Every transistor row is
+met at the four corners, with 0.1 dB of margin on S21.
