@@ -9,9 +9,13 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it.
 They worked concrete cases by hand and with small nodal models of the ladder.
 A second review read the plan and the specification again and added case S1.
-The table below gives each finding, its severity, the fix and the test or run
-that covers it, with what that run showed. Figures are from the schematic,
-from ``signoff run signoff/lna.toml`` unless a row names another run.
+The first circuit was then measured by a review of its own (cases C1 to C8),
+and the change of design that followed (design note 13) was read by one more
+reviewer, given only the specification and the changed plan, whose cases are
+D1 to D7. The table below gives each finding, its severity, the fix and the
+test or run that covers it, with what that run showed. Figures are from the
+schematic with estimated wire loads, from ``signoff run signoff/lna.toml``
+unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +131,110 @@ from ``signoff run signoff/lna.toml`` unless a row names another run.
        reference off at ss_cold, where it reads 99.9999%. At the other
        corners leakage starts the loop within the 100 us ramp, so they alone
        would not catch it.
+   * - C1
+     - S21 of 6.91 dB at ss_hot in the first circuit: M1 at the edge of
+       triode, follower loss of 7.4 dB, 187 fF at LD.
+     - high
+     - A change of design (design note 13): VCAS tied to VDD, the current
+       split 7 mA / 5 mA, M2 at 90 um, Cc at 1.4 pF, a follower bias of its
+       own, pads estimated at 5 fF.
+     - sp bench, row s21_band: 10.13 dB at tt, 8.10 dB at ss_hot, 8.98 dB at
+       ss_cold, 11.13 dB at ff_cold, met. power bench, row m1_drain:
+       0.258 V at ss_hot and 0.218 V at ss_cold, met.
+   * - C2
+     - MIM bottom plates that cap_cmim leaves out: about 20 fF at LD from Cc.
+     - high
+     - Every signal-path MIM's plate is in ``spice/wire_loads.spice``; Cc's
+       plate faces the follower's gate and is 10 fF at 1.4 pF; bypass and
+       shunt MIMs have their plate on VSS.
+     - ``signoff sim`` at the four corners with the plates added to the first
+       circuit: 5.38 dB at ss_hot (design note 12). The drawn core is
+       extracted with its plates.
+   * - C3
+     - Rows missed at crossings of the specification's ranges.
+     - high
+     - Crossings run with ``make crossings`` (``sweeps/crossings.toml``,
+       14 crossings); misses listed in ``signoff/pending``.
+     - ``doc/records/crossings.md``: S21 7.74 dB at ss with bcs passives and
+       85 C, S22 -7.56 dB at ff, 1.32 V, 85 C and -7.83 dB at 1.08 V, M1's
+       drain 0.195 V at ss with bcs passives and -40 C. Not mended; listed.
+   * - C4
+     - Power-down current understated at the CI corners.
+     - medium
+     - The datasheet gives the current at ff, 1.32 V, 85 C.
+     - ``make crossings``, power bench at ff_hot_hv: 2.9 uA (0.016 uA at tt,
+       0.0026 uA at ss_hot, 0.23 uA at ss_cold, 0.087 uA at ff_cold in the
+       sign-off run).
+   * - C5
+     - A smaller M1 fails S11 at 3.1 GHz.
+     - information
+     - M1 kept at 320 um.
+     - none
+   * - C6
+     - IIP3 and P1dB of the transistors for the model's comparison.
+     - information
+     - The model's two-tone run uses -35 dBm a tone or less.
+     - Not built; the model and its rows stand in ``signoff/pending``.
+   * - C7
+     - The follower's bias followed M1's threshold; constant gm needs 22%
+       more current at ss_hot.
+     - high
+     - The tail comes from a PTAT loop (MFREF1, MFREF8, RFREF). At a fixed
+       current the follower's gm moves only 8% over the corners.
+     - sp bench at every corner: S22 -8.41 dB at ff_cold, met. The PTAT law
+       overshoots at fast and hot crossings (case D1).
+   * - C8
+     - The last half decibel needs a compact LD and the extraction fed back.
+     - high
+     - Pads at 5 fF and LD wiring at 10 fF in the estimate; the drawn core
+       keeps M2's drain, Cc and the LD pad side by side.
+     - ``signoff run signoff/lna.toml`` on the extracted core.
+   * - D1
+     - S22 at fast corners: the PTAT loop gives the follower 7.1 mA at ff,
+       1.32 V, 85 C, bcs (-6.9 dB in the reviewer's deck); a flat current
+       fails ff_cold instead.
+     - high
+     - Not mended. A series rppd at the output cured S22 but cost 0.6 dB of
+       S21 at every corner (``signoff sim``, sp at seven corners, 5 ohm:
+       7.46 dB at ss_hot).
+     - ``make crossings``: S22 -7.56 dB at ff_hot_hv, listed in
+       ``signoff/pending``.
+   * - D2
+     - The follower current falls to 2.8 mA at ss, -40 C, costing 0.7 dB.
+     - medium
+     - Accepted: ss_cold keeps its margin.
+     - sp bench at ss_cold: 8.98 dB, met.
+   * - D3
+     - RL, 30 um wide, is 45.7 ohm, not the plan's 38 ohm.
+     - medium
+     - The plan's figure was wrong; 45 ohm is the value chosen (design note
+       13), and LD stays at 0.70 V or more.
+     - power bench, row ld_headroom: 0.70 V at ss_cold, met.
+   * - D4
+     - M2 close to triode at ff, 85 C, wcs passives (13 mV of margin in the
+       reviewer's deck).
+     - medium
+     - Not changed. S21 is met at that crossing.
+     - ``make crossings`` at ff_wcs_hot: S21 8.76 dB, LD 0.92 V, met. No row
+       reads M2's margin, because device values are not probed on the
+       extracted netlist.
+   * - D5
+     - M1's drain under 0.2 V at ss, -40 C with a higher cascode current.
+     - medium
+     - M2 at 90 um.
+     - Row m1_drain: 0.218 V at ss_cold, met. 0.195 V at ss with bcs
+       passives (crossing), listed in ``signoff/pending``.
+   * - D6
+     - The single-finger tail diode MTAIL gives 3.2% sigma of tail current.
+     - low
+     - Not changed.
+     - Ten mismatch samples at tt: S21 9.93 dB least, power 15.35 mW at
+       most, met. At ss_hot (``make mismatch``) one sample of ten gives
+       7.90 dB.
+   * - D7
+     - Power-down current decays slowly without a pull-down on NTAIL.
+     - low
+     - MOFFT pulls NTAIL to VSS in power-down (present in the design, not in
+       the changed plan).
+     - power bench reads the supply current 6 us after PD rises: 0.016 uA at
+       tt.
