@@ -234,3 +234,40 @@ tt, 8.10 dB at ss_hot, 8.98 dB at ss_cold and 11.13 dB at ff_cold. NF is
 4.96 dB at worst (ss_hot), S11 -6.82 dB, S22 -8.41 dB (ff_cold), power
 14.52 mW at tt. M1's drain is 0.218 V at ss_cold. Every transistor row is
 met at the four corners, with 0.1 dB of margin on S21.
+
+14. Crossings and the follower's window
+=======================================
+
+The first crossing run (``make crossings``, schematic with estimates) missed
+four rows: S21 7.74 dB at ss with bcs passives at 85 C, S22 -7.56 dB and
+-7.83 dB at ff, 85 C with bcs passives at 1.32 V and 1.08 V, and M1's drain
+0.195 V at ss with bcs passives at -40 C, where the threshold-difference
+reference gave the cascode 7.6 mA.
+
+To find what the follower's bias can do, its tail diode was fed from an
+ideal source swept from 60 to 120 uA (3.2 to 6.5 mA in MT) at ten corners
+(``signoff sim``, sp, on a copy with the tail mirror removed). S21 of 8 dB
+at ss_hot needs 83 uA or more, and at ff, 1.08 V, 85 C with wcs passives
+95 uA or more. S22 of -8 dB at ff_cold allows 91 uA at most, and at ff,
+85 C with bcs passives about 117 uA. At ss with bcs passives at 85 C no
+current reaches 8 dB (7.74 dB at best, at 110 uA), because RL is 10% low
+there. A current that rises about 10% from -40 to 85 C and does not follow
+the resistor corner would fit every other crossing; every reference on this
+chip is a voltage over an rppd, whose 10% spread moves the current the wrong
+way at both fast and slow corners. A PTAT loop over rppd, as built, gives
+1.4 times its tt current at ff, 85 C with bcs passives.
+
+Two trials on the S22 side failed: a 5 ohm rppd in series with the output
+met S22 everywhere but cost 0.6 dB of S21 at every corner (7.46 dB at
+ss_hot), and a 2.5 ohm one cost 0.3 dB. On the cascode side, a third of the
+replica's current now comes from the PTAT loop (MPREPF), so the cascode
+carries more when hot and less when cold. That brought M1's drain to 0.209 V
+at the cold crossing, met, and left S21 at ss_hot at 8.11 dB. Half from the
+PTAT loop gave M1 more current at ff, 85 C with wcs passives, where M2 then
+nears triode and S21 fell to 7.83 dB.
+
+Result (``make crossings``, doc/records/crossings.md): S21 7.77 dB at ss
+with bcs passives at 85 C and 7.97 dB at ff, 1.08 V, 85 C with wcs passives,
+S22 -7.57 dB and -7.84 dB at ff, 85 C with bcs passives. These stand in
+``signoff/pending``. M1's drain and LD are met at every crossing (0.209 V and
+0.698 V at least).

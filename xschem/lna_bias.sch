@@ -147,7 +147,7 @@ C {lab_pin.sym} 1000 350 0 1 {name=l44 lab=VSS}
 T {2.4 pF bypass} 940 375 0 0 0.2 0.2 {}
 
 T {---- M1 replica and VBG filter ----} 1260 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPREP l=0.5u w=58u ng=29 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 0 0 0 {name=MPREP l=0.5u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1320 -30 1320 -50 {lab=VDD}
 C {lab_pin.sym} 1320 -50 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 1280 0 0 0 {name=l46 lab=PGATE}
@@ -155,8 +155,20 @@ N 1320 30 1320 50 {lab=REPGATE}
 C {lab_pin.sym} 1320 50 0 1 {name=l47 lab=REPGATE}
 N 1320 0 1400 0 {lab=VDD}
 C {lab_pin.sym} 1400 0 0 1 {name=l48 lab=VDD}
-T {29 x 2u/0.5u, about 180 uA
-(7.2 mA in M1 x 4 / 160)} 1240 75 0 0 0.2 0.2 {}
+T {20 x 2u/0.5u, about 125 uA of the
+replica's 180 uA (7 mA in M1 x 4 / 160)} 1240 75 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPREPF l=1u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1580 -30 1580 -50 {lab=VDD}
+C {lab_pin.sym} 1580 -50 0 1 {name=l301 lab=VDD}
+C {lab_pin.sym} 1540 0 0 0 {name=l302 lab=FPGATE}
+N 1580 30 1580 50 {lab=REPGATE}
+C {lab_pin.sym} 1580 50 0 1 {name=l303 lab=REPGATE}
+N 1580 0 1660 0 {lab=VDD}
+C {lab_pin.sym} 1660 0 0 1 {name=l304 lab=VDD}
+T {25 x 2u/1u from the PTAT loop, about 55 uA:
+more cascode current when hot, less when cold,
+which holds M1's drain at ss with bcs at -40 C} 1500 75 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 300 0 0 {name=MCREP l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1320 270 1320 250 {lab=REPGATE}
