@@ -257,9 +257,9 @@ chip is a voltage over an rppd, whose 10% spread moves the current the wrong
 way at both fast and slow corners. A PTAT loop over rppd, as built, gives
 1.4 times its tt current at ff, 85 C with bcs passives.
 
-Two trials on the S22 side failed: a 5 ohm rppd in series with the output
-met S22 everywhere but cost 0.6 dB of S21 at every corner (7.46 dB at
-ss_hot), and a 2.5 ohm one cost 0.3 dB. On the cascode side, a third of the
+Two trials on the S22 side failed, both with the tail 10% up: a 5 ohm rppd (40 um wide, 0.8 um
+long) in series with the output met S22 everywhere but cost 0.6 dB of S21 at
+every corner (7.46 dB at ss_hot), and a 10 ohm one cost 1.3 dB. On the cascode side, a third of the
 replica's current now comes from the PTAT loop (MPREPF), so the cascode
 carries more when hot and less when cold. That brought M1's drain to 0.209 V
 at the cold crossing, met, and left S21 at ss_hot at 8.11 dB. Half from the
