@@ -170,7 +170,7 @@ bypass and shunt MIMs put on VSS (CPGATE's on VDD), the first circuit lost
 1.4 to 1.5 dB at 10.6 GHz (``signoff sim``, sp, noise and power at the four
 corners): least S21 8.07 dB at tt, 5.38 dB at ss_hot, 7.04 dB at ss_cold and
 10.13 dB at ff_cold, all at 10.6 GHz. NF, S11 and S22 moved by 0.1 dB or
-less. The wire loads now live in ``spice/wire_loads.spice``, which only the
+less. The wire loads now live in ``spice/wire_loads_estimated.spice``, which only the
 undrawn schematic includes.
 
 13. S21, fourth attempt: a change of design

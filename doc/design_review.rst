@@ -144,7 +144,7 @@ unless a row names another run.
    * - C2
      - MIM bottom plates that cap_cmim leaves out: about 20 fF at LD from Cc.
      - high
-     - Every signal-path MIM's plate is in ``spice/wire_loads.spice``; Cc's
+     - Every signal-path MIM's plate is in ``spice/wire_loads_estimated.spice``; Cc's
        plate faces the follower's gate and is 10 fF at 1.4 pF; bypass and
        shunt MIMs have their plate on VSS.
      - ``signoff sim`` at the four corners with the plates added to the first

@@ -1,5 +1,5 @@
 * ==============================================================================
-* wire_loads.spice    Estimated wiring, pads and MIM plates of the undrawn core
+* wire_loads_estimated.spice    Estimated wiring, pads and MIM plates
 * ==============================================================================
 * Only the schematic of lna_core uses this file: the extracted core carries
 * its own. Nodes are named by their path under the benches' instance xdut, so
