@@ -23,7 +23,8 @@ set size {
 
     MPREF1   {w 2.0   l 0.5   nf 8}
     MPREF4   {w 2.0   l 0.5   nf 8}
-    MPREP    {w 2.0   l 0.5   nf 29}
+    MPREP    {w 2.0   l 0.5   nf 20}
+    MPREPF   {w 2.0   l 1.0   nf 25}
     MREF1    {w 2.0   l 0.13  nf 2}
     MREF4    {w 2.0   l 2.0   nf 16}
     RREF     {w 2.0   l 28.0}
@@ -194,12 +195,18 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
     }
     set count [llength $nets]
     set result [dict create xa $xa ya $ya xe $xe ye $ye tracks {}]
+    # tracks under 0.39 um may sit 0.21 apart, wider ones 0.24
+    set space 0.24
     if {$count > 0} {
-        set height [expr {($w - 0.14 - ($count - 1) * 0.24) / $count}]
+        set height [expr {($w - 0.14 - ($count - 1) * $space) / $count}]
+        if {$height < 0.39} {
+            set space 0.21
+            set height [expr {($w - 0.14 - ($count - 1) * $space) / $count}]
+        }
     }
     set index 0
     foreach net $nets {
-        set y1 [expr {$ya + 0.07 + $index * ($height + 0.24)}]
+        set y1 [expr {$ya + 0.07 + $index * ($height + $space)}]
         set y2 [expr {$y1 + $height}]
         set first [lsearch -exact $strips $net]
         set stub [expr {$xe + 0.6 + 0.8 * $index}]
@@ -527,7 +534,7 @@ set x [expr {$x + 41.36 + $gap}]
 # mirrors, a dummy pair at each end
 set mirrors {
     MIRA  0.5  PGATE   {NGATE MPREF1 PGATE MPREF4 REPGATE MPREP}
-    MIRB  1.0  FPGATE  {FPGATE MPFREF1 FNGATE MPFREF2 NTAIL MPTAIL}
+    MIRB  1.0  FPGATE  {FPGATE MPFREF1 FNGATE MPFREF2 NTAIL MPTAIL REPGATE MPREPF}
 }
 foreach {name l gate devices} $mirrors {
     lassign [interleave VDD $devices] strips leftover
