@@ -15,7 +15,7 @@ CONFIG   := signoff/lna.toml
 
 LADDER_ARGS := -f1 3.0e9 -f2 11.0e9 -ripple 0.1 -order 3 -r0 50 -ls 0.28e-9
 
-.PHONY: all netlists ladder layout benches plots test clean
+.PHONY: all netlists ladder layout layout-image benches plots test clean
 
 all: netlists benches
 
@@ -51,6 +51,14 @@ build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.tcl spice/ladder.
 	@mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl
 	tclsh layout/extblock.tcl build/layout/lna_core_magic.gds $@
+
+# Datasheet picture, drawn by KLayout with the kit's layer colours.
+
+layout-image: doc/img/layout.png
+
+doc/img/layout.png: build/layout/lna_core.gds layout/render.rb
+	klayout -zz -r layout/render.rb -rd gds=$< \
+	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=$@
 
 build/spice/lna_core.spice: spice/ladder.spice spice/lna_core.spice $(NETLISTS)
 	@mkdir -p build/spice
