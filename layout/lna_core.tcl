@@ -9,7 +9,7 @@
 
 set size {
     M1       {w 2.0   l 0.13  nf 160}
-    M2       {w 2.0   l 0.13  nf 45   pieces 3}
+    M2       {w 2.0   l 0.13  nf 45   pieces 1}
     RL       {w 30.0  l 5.0}
     CCAS     {side 36.0}
 
@@ -680,13 +680,14 @@ pad [expr {$center - 22.0}] $padY SRC
 # ==============================================================================
 # Load and follower
 # ==============================================================================
-# Cc hangs below the middle of the M2 pieces, the LD pad beside it, so that LD
-# is the TopMetal1 strap, the MIM top plate and the pad and little else.
+# Cc hangs below M2 and the LD pad sits on its top plate through TopVia2,
+# shielded from the substrate by the plates, so that LD is the stack over M2,
+# the MIM top plate and the pad and little else.
 
 set strapY  -138.0
 set vddY    -62.0
 
-# Cc, LD pad, LR pad and RL
+# Cc with the LD pad, LR pad and RL
 set ccSide [size CC side]
 set ccTop  -2.5
 set cc [mim CC [expr {$center - ($ccSide + 1.2) / 2}] [expr {$ccTop - $ccSide - 1.2}] $ccSide]
@@ -694,11 +695,10 @@ lassign [dict get $cc top] ctx1 cty1 ctx2 cty2
 lassign [dict get $cc bottom] cbx1 cby1 cbx2 cby2
 rect m6 [expr {$center - 3.0}] [expr {$cty2 - 1.0}] [expr {$center + 3.0}] [expr {$m2Bottom + 1.0}]
 
-set ldPadX [expr {$cbx1 - 24.0}]
-pad $ldPadX [expr {$ccTop - 20.8}] LD
-rect m6 [expr {$ldPadX + 19.0}] [expr {$ccTop - 16.0}] [expr {$ctx1 + 1.0}] [expr {$ccTop - 6.0}]
+pad [expr {$center - 10.0}] [expr {($cby1 + $cby2) / 2 - 10.0}] LD
 
-set lrPadY [expr {$ccTop - 45.8}]
+set ldPadX [expr {$cbx1 - 24.0}]
+set lrPadY [expr {$ccTop - 20.8}]
 pad $ldPadX $lrPadY LR
 set rlY [expr {$lrPadY - 10.0 - [size RL l]}]
 set rl [res RL $ldPadX $rlY [size RL w] [size RL l] VDD LR]
@@ -709,6 +709,7 @@ rect m6 [expr {$ldPadX + 2.0}] [expr {$h2 + 0.6}] [expr {$ldPadX + 18.0}] [expr 
 lassign [dict get $rl bottom] h1 h2
 rect m1 [expr {$ldPadX + 0.02}] [expr {$h1 - 2.8}] [expr {$ldPadX + [size RL w] - 0.02}] $h2
 stack [expr {$ldPadX + 4.0}] [expr {$h1 - 2.6}] [expr {$ldPadX + 20.0}] [expr {$h1 - 0.6}] 1 7
+rect m7 [expr {$ldPadX + 4.0}] [expr {$vddY - 2.0}] [expr {$ldPadX + 20.0}] [expr {$h1 - 0.6}]
 
 # MF, its gate on the Cc bottom plate and RB, its drain on the VDD strap
 set fx [expr {$center + 22.0}]
