@@ -645,14 +645,14 @@ for {set i 0} {$i < $pieces} {incr i} {
     set x [expr {$middle - $m2Width / 2}]
     set piece [mos M2_$i nmos $x [expr {$m2Bottom - 0.37}] [size M2 w] [size M2 l] $m2Fingers bot \
         {D1 LD} D1 VCAS "" {busheight 0.8 busext 0}]
-    stack [expr {$x + 0.4}] [expr {$m2Bottom + 0.4}] [expr {$x + $m2Width - 0.4}] [expr {$m2Bottom + 1.6}] 2 6
+    stack [expr {$middle - 2.0}] [expr {$m2Bottom + 0.4}] [expr {$middle + 2.0}] [expr {$m2Bottom + 1.6}] 2 6
     lappend ldStacks $middle
 }
 lassign [dict get $piece gate] vcasBottom vcasTop
 
-# LD strap on TopMetal1 over the pieces
-set ldLeft  [expr {[lindex $ldStacks 0] - $m2Width / 2 + 0.08}]
-set ldRight [expr {[lindex $ldStacks end] + $m2Width / 2 - 0.08}]
+# LD strap on TopMetal1 between the pieces
+set ldLeft  [expr {[lindex $ldStacks 0] - 2.32}]
+set ldRight [expr {[lindex $ldStacks end] + 2.32}]
 rect m6 $ldLeft [expr {$m2Bottom + 0.08}] $ldRight [expr {$m2Bottom + 1.92}]
 
 # VCAS bar under the pieces, fed by its trunk
@@ -693,7 +693,7 @@ set ccTop  -2.5
 set cc [mim CC [expr {$center - ($ccSide + 1.2) / 2}] [expr {$ccTop - $ccSide - 1.2}] $ccSide]
 lassign [dict get $cc top] ctx1 cty1 ctx2 cty2
 lassign [dict get $cc bottom] cbx1 cby1 cbx2 cby2
-rect m6 [expr {$center - 3.0}] [expr {$cty2 - 1.0}] [expr {$center + 3.0}] [expr {$m2Bottom + 1.0}]
+rect m6 [expr {$center - 1.2}] [expr {$cty2 - 1.0}] [expr {$center + 1.2}] [expr {$m2Bottom + 1.0}]
 
 pad [expr {$center - 10.0}] [expr {($cby1 + $cby2) / 2 - 10.0}] LD
 
