@@ -630,11 +630,11 @@ set m1Right [dict get $m1 xe]
 set center  [expr {($m1Left + $m1Right) / 2}]
 lassign [dict get $m1 bus] - d1Bottom d1Right d1Top
 
-# D1 bar doubled on Metal2, source strap doubled on Metal3 and Metal4
-rect via1 [expr {$m1Left + 0.2}] [expr {$d1Bottom + 0.15}] [expr {$d1Right - 0.2}] [expr {$d1Top - 0.15}]
-rect m2 $m1Left [expr {$d1Bottom + 0.1}] $d1Right [expr {$d1Top - 0.1}]
+# source strap doubled on Metal3 and Metal4
 stack [expr {$m1Left + 0.3}] [expr {$lowerY + 0.25}] [expr {$m1Right - 0.3}] [expr {$lowerY + 1.75}] 2 4
 
+# D1 bar doubled on Metal2 between the pieces, but not over them, where it
+# would only couple to LD
 set pieces [size M2 pieces]
 set m2Fingers [expr {[size M2 nf] / $pieces}]
 set m2Width [expr {$m2Fingers * ([size M2 l] + 0.38) + 0.3}]
@@ -649,6 +649,15 @@ for {set i 0} {$i < $pieces} {incr i} {
     lappend ldStacks $middle
 }
 lassign [dict get $piece gate] vcasBottom vcasTop
+set from $m1Left
+foreach middle [concat $ldStacks [expr {$m1Right + $m2Width / 2 + 1.0}]] {
+    set to [expr {min($middle - $m2Width / 2 - 1.0, $d1Right)}]
+    if {$to - $from > 1.0} {
+        rect via1 [expr {$from + 0.2}] [expr {$d1Bottom + 0.15}] [expr {$to - 0.2}] [expr {$d1Top - 0.15}]
+        rect m2 $from [expr {$d1Bottom + 0.1}] $to [expr {$d1Top - 0.1}]
+    }
+    set from [expr {$middle + $m2Width / 2 + 1.0}]
+}
 
 # LD strap on TopMetal1 between the pieces
 set ldLeft  [expr {[lindex $ldStacks 0] - 2.32}]
