@@ -5,58 +5,69 @@
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
-# Widths are per finger (w_total / nf); lengths and MIM sides in um.
+# As in the schematics: MOSFET w is the total width over nf fingers, lengths
+# and MIM sides in um. A device in pieces is drawn as that many equal parts.
 
 set size {
-    M1       {w 2.0   l 0.13  nf 160}
-    M2       {w 2.0   l 0.13  nf 45   pieces 1}
-    RL       {w 30.0  l 5.0}
-    CCAS     {side 36.0}
+    M1         {w 320    l 0.13   nf 160}
+    M2         {w 90     l 0.13   nf 45    pieces 1}
+    RL         {w 30     l 5}
+    CCAS       {side 36}
 
-    CC       {side 30.5}
-    RB       {w 1.0   l 40.0}
-    MF       {w 10.0  l 0.13  nf 7}
-    MT       {w 2.0   l 0.26  nf 54}
-    RT       {w 1.0   l 20.0}
-    CT       {side 36.0}
-    COUT     {side 60.0}
+    CC         {side 30.5}
+    RB         {w 1      l 40}
+    MF         {w 70     l 0.13   nf 7}
+    MT         {w 108    l 0.26   nf 54}
+    RT         {w 1      l 20}
+    CT         {side 36}
+    COUT       {side 60}
 
-    MPREF1   {w 2.0   l 0.5   nf 8}
-    MPREF4   {w 2.0   l 0.5   nf 8}
-    MPREP    {w 2.0   l 0.5   nf 20}
-    MPREPF   {w 2.0   l 1.0   nf 25}
-    MREF1    {w 2.0   l 0.13  nf 2}
-    MREF4    {w 2.0   l 2.0   nf 16}
-    RREF     {w 2.0   l 28.0}
-    CPGATE   {side 26.0}
-    CNGATE   {side 26.0}
-    MPULL    {w 0.15  l 40.0  nf 1}
-    MSENSE   {w 2.0   l 2.0   nf 1}
-    MKICK    {w 1.0   l 0.5   nf 1}
-    RKICK    {w 2.0   l 28.0}
-    MPCAS    {w 2.0   l 0.13  nf 2}
-    CCASB    {side 40.0}
-    MCREP    {w 2.0   l 0.13  nf 2}
-    MREP     {w 2.0   l 0.13  nf 4}
-    RDEG     {w 11.8  l 1.93}
-    RFILT    {w 1.0   l 20.0}
-    CFILT    {side 62.0}
-    MPTAIL   {w 2.0   l 1.0   nf 42}
-    MTAIL    {w 2.0   l 0.26  nf 1}
-    MPFREF1  {w 2.0   l 1.0   nf 8}
-    MPFREF2  {w 2.0   l 1.0   nf 8}
-    MFREF1   {w 2.0   l 1.0   nf 10  pieces 2}
-    MFREF8   {w 2.0   l 1.0   nf 80  pieces 4}
-    RFREF    {w 1.0   l 20.0}
-    MPINJ    {w 1.0   l 2.0   nf 1}
-    MSWP     {w 1.0   l 0.13  nf 1}
-    MSWN     {w 1.0   l 0.13  nf 1}
-    MINVN    {w 0.5   l 0.13  nf 1}
-    MOFFK    {w 0.5   l 0.13  nf 1}
+    MPREF1     {w 16     l 0.5    nf 8}
+    MPREF4     {w 16     l 0.5    nf 8}
+    MREF1      {w 4      l 0.13   nf 2}
+    MREF4      {w 32     l 2      nf 16}
+    RREF       {w 2      l 28}
+    CPGATE     {side 26}
+    CNGATE     {side 26}
+    MPULL      {w 0.15   l 40     nf 1}
+    MSENSE     {w 2      l 2      nf 1}
+    MKICK      {w 1      l 0.5    nf 1}
+    RKICK      {w 2      l 28}
+    MPCAS      {w 4      l 0.13   nf 2}
+    CCAS_BIAS  {side 40}
+    MPREP      {w 40     l 0.5    nf 20}
+    MPREPF     {w 50     l 1      nf 25}
+    MCREP      {w 4      l 0.13   nf 2}
+    MREP       {w 8      l 0.13   nf 4}
+    RDEG       {w 11.8   l 1.93}
+    RFILT      {w 1      l 20}
+    CFILT      {side 62}
+    MPTAIL     {w 84     l 1      nf 42}
+    MTAIL      {w 2      l 0.26   nf 1}
+    MPFREF1    {w 16     l 1      nf 8}
+    MPFREF2    {w 16     l 1      nf 8}
+    MFREF1     {w 20     l 1      nf 10    pieces 2}
+    MFREF8     {w 160    l 1      nf 80    pieces 4}
+    RFREF      {w 1      l 20}
+    MPINJ      {w 1      l 2      nf 1}
+    MOFFFP     {w 1      l 0.13   nf 1}
+    MOFFFN     {w 1      l 0.13   nf 1}
+    MINVP      {w 1      l 0.13   nf 1}
+    MINVN      {w 0.5    l 0.13   nf 1}
+    MOFFP      {w 1      l 0.13   nf 1}
+    MOFFN      {w 1      l 0.13   nf 1}
+    MOFFG      {w 1      l 0.13   nf 1}
+    MOFFC      {w 1      l 0.13   nf 1}
+    MOFFT      {w 1      l 0.13   nf 1}
+    MOFFK      {w 0.5    l 0.13   nf 1}
 }
 
 proc size {device key} {
     return [dict get $::size $device $key]
+}
+
+proc finger {device} {
+    return [expr {[size $device w] / double([size $device nf])}]
 }
 
 # Ladder MIMs: the side solves 1.5 s^2 + 0.16 s = C (fF), as in
@@ -438,11 +449,11 @@ set upperY [expr {$channelTop + 1.5}]
 set lowerMos {
     MINVN    MINVN    PD        VSS      PDB
     MOFFK    MOFFK    PD        VSS      KICKGATE
-    MOFFN    MSWN     PD        VSS      NGATE
-    MOFFC    MSWN     PD        VSS      VCAS
-    MOFFT    MSWN     PD        VSS      NTAIL
-    MOFFFN   MSWN     PD        VSS      FNGATE
-    MOFFG    MSWN     PD        VSS      VBG
+    MOFFN    MOFFN    PD        VSS      NGATE
+    MOFFC    MOFFC    PD        VSS      VCAS
+    MOFFT    MOFFT    PD        VSS      NTAIL
+    MOFFFN   MOFFFN   PD        VSS      FNGATE
+    MOFFG    MOFFG    PD        VSS      VBG
     MTAIL    MTAIL    NTAIL     VSS      NTAIL
     MREF1    MREF1    NGATE     VSS      NGATE
     MREF4    MREF4    NGATE     NSRC     PGATE
@@ -478,7 +489,7 @@ foreach {name device gate source drain} $lowerMos {
         set nf [expr {$nf / [size $device pieces]}]
     }
     set x [expr {$x + 1.0}]
-    set item [mos $name nmos $x [expr {$lowerY - 0.18}] [size $device w] [size $device l] $nf top \
+    set item [mos $name nmos $x [expr {$lowerY - 0.18}] [finger $device] [size $device l] $nf top \
         [list $source $drain] $source $gate lower]
     if {$source eq "VSS"} {lappend vssBuses [dict get $item bus]}
     set x [expr {[dict get $item right] + $gap}]
@@ -500,9 +511,9 @@ foreach bus $vssBuses {
 
 # name       device   gate      drain
 set upperMos {
-    MINVP    MSWP     PD        PDB
-    MOFFP    MSWP     PDB       PGATE
-    MOFFFP   MSWP     PDB       FPGATE
+    MINVP    MINVP    PD        PDB
+    MOFFP    MOFFP    PDB       PGATE
+    MOFFFP   MOFFFP   PDB       FPGATE
     MPCAS    MPCAS    PD        VCAS
     MPINJ    MPINJ    PGATE     FNGATE
 }
@@ -511,7 +522,7 @@ set x 4.0
 set vddBuses {}
 foreach {name device gate drain} $upperMos {
     set x [expr {$x + 0.7}]
-    set item [mos $name pmos $x [expr {$upperY - 0.37}] [size $device w] [size $device l] \
+    set item [mos $name pmos $x [expr {$upperY - 0.37}] [finger $device] [size $device l] \
         [size $device nf] bot [list VDD $drain] VDD $gate upper]
     lappend vddBuses [dict get $item bus]
     set x [expr {[dict get $item right] + $gap}]
@@ -533,10 +544,18 @@ set x [expr {$x + 41.36 + $gap}]
 
 # mirrors, a dummy pair at each end
 set mirrors {
-    MIRA  0.5  PGATE   {NGATE MPREF1 PGATE MPREF4 REPGATE MPREP}
-    MIRB  1.0  FPGATE  {FPGATE MPFREF1 FNGATE MPFREF2 NTAIL MPTAIL REPGATE MPREPF}
+    MIRA  PGATE   {NGATE MPREF1 PGATE MPREF4 REPGATE MPREP}
+    MIRB  FPGATE  {FPGATE MPFREF1 FNGATE MPFREF2 NTAIL MPTAIL REPGATE MPREPF}
 }
-foreach {name l gate devices} $mirrors {
+foreach {name gate devices} $mirrors {
+    set first [lindex $devices 1]
+    set l [size $first l]
+    set w [finger $first]
+    foreach {net device} $devices {
+        if {[size $device l] != $l || abs([finger $device] - $w) > 1e-6} {
+            error "$device differs in finger size from $first in $name"
+        }
+    }
     lassign [interleave VDD $devices] strips leftover
     set parts [list ${name}DL 2 VDD {}]
     lappend parts $name [expr {[llength $strips] - 1}] $gate $strips
@@ -547,9 +566,9 @@ foreach {name l gate devices} $mirrors {
     foreach {part nf partGate partStrips} $parts {
         set x [expr {$x + 0.7}]
         if {$partStrips eq ""} {
-            set item [mos $part pmos $x [expr {$upperY - 0.37}] 2.0 $l $nf bot {VDD VDD} VDD "" upper]
+            set item [mos $part pmos $x [expr {$upperY - 0.37}] $w $l $nf bot {VDD VDD} VDD "" upper]
         } else {
-            set item [mos $part pmos $x [expr {$upperY - 0.37}] 2.0 $l $nf bot \
+            set item [mos $part pmos $x [expr {$upperY - 0.37}] $w $l $nf bot \
                 $partStrips VDD $partGate upper]
         }
         lappend vddBuses [dict get $item bus]
@@ -584,7 +603,7 @@ set x [expr {$wellEnd + 3.0}]
 foreach {name device top bottom} {
     CNGATE  CNGATE  NGATE  VSS
     CPGATE  CPGATE  PGATE  VDD
-    CCASB   CCASB   VCAS   VSS
+    CCAS_BIAS  CCAS_BIAS  VCAS   VSS
 } {
     set plates [mim $name $x [expr {$channelTop + 5.0}] [size $device side]]
     mimpins $plates $top $bottom
@@ -623,7 +642,7 @@ proc trunk {net y} {
 # sits below in pieces spread along M1, gates at the bottom. The drain strips
 # of M1 and the source strips of M2 meet on one Metal1 and Metal2 bar, D1.
 
-set m1 [mos M1 nmos $m1X [expr {$lowerY - 0.18}] [size M1 w] [size M1 l] [size M1 nf] top \
+set m1 [mos M1 nmos $m1X [expr {$lowerY - 0.18}] [finger M1] [size M1 l] [size M1 nf] top \
     {SRC D1} D1 GATE "" {busheight 0.8 busext 0 gateheight 1.2}]
 set m1Left  [dict get $m1 xa]
 set m1Right [dict get $m1 xe]
@@ -643,7 +662,7 @@ set ldStacks {}
 for {set i 0} {$i < $pieces} {incr i} {
     set middle [expr {$m1Left + ($i + 0.5) * ($m1Right - $m1Left) / $pieces}]
     set x [expr {$middle - $m2Width / 2}]
-    set piece [mos M2_$i nmos $x [expr {$m2Bottom - 0.37}] [size M2 w] [size M2 l] $m2Fingers bot \
+    set piece [mos M2_$i nmos $x [expr {$m2Bottom - 0.37}] [finger M2] [size M2 l] $m2Fingers bot \
         {D1 LD} D1 VCAS "" {busheight 0.8 busext 0}]
     stack [expr {$middle - 2.0}] [expr {$m2Bottom + 0.4}] [expr {$middle + 2.0}] [expr {$m2Bottom + 1.6}] 2 6
     lappend ldStacks $middle
@@ -722,7 +741,7 @@ rect m7 [expr {$ldPadX + 4.0}] [expr {$vddY - 2.0}] [expr {$ldPadX + 20.0}] [exp
 
 # MF, its gate on the Cc bottom plate and RB, its drain on the VDD strap
 set fx [expr {$center + 22.0}]
-set mf [mos MF nmos $fx -26.0 [size MF w] [size MF l] [size MF nf] top {FS VDD} FS FG "" {busheight 1.2}]
+set mf [mos MF nmos $fx -26.0 [finger MF] [size MF l] [size MF nf] top {FS VDD} FS FG "" {busheight 1.2}]
 lassign [dict get $mf bus] bx1 by1 bx2 by2
 stack [expr {$bx1 + 0.2}] [expr {$by1 + 0.25}] [expr {$bx2 - 0.1}] [expr {$by2 - 0.25}] 1 6
 set mfRight [dict get $mf xe]
@@ -749,7 +768,7 @@ rect m7 [expr {$vddPadX + 19.0}] [expr {$vddY - 2.0}] [expr {$fx + 4.4}] [expr {
 rect m7 [expr {$fx - 0.6}] [expr {$vddY - 2.0}] [expr {$fx + 4.4}] -16.5
 
 # MT with its own tie, FS on TopMetal1 to Cout
-set mt [mos MT nmos $fx -34.2 [size MT w] [size MT l] [size MT nf] top {VSS FS} VSS TG "" {}]
+set mt [mos MT nmos $fx -34.2 [finger MT] [size MT l] [size MT nf] top {VSS FS} VSS TG "" {}]
 set mtRight [dict get $mt xe]
 lassign [dict get $mt bus] bx1 by1 bx2 by2
 set mtTie [expr {$by1 - 1.0}]
