@@ -128,7 +128,7 @@ ll-sweep: netlists
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists
+test: netlists layout
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
 	for config in $(CONFIGS); do \

@@ -609,7 +609,6 @@ foreach {name device top bottom} {
     mimpins $plates $top $bottom
     set x [expr {$x + [size $device side] + 4.0}]
 }
-set biasEnd $x
 
 # ------------------------------------------------------------------------------
 # Channel
@@ -639,8 +638,8 @@ proc trunk {net y} {
 # Cascode
 # ==============================================================================
 # M1 is one row of fingers in line with its replica MREP, gates on top. M2
-# sits below in pieces spread along M1, gates at the bottom. The drain strips
-# of M1 and the source strips of M2 meet on one Metal1 and Metal2 bar, D1.
+# sits below, in the middle or in equal pieces along M1, gates at the bottom.
+# The drain strips of M1 and the source strips of M2 meet on one bar, D1.
 
 set m1 [mos M1 nmos $m1X [expr {$lowerY - 0.18}] [finger M1] [size M1 l] [size M1 nf] top \
     {SRC D1} D1 GATE "" {busheight 0.8 busext 0 gateheight 1.2}]
@@ -725,19 +724,19 @@ rect m6 [expr {$center - 1.2}] [expr {$cty2 - 1.0}] [expr {$center + 1.2}] [expr
 
 pad [expr {$center - 10.0}] [expr {($cby1 + $cby2) / 2 - 10.0}] LD
 
-set ldPadX [expr {$cbx1 - 24.0}]
+set lrPadX [expr {$cbx1 - 24.0}]
 set lrPadY [expr {$ccTop - 20.8}]
-pad $ldPadX $lrPadY LR
+pad $lrPadX $lrPadY LR
 set rlY [expr {$lrPadY - 10.0 - [size RL l]}]
-set rl [res RL $ldPadX $rlY [size RL w] [size RL l] VDD LR]
+set rl [res RL $lrPadX $rlY [size RL w] [size RL l] VDD LR]
 lassign [dict get $rl top] h1 h2
-rect m1 [expr {$ldPadX + 0.02}] $h1 [expr {$ldPadX + [size RL w] - 0.02}] [expr {$h2 + 2.0}]
-stack [expr {$ldPadX + 2.0}] [expr {$h2 + 0.9}] [expr {$ldPadX + 18.0}] [expr {$h2 + 1.8}] 1 6
-rect m6 [expr {$ldPadX + 2.0}] [expr {$h2 + 0.6}] [expr {$ldPadX + 18.0}] [expr {$lrPadY + 1.0}]
+rect m1 [expr {$lrPadX + 0.02}] $h1 [expr {$lrPadX + [size RL w] - 0.02}] [expr {$h2 + 2.0}]
+stack [expr {$lrPadX + 2.0}] [expr {$h2 + 0.9}] [expr {$lrPadX + 18.0}] [expr {$h2 + 1.8}] 1 6
+rect m6 [expr {$lrPadX + 2.0}] [expr {$h2 + 0.6}] [expr {$lrPadX + 18.0}] [expr {$lrPadY + 1.0}]
 lassign [dict get $rl bottom] h1 h2
-rect m1 [expr {$ldPadX + 0.02}] [expr {$h1 - 2.8}] [expr {$ldPadX + [size RL w] - 0.02}] $h2
-stack [expr {$ldPadX + 4.0}] [expr {$h1 - 2.6}] [expr {$ldPadX + 20.0}] [expr {$h1 - 0.6}] 1 7
-rect m7 [expr {$ldPadX + 4.0}] [expr {$vddY - 2.0}] [expr {$ldPadX + 20.0}] [expr {$h1 - 0.6}]
+rect m1 [expr {$lrPadX + 0.02}] [expr {$h1 - 2.8}] [expr {$lrPadX + [size RL w] - 0.02}] $h2
+stack [expr {$lrPadX + 4.0}] [expr {$h1 - 2.6}] [expr {$lrPadX + 20.0}] [expr {$h1 - 0.6}] 1 7
+rect m7 [expr {$lrPadX + 4.0}] [expr {$vddY - 2.0}] [expr {$lrPadX + 20.0}] [expr {$h1 - 0.6}]
 
 # MF, its gate on the Cc bottom plate and RB, its drain on the VDD strap
 set fx [expr {$center + 22.0}]
@@ -925,7 +924,7 @@ rect m5 [expr {$vssPadX + 2.0}] $strapY [expr {$vssPadX + 18.0}] -115.0
 # VSS strap on Metal5 along the bottom
 rect m5 3.0 $strapY [expr {$fx + 12.0}] [expr {$strapY + 4.0}]
 
-set bias [channel $channelY $tracks]
+channel $channelY $tracks
 
 # ==============================================================================
 # Ports and output
