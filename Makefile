@@ -15,7 +15,7 @@ CONFIG   := signoff/lna.toml
 
 LADDER_ARGS := -f1 3.0e9 -f2 11.0e9 -ripple 0.1 -order 3 -r0 50 -ls 0.3e-9
 
-.PHONY: all netlists ladder benches plots test clean
+.PHONY: all netlists ladder benches plots rules test clean
 
 all: netlists benches
 
@@ -58,6 +58,22 @@ benches: netlists
 
 plots:
 	tclsh scripts/plots.tcl build/signoff/lna doc/img
+
+# ------------------------------------------------------------------------------
+# Layout rules of the specification
+# ------------------------------------------------------------------------------
+# The project's own measurement of the kit's LU.b and of the wide-line spaces
+# on the drawn core. Both scripts run, and a violation in either fails.
+
+CORE_GDS  := build/layout/lna_core.gds
+CORE_CELL := lna_core
+
+rules:
+	@test -f $(CORE_GDS) || { echo "rules: $(CORE_GDS) does not exist; the core is not drawn yet" >&2; exit 1; }
+	@status=0; \
+	tclsh layout/rules/lu_b.tcl $(CORE_GDS) $(CORE_CELL) || status=1; \
+	tclsh layout/rules/wide_space.tcl $(CORE_GDS) $(CORE_CELL) || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -54,6 +54,7 @@ Rows that are not met, and parts not built yet, are listed in
 ```
 make        # netlists from the xschem sources, benches at tt, result tables
 make test   # the project's own tests, then signoff run on each configuration
+make rules  # LU.b and wide-line spaces on the drawn core (layout/rules)
 ```
 
 `make ladder` regenerates `spice/ladder.spice` from `scripts/ladder.tcl`,
