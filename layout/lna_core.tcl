@@ -362,6 +362,17 @@ proc channel {y0 tracks} {
         dict set rail $net [list $y [expr {$y + $height}]]
         set y [expr {$y + $height + 0.5}]
     }
+    # a trunk would short any upper-row stub in its column
+    foreach item $::pins {
+        lassign $item net - x - row
+        if {$row ne "exit"} continue
+        foreach other $::pins {
+            lassign $other otherNet - otherX - otherRow
+            if {$otherRow eq "upper" && $otherNet ne $net && abs($otherX - $x) < 0.6} {
+                error "channel: trunk $net at x $x meets the $otherNet stub at x $otherX"
+            }
+        }
+    }
     set span [dict create]
     foreach item $::pins {
         lassign $item net level x y row
