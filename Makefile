@@ -42,6 +42,8 @@ ladder:
 # The LVS schematic of the core is one flat file: the ladder values, the leaf
 # netlists with their .subckt lines restored, and the core itself. Magic
 # writes rppd without EXTBlock, which layout/extblock.tcl adds to the GDS.
+# Magic exits 0 after an error in its script, so the old GDS is removed first
+# and a missing one stops the build.
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -49,7 +51,9 @@ layout: build/layout/lna_core.gds build/spice/lna_core.spice
 
 build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.tcl spice/ladder.spice
 	@mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl
+	rm -f build/layout/lna_core_magic.gds $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
+	@test -s build/layout/lna_core_magic.gds
 	tclsh layout/extblock.tcl build/layout/lna_core_magic.gds $@
 
 # Datasheet picture, drawn by KLayout with the kit's layer colours.
