@@ -731,7 +731,7 @@ set ccTop  -2.5
 set cc [mim CC [expr {$center - ($ccSide + 1.2) / 2}] [expr {$ccTop - $ccSide - 1.2}] $ccSide]
 lassign [dict get $cc top] ctx1 cty1 ctx2 cty2
 lassign [dict get $cc bottom] cbx1 cby1 cbx2 cby2
-rect m6 [expr {$center - 1.2}] [expr {$cty2 - 1.0}] [expr {$center + 1.2}] [expr {$m2Bottom + 1.0}]
+rect m6 [expr {$center - 0.85}] [expr {$cty2 - 1.0}] [expr {$center + 0.85}] [expr {$m2Bottom + 1.0}]
 
 pad [expr {$center - 10.0}] [expr {($cby1 + $cby2) / 2 - 10.0}] LD
 

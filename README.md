@@ -54,12 +54,14 @@ Rows that are not met, and parts not built yet, are listed in
 ```
 make        # netlists from the xschem sources, benches at tt, result tables
 make test   # the project's own tests, then signoff run on each configuration
+make layout # the drawn core from layout/lna_core.tcl, and its LVS schematic
 make rules  # LU.b and wide-line spaces on the drawn core (layout/rules)
 ```
 
 `make ladder` regenerates `spice/ladder.spice` from `scripts/ladder.tcl`,
 and `make plots` redraws the datasheet's plots from the last sign-off run
-(it needs gnuplot, Debian's gnuplot-nox). The datasheet is
+(it needs gnuplot, Debian's gnuplot-nox). `make layout-image` redraws
+`doc/img/layout.png` with KLayout. The datasheet is
 `doc/datasheet.rst`, the design notes are in `doc/design_notes.rst` and the
 review table in `doc/design_review.rst`.
 
