@@ -64,13 +64,11 @@ doc/img/layout.png: build/layout/lna_core.gds layout/render.rb
 	klayout -zz -r layout/render.rb -rd gds=$< \
 	    -rd lyp=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -rd png=$@
 
-build/spice/lna_core.spice: spice/ladder.spice spice/lna_core.spice $(NETLISTS)
+build/spice/lna_core.spice: spice/ladder.spice spice/lna_core.spice scripts/flatten.tcl $(NETLISTS)
 	@mkdir -p build/spice
 	{ cat spice/ladder.spice; \
-	  for netlist in $(NETLISTS); do \
-	      sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $$netlist; \
-	  done; \
-	  grep -v '^\.include' spice/lna_core.spice; } > $@
+	  grep -v '^\.include' spice/lna_core.spice | tclsh scripts/flatten.tcl /dev/stdin $(NETLISTS); } > $@.tmp
+	mv $@.tmp $@
 
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
@@ -151,6 +149,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 test: netlists layout
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	for config in $(CONFIGS); do \
 	    signoff run $$config || status=1; \
 	done; \

@@ -30,9 +30,9 @@ meas tran supply_on avg i(vdd) from=8u to=10u
 meas tran cascode_on avg l.xdut.xll.l1#branch from=8u to=10u
 meas tran ld_on avg v(xdut.ld) from=8u to=10u
 meas tran vdd_on avg v(vdd) from=8u to=10u
-meas tran drain_on avg v(xdut.xcore.xcas.d1) from=8u to=10u
+meas tran drain_on avg v(xdut.xcore.xcas_d1) from=8u to=10u
 meas tran vcas_on avg v(xdut.xcore.vcas) from=8u to=10u
-meas tran tail_on avg v(xdut.xcore.xfol.fs) from=8u to=10u
+meas tran tail_on avg v(xdut.xcore.xfol_fs) from=8u to=10u
 
 * amplifier off, 18 to 20 us
 meas tran supply_off avg i(vdd) from=18u to=20u

@@ -23,15 +23,15 @@ xdut VDD VSS PD RFIN RFOUT lna_top
 
 * The forced run starts both loops from their on-state. With force = 0 these
 * are the values that the ramp run starts from anyway.
-.ic v(xdut.xcore.xbias.ngate)={0.5*force} v(xdut.xcore.xbias.pgate)={(vdd-0.55)*force}
-+   v(xdut.xcore.xbias.fngate)={0.3*force} v(xdut.xcore.xbias.fpgate)={(vdd-0.5)*force}
+.ic v(xdut.xcore.xbias_ngate)={0.5*force} v(xdut.xcore.xbias_pgate)={(vdd-0.55)*force}
++   v(xdut.xcore.xbias_fngate)={0.3*force} v(xdut.xcore.xbias_fpgate)={(vdd-0.5)*force}
 
 .control
 set num_threads=1
 
 * Currents are read as voltages across RREF and RKICK, which are drawn alike, so their ratio needs no resistor value.
 * The follower loop's current is read across RFREF.
-save v(xdut.xcore.xbias.nsrc) v(xdut.xcore.xbias.kicksrc) v(xdut.xcore.xbias.fsrc)
+save v(xdut.xcore.xbias_nsrc) v(xdut.xcore.xbias_kicksrc) v(xdut.xcore.xbias_fsrc)
 
 * failed measures fall back to these
 let vref_ramp   = -1000
@@ -42,9 +42,9 @@ let vfol_forced = -1000
 
 * ramp
 tran 100n 130u
-meas tran vref_ramp avg v(xdut.xcore.xbias.nsrc) from=120u to=130u
-meas tran vkick_ramp avg v(xdut.xcore.xbias.kicksrc) from=120u to=130u
-meas tran vfol_ramp avg v(xdut.xcore.xbias.fsrc) from=120u to=130u
+meas tran vref_ramp avg v(xdut.xcore.xbias_nsrc) from=120u to=130u
+meas tran vkick_ramp avg v(xdut.xcore.xbias_kicksrc) from=120u to=130u
+meas tran vfol_ramp avg v(xdut.xcore.xbias_fsrc) from=120u to=130u
 set ramp_ref = $&vref_ramp
 set ramp_kick = $&vkick_ramp
 set ramp_fol = $&vfol_ramp
@@ -54,8 +54,8 @@ reset
 alterparam force=1
 reset
 tran 50n 30u
-meas tran vref_forced avg v(xdut.xcore.xbias.nsrc) from=25u to=30u
-meas tran vfol_forced avg v(xdut.xcore.xbias.fsrc) from=25u to=30u
+meas tran vref_forced avg v(xdut.xcore.xbias_nsrc) from=25u to=30u
+meas tran vfol_forced avg v(xdut.xcore.xbias_fsrc) from=25u to=30u
 
 * 3.6 mV is 1 uA in RREF at tt and 5.2 mV 1 uA in RFREF. The error printed
 * is the worse of the two loops.

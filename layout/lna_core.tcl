@@ -9,8 +9,8 @@
 # and MIM sides in um. A device in pieces is drawn as that many equal parts.
 
 set size {
-    M1         {w 320    l 0.13   nf 160}
-    M2         {w 90     l 0.13   nf 45    pieces 1}
+    M1         {w 310    l 0.13   nf 155}
+    M2         {w 84     l 0.13   nf 42    pieces 1}
     RL         {w 30     l 5}
     CCAS       {side 36}
 

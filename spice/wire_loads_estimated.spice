@@ -38,10 +38,10 @@ xpad_rfout  rfout                  0  cparasitic c=30f
 
 xwire_gate  xdut.gate              0  cparasitic c=20f
 xwire_src   xdut.src               0  cparasitic c=10f
-xwire_d1    xdut.xcore.xcas.d1     0  cparasitic c=5f
+xwire_d1    xdut.xcore.xcas_d1     0  cparasitic c=5f
 xwire_ld    xdut.ld                0  cparasitic c=10f
-xwire_fg    xdut.xcore.xfol.fg     0  cparasitic c=10f
-xwire_fs    xdut.xcore.xfol.fs     0  cparasitic c=20f
+xwire_fg    xdut.xcore.xfol_fg     0  cparasitic c=10f
+xwire_fs    xdut.xcore.xfol_fs     0  cparasitic c=20f
 xwire_rfout rfout                  0  cparasitic c=20f
 
 * ------------------------------------------------------------------------------
@@ -50,5 +50,5 @@ xwire_rfout rfout                  0  cparasitic c=20f
 * Cc 30.5 um square: 6.6 + 3.4 fF. Cout 60 um square: 25.7 + 6.6 fF.
 
 xplate_c1   rfin                   0  cparasitic c={c1_plate}
-xplate_cc   xdut.xcore.xfol.fg     0  cparasitic c=10f
-xplate_cout xdut.xcore.xfol.fs     0  cparasitic c=32.3f
+xplate_cc   xdut.xcore.xfol_fg     0  cparasitic c=10f
+xplate_cout xdut.xcore.xfol_fs     0  cparasitic c=32.3f

@@ -156,7 +156,7 @@ C {lab_pin.sym} 1320 50 0 1 {name=l47 lab=REPGATE}
 N 1320 0 1400 0 {lab=VDD}
 C {lab_pin.sym} 1400 0 0 1 {name=l48 lab=VDD}
 T {20 x 2u/0.5u, about 125 uA of the
-replica's 180 uA (7 mA in M1 x 4 / 160)} 1240 75 0 0 0.2 0.2 {}
+replica's 180 uA (7 mA in M1 x 4 / 155)} 1240 75 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPREPF l=1u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 -30 1580 -50 {lab=VDD}
@@ -178,7 +178,7 @@ N 1320 330 1320 350 {lab=REPMID}
 C {lab_pin.sym} 1320 350 0 1 {name=l51 lab=REPMID}
 N 1320 300 1400 300 {lab=VSS}
 C {lab_pin.sym} 1400 300 0 1 {name=l52 lab=VSS}
-T {two fingers, near M2 scaled by 4 / 160,
+T {two fingers, near M2 scaled by 4 / 155,
 holds REPMID at the drain of M1} 1240 375 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 550 0 0 {name=MREP l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -189,7 +189,7 @@ N 1320 580 1320 600 {lab=REPSRC}
 C {lab_pin.sym} 1320 600 0 1 {name=l55 lab=REPSRC}
 N 1320 550 1400 550 {lab=VSS}
 C {lab_pin.sym} 1400 550 0 1 {name=l56 lab=VSS}
-T {M1 scaled by 4 / 160,
+T {M1 scaled by 4 / 155,
 same 2u fingers and L} 1240 625 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 1300 730 0 0 {name=RDEG w=11.8u l=1.93u model=rppd body=VSS spiceprefix=X b=0 m=1}
@@ -197,8 +197,8 @@ N 1300 700 1300 680 {lab=REPSRC}
 C {lab_pin.sym} 1300 680 0 1 {name=l111 lab=REPSRC}
 N 1300 760 1300 780 {lab=VSS}
 C {lab_pin.sym} 1300 780 0 1 {name=l112 lab=VSS}
-T {49 ohm copies the 1.23 ohm of Ls
-in the source of M1, scaled by 160 / 4} 1440 720 0 0 0.2 0.2 {}
+T {49 ohm copies about 1.2 ohm of Ls and its wiring
+in the source of M1, scaled by 155 / 4} 1440 720 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=RFILT w=1u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1600 270 1600 250 {lab=REPGATE}
