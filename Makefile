@@ -134,9 +134,9 @@ mismatch: netlists
 	$(RECORD) build/sweeps/mismatch "Ten mismatch samples at ss_hot" > doc/records/mismatch_ss_hot.md
 
 ll-sweep: netlists
-	-$(SWEEP) $(CONFIG) sp noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ll=1.84n,2.3n,2.76n --out build/sweeps/ll
+	-$(SWEEP) $(CONFIG) sp noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ll=1.96n,2.45n,2.94n --out build/sweeps/ll
 	@mkdir -p doc/records
-	$(RECORD) build/sweeps/ll "LL at 0.8, 1.0 and 1.2 times 2.3 nH" > doc/records/ll_sweep.md
+	$(RECORD) build/sweeps/ll "LL at 0.8, 1.0 and 1.2 times 2.45 nH" > doc/records/ll_sweep.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

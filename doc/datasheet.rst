@@ -6,11 +6,12 @@
 UWB low-noise amplifier, 3.1 to 10.6 GHz, IHP SG13G2
 ==========================================================
 
-Every figure in this datasheet is from the schematic (the core is not drawn
-yet), made by ``signoff run signoff/lna.toml`` at the corners of the locked
-limits: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, passives wcs), ss_cold
-(ss, 1.08 V, -40 C, wcs) and ff_cold (ff, 1.32 V, -40 C, bcs). Ten mismatch
-samples are run at tt.
+Every figure in this datasheet is from the extracted layout of the drawn
+core unless it says otherwise, made by ``signoff run signoff/lna.toml`` at
+the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V,
+85 C, passives wcs), ss_cold (ss, 1.08 V, -40 C, wcs) and ff_cold (ff,
+1.32 V, -40 C, bcs). Ten mismatch samples are run at tt. The five inductors
+are lumped models in every run.
 
 1. Description
 ==============
@@ -19,19 +20,29 @@ The amplifier is a single-stage NMOS cascode with inductive source
 degeneration. A third-order Chebyshev band-pass ladder matches its input over
 the band, and the gate-source capacitance of M1 with Lg and Ls forms the
 ladder's last resonator. The gate is biased through Lg and Lp from VBG, so no
-resistor or blocking capacitor sits at the gate. A shunt-peaked load (RL and
-LL) holds the gain up at the top of the band, and a source follower drives
-the 50 ohm output. The bias generator is a threshold-difference reference
-with start-up and power-down. It feeds M1 through a scaled replica, the
-cascode gate VCAS from a diode stack and the follower's tail through NTAIL.
-The five inductors are lumped models with Q = 10 at 6.5 GHz (a fixed series
-resistance of 2 pi 6.5 GHz L / 10), placed outside the core on its pads.
+resistor or blocking capacitor sits at the gate. The cascode gate VCAS is
+switched to VDD while the amplifier runs, which leaves M1 the most drain
+voltage at 1.08 V. A shunt-peaked load (RL and LL) holds the gain up at the
+top of the band, and a source follower drives the 50 ohm output.
+
+The bias generator holds two self-biased loops. The main loop is a
+threshold-difference reference with start-up and power-down. The second is
+a weak-inversion beta multiplier whose current is proportional to absolute
+temperature over an rppd resistance. It feeds the follower's tail, because
+the follower's gm at a fixed current moves only 8% over the corners while
+the main loop's current falls at ss_hot, and it takes about 1 uA from the
+main loop so that it cannot rest at zero. M1 is biased through a scaled
+replica fed two thirds from the main loop and one third from the second
+loop. The five inductors are lumped models with Q = 10 at 6.5 GHz (a fixed
+series resistance of 2 pi 6.5 GHz L / 10), placed outside the core on its
+pads.
 
 .. image:: img/sparameters.png
 
 .. image:: img/noise_figure.png
 
-The plots are drawn by ``scripts/plots.tcl`` from the sign-off run.
+The plots are drawn by ``scripts/plots.tcl`` from the sign-off run
+(``make plots``).
 
 2. Ports
 ========
@@ -92,116 +103,185 @@ at every temperature.
      - ff_cold
    * - S21 (dB), least
      - at least 8
-     - 9.50
-     - 6.91
-     - 8.59
-     - 11.05
+     - 9.98
+     - 8.16
+     - 9.08
+     - 10.90
    * - S21 at 3.1 / 6.5 / 10.6 GHz (dB)
      -
-     - 9.61 / 15.01 / 9.50
-     - 7.23 / 12.40 / 6.91
-     - 8.96 / 14.11 / 8.59
-     - 11.05 / 16.75 / 11.43
+     - 9.98 / 13.8 / 10.3
+     - 8.22 / 11.8 / 8.16
+     - 9.08 / 12.8 / 9.12
+     - 10.9 / 15.1 / 11.5
    * - Noise figure (dB), greatest
      - at most 5.5
-     - 4.19
-     - 4.95
-     - 3.51
-     - 3.60
+     - 4.30
+     - 4.99
+     - 3.61
+     - 3.72
    * - Noise figure at 6.5 GHz (dB)
      - at most 3.5 at tt (stretch)
-     - 2.34
-     - 3.24
-     - 2.16
-     - 1.70
+     - 2.67
+     -
+     -
+     -
    * - S11 (dB), greatest
      - at most -6
-     - -7.05
-     - -6.54
-     - -6.81
-     - -7.28
+     - -7.06
+     - -6.98
+     - -7.19
+     - -6.94
    * - S22 (dB), greatest
      - at most -8
-     - -11.75
-     - -13.15
-     - -12.08
-     - -9.29
+     - -9.11
+     - -10.43
+     - -11.44
+     - -8.30
    * - Rollett K, least
      - above 1
-     - 10.6
-     - 15.1
-     - 13.3
-     - 7.7
+     - 13.2
+     - 18.1
+     - 17.1
+     - 10.3
+   * - mu, least
+     -
+     - 1.03
+     - 1.04
+     - 1.05
+     - 1.02
    * - Gain at 6.5 GHz, transient (dB)
      - at least 8
-     - 14.94
-     - 12.34
-     - 14.06
-     - 16.68
+     - 13.67
+     - 10.81
+     - 11.94
+     - 15.03
    * - Supply power (mW)
      - at most 16 at tt
-     - 15.09
-     - 11.36
-     - 12.22
-     - 20.08
+     - 14.23
+     - 11.44
+     - 9.45
+     - 17.15
    * - Cascode current (mA)
      -
-     - 8.67
-     - 7.38
-     - 7.93
-     - 10.36
+     - 6.75
+     - 5.96
+     - 5.62
+     - 7.73
    * - Power-down current (uA)
      -
+     - 0.089
+     - 0.23
+     - 0.0056
      - 0.019
-     - 0.052
-     - 0.0007
-     - 0.0036
 
-The ten mismatch samples at tt give a least S21 of 9.31 to 9.62 dB, a
-greatest noise figure of 4.17 to 4.23 dB and a supply power of 14.23 to
-15.59 mW. S21 misses its limit at ss_hot, where it is worst at 10.6 GHz.
-That row stands open in ``signoff/pending`` with the three attempts recorded
-in the design notes.
+The power bench prints the supply power at every corner, and the limit
+applies at tt. The ten mismatch samples at tt
+give a least S21 of 9.38 to 10.19 dB, a greatest noise figure of 4.27 to
+4.42 dB and a supply power of 12.91 to 14.82 mW. The drawn core alone
+(``signoff run signoff/lna_core.toml``) gives the same noise figure at each
+corner.
 
 4. Bias generator
 =================
 
-The reference current is set by the difference of the gate-source voltages
-of a short device like M1 and a long one, across RREF (3.6 kohm), about
-50 uA at tt. The table gives the voltage across RREF from the startup bench,
-where the supply rises from 0 V to its corner value in 100 us with PD low,
-and the error of the reference at the end of that ramp against the same
-circuit forced into its on-state.
+The main reference current is set by the difference of the gate-source
+voltages of a short device like M1 and a long one, across RREF (3.6 kohm),
+about 50 uA at tt. The follower's loop carries about 17 uA in RFREF
+(5.2 kohm) at tt. The startup bench ramps the supply from 0 V to its corner
+value in 100 us with PD low and compares each loop's current at the end of
+the ramp with the same circuit forced into its on-state. The table gives
+both errors and the start-up branch's current once the bias runs.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Voltage across RREF (mV)
-     - Error after the ramp (%)
+     - Main loop error (%)
+     - Follower loop error (%)
      - Start-up branch once running (% of reference)
    * - tt
-     - 180.3
-     - 0.00006
+     - 0.00011
+     - 0.00001
      - 0.0004
    * - ss_hot
-     - 176.6
-     - 0.0002
+     - 0.00028
+     - 0.00020
      - 0.0010
    * - ss_cold
-     - 191.2
      - 0.00005
+     - 0.00002
      - 0.0000004
    * - ff_cold
-     - 187.9
-     - 0.0002
+     - 0.00005
+     - 0.00005
      - 0.00004
 
 With PD high the inverter turns the start-up off, pulls the PMOS mirror
-gates to VDD and pulls VBG, VCAS and NTAIL to VSS. The whole amplifier then
-draws the power-down current given in Section 3.
+gates of both loops to VDD, switches VCAS from VDD to VSS and pulls VBG,
+NTAIL and the follower loop's NMOS gate to VSS. The whole amplifier then
+draws the power-down current of Section 3, 6 us after PD rises. Leakage is
+worst at ff, 1.32 V, 85 C, where the crossing run of Section 7 reads
+2.9 uA, and that is the maximum this datasheet gives.
 
-5. Changes from the original design
+5. Layout
+=========
+
+The drawn core (``layout/lna_core.tcl``, built by ``make layout``) is
+472 x 238 um. It holds the cascode, the follower, the bias generator, their
+MIM capacitors, the ladder MIMs C1 and Cp, and a 20 um TopMetal2 pad for
+each inductor terminal (LN1, X2 three times, VBG, GATE, SRC, LD, LR) and for
+RFIN, RFOUT, VDD, VSS and PD.
+
+.. image:: img/layout.png
+
+M1 is one row of 155 fingers with its replica MREP at one end in the same
+finger geometry and orientation. M2 sits directly below M1's centre, and M1's drain
+strips and M2's source strips meet on one short Metal1 bar (D1). The two
+devices do not share diffusion: the kit's generator draws each as a row of
+its own, and D1 carries both drain junctions (see ``signoff/pending``). The PMOS mirrors of each loop are one interdigitated device with
+dummies at both ends. The LD pad sits on Cc's top plate beside M2. Every
+bypass and shunt MIM has its bottom plate on VSS. Extracted capacitance on
+the signal nodes is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To VSS (fF)
+     - Largest coupling
+   * - LD
+     - 29
+     - 5
+     - D1, 15 fF
+   * - GATE
+     - 50
+     - 26
+     - SRC, 15 fF
+   * - SRC
+     - 94
+     - 17
+     - D1, 61 fF
+   * - D1
+     - 94
+     - 7
+     - SRC, 61 fF
+   * - RFIN
+     - 18
+     - 14
+     - LN1, 3 fF
+   * - RFOUT
+     - 48
+     - 42
+     - FS, 6 fF
+
+These are from the first drawn version with M1 at 320 um and M2 at 90 um
+(``signoff extract``); the retune of design note 15 changed those widths.
+The core passes the kit's DRC and LVS in ``signoff run
+signoff/lna_core.toml``, and the project's own LU.b and wide-line spacing
+scripts (``make rules``) find no violation.
+
+6. Changes from the original design
 ===================================
 
 The published design ("A systematic approach to CMOS ultra-wideband
@@ -224,40 +304,55 @@ design and gives the reason for each change.
      - two-section L ladder (L1 0.8 nH, C1 0.235 pF, C2 0.641 pF, L2 4 nH)
      - third-order Chebyshev band-pass ladder, 3.0 to 11.0 GHz, 0.1 dB
        ripple: L1 1.026 nH, C1 0.748 pF, Lp 1.681 nH, Cp 0.457 pF,
-       Lg 0.726 nH, Ls 0.30 nH, C3 0.748 pF
+       Lg 0.746 nH, Ls 0.28 nH, C3 0.748 pF
      - a synthesised ladder covers the whole band; the design band is wider
        than 3.1 to 10.6 GHz so that MIM spread and the VBG bypass keep both
        edges matched
    * - Input device
      - 120 um, Ls 0.8 nH
-     - M1 320 um (160 fingers of 2 um), Ls 0.30 nH
-     - sized from the gate impedance that M1 presents with its Miller
-       capacitance, wiring and pad
-   * - Cascode current
-     - 3.92 mA
-     - 8.7 mA at tt
-     - fT of M1 at the slow corner, which sets the noise at 10.6 GHz
+     - M1 310 um (155 fingers of 2 um), Ls 0.28 nH
+     - sized from the gate impedance that the extracted M1 presents with its
+       Miller capacitance, wiring and pad
+   * - Cascode
+     - cascode gate biased below VDD
+     - VCAS switched to VDD, M2 84 um, 6.75 mA at tt
+     - the most drain voltage on M1 at 1.08 V; fT of M1 sets the noise at
+       10.6 GHz
    * - Load
      - RF choke of 3 nH
-     - RL 34 ohm with LL 2.3 nH (shunt peaking)
+     - RL 30 um x 5 um rppd (about 45 ohm) with LL 2.45 nH (shunt peaking)
      - a resistive load holds the low band, the inductor the high band
    * - Output
      - source follower
-     - source follower MF 70 um at 3.75 mA
-     - unchanged in kind, sized for gain into 50 ohm
+     - source follower MF 70 um at 4.7 mA, tail from a PTAT loop
+     - gm held inside the window between gain at ss_hot and S22 at ff_cold
    * - Inductors
      - ideal
      - Q = 10 at 6.5 GHz, fixed series resistance
      - on-chip inductor loss, which costs most at 3.1 GHz
    * - Power
      - 8.85 mW
-     - 15.1 mW at tt
+     - 14.2 mW at tt
      - the loss of the inductors and the slow corner
 
-6. What was and was not run
+7. Runs outside CI
+==================
+
+Three sweeps are made by ``make sweeps`` on the extracted core and recorded
+in ``doc/records/``, misses included. The crossings (``make crossings``)
+run sp, noise, power and startup at 14 combinations of the specification's
+ranges that the four corners leave out: slow and cold at high supply, fast
+and hot at either supply, each process with the opposite passives at both
+temperatures, tt at both supply ends, and sf and fs. Ten mismatch samples
+are run at ss_hot (``make mismatch``), and LL is swept by 20% each way at
+the four corners (``make ll-sweep``). The figures are given below.
+
+CROSSINGS_TABLE
+
+8. What was and was not run
 ===========================
 
-The sign-off run covers every row above on the schematic. Not run yet: the
-drawn core with its DRC, LVS and extraction (every figure is from the
-schematic), the Verilog-A model with its S21 comparison and two-tone IIP3,
-the runs at the crossings of the corner ranges, and the sweep of LL by 20%.
+The sign-off runs cover every row above on the extracted core. The
+Verilog-A model with its S21 comparison and two-tone IIP3 is not built, so
+rows model_s21 and iip3 stand in ``signoff/pending``, and no linearity
+figure is given. Crossing misses stand there too.

@@ -170,8 +170,8 @@ bypass and shunt MIMs put on VSS (CPGATE's on VDD), the first circuit lost
 1.4 to 1.5 dB at 10.6 GHz (``signoff sim``, sp, noise and power at the four
 corners): least S21 8.07 dB at tt, 5.38 dB at ss_hot, 7.04 dB at ss_cold and
 10.13 dB at ff_cold, all at 10.6 GHz. NF, S11 and S22 moved by 0.1 dB or
-less. The wire loads now live in ``spice/wire_loads_estimated.spice``, which only the
-undrawn schematic includes.
+less. The wire loads now live in ``spice/wire_loads_estimated.spice``,
+which only the undrawn schematic includes.
 
 13. S21, fourth attempt: a change of design
 ===========================================
@@ -271,3 +271,66 @@ with bcs passives at 85 C and 7.97 dB at ff, 1.08 V, 85 C with wcs passives,
 S22 -7.57 dB and -7.84 dB at ff, 85 C with bcs passives. These stand in
 ``signoff/pending``. M1's drain and LD are met at every crossing (0.209 V and
 0.698 V at least).
+
+15. The drawn core against its estimate
+=======================================
+
+The first extraction of the drawn core (``signoff run``, extracted) gave a
+least S21 of 7.99 dB at ss_hot (8.13 dB at 3.1 GHz) and 9.80 dB at tt,
+against 8.11 dB and 10.12 dB on the schematic with estimated loads. The
+extraction puts 94 fF on D1 (5 fF estimated), of which 61 fF couples to SRC
+through the source strap over M1's drain strips, 29 fF on LD, 50 fF on GATE
+(25 fF estimated) and 48 fF on RFOUT. Added one at a time to the estimate
+(``signoff sim``, sp at ss_hot, schematic), 60 fF from SRC to D1 cost only
+0.06 dB at 10.6 GHz, 25 fF more on GATE 0.05 dB, and 30 fF from D1 to VSS
+0.23 dB. The rest comes from the devices: the extracted M1 and M2 are
+simulated finger by finger, with up to 20% more gate capacitance than the
+multi-finger models of the schematic.
+
+The core was therefore retuned on the extracted netlist (``signoff sim``,
+sp at ss_hot, each size change drawn again by ``make layout``). Least S21
+at ss_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - M1 (um)
+     - M2 (um)
+     - RL width (um)
+     - LL (nH)
+     - S21 at ss_hot (dB)
+   * - 320
+     - 90
+     - 30
+     - 2.3
+     - 7.99
+   * - 320
+     - 84
+     - 30
+     - 2.3
+     - 7.94
+   * - 310
+     - 90
+     - 30
+     - 2.3
+     - 8.05
+   * - 310
+     - 84
+     - 28
+     - 2.3
+     - 8.10
+   * - 310
+     - 80
+     - 30
+     - 2.55
+     - 8.21
+   * - 310
+     - 84
+     - 30
+     - 2.45
+     - 8.16
+
+M1 at 300 um failed to draw (the LR pad then met VSS), and M2 at 80 um left
+M1's drain at 0.198 V at ss with bcs passives at -40 C, so the last line is
+the design. Result (``signoff run``, extracted): least S21 9.98 dB at tt,
+8.16 dB at ss_hot, 9.08 dB at ss_cold, 10.90 dB at ff_cold.

@@ -25,29 +25,32 @@ kept outside the drawn core and landing on its pads.
 
 The table gives the rows of the specification at each corner, as the
 sign-off run `signoff run signoff/lna.toml` printed them. Every figure is
-from the schematic, because the core is not drawn yet. The corners are tt
-(1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold
-(1.32 V, -40 C), with the passives at their matching corners.
+from the extracted layout of the drawn core (`make layout`, Magic's
+capacitance extraction), with the five inductors as lumped models. The
+corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
+-40 C) and ff_cold (1.32 V, -40 C), with the passives at their matching
+corners.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|---|
-| S21, least over the band (dB) | at least 8 | 9.50 | **6.91** (missed) | 8.59 | 11.05 |
-| Noise figure, greatest over the band (dB) | at most 5.5 | 4.19 | 4.95 | 3.51 | 3.60 |
-| S11, greatest over the band (dB) | at most -6 | -7.05 | -6.54 | -6.81 | -7.28 |
-| S22, greatest over the band (dB) | at most -8 | -11.75 | -13.15 | -12.08 | -9.29 |
-| Rollett K, least over 0.1 to 30 GHz | above 1 | 10.6 | 15.1 | 13.3 | 7.7 |
-| Gain at 6.5 GHz, transient of the whole circuit (dB) | at least 8 | 14.94 | 12.34 | 14.06 | 16.68 |
-| Supply power (mW) | at most 16 at tt | 15.09 | | | |
-| Start-up error after a 100 us ramp (%) | at most 5 | 0.00006 | 0.0002 | 0.00005 | 0.0002 |
+| S21, least over the band (dB) | at least 8 | 9.98 | 8.16 | 9.08 | 10.90 |
+| Noise figure, greatest over the band (dB) | at most 5.5 | 4.30 | 4.99 | 3.61 | 3.72 |
+| S11, greatest over the band (dB) | at most -6 | -7.06 | -6.98 | -7.19 | -6.94 |
+| S22, greatest over the band (dB) | at most -8 | -9.11 | -10.43 | -11.44 | -8.30 |
+| Rollett K, least over 0.1 to 30 GHz | above 1 | 13.2 | 18.1 | 17.1 | 10.3 |
+| Gain at 6.5 GHz, transient of the whole circuit (dB) | at least 8 | 13.67 | 10.81 | 11.94 | 15.03 |
+| Supply power (mW) | at most 16 at tt | 14.23 | | | |
+| Start-up error after a 100 us ramp (%) | at most 5 | 0.0001 | 0.0003 | 0.00005 | 0.00005 |
 | Start-up branch once running (%) | at most 1 | 0.0004 | 0.0010 | 0.0000004 | 0.00004 |
-| Noise figure at 6.5 GHz (dB), stretch | at most 3.5 at tt | 2.34 | | | |
+| Noise figure at 6.5 GHz (dB), stretch | at most 3.5 at tt | 2.67 | | | |
 
-The ten mismatch samples at tt give a least S21 of 9.31 dB, a greatest noise
-figure of 4.23 dB and at most 15.59 mW. The Verilog-A model and its rows
-(S21 against the transistors, IIP3) are not built yet.
-
-Rows that are not met, and parts not built yet, are listed in
-`signoff/pending` with their figures.
+The ten mismatch samples at tt give a least S21 of 9.38 dB, a greatest noise
+figure of 4.42 dB and at most 14.82 mW. The drawn core alone passes DRC, LVS
+and its noise row in `signoff run signoff/lna_core.toml` (SIGNOFF PASS).
+Runs outside CI (crossings of the corner ranges, ten mismatch samples at
+ss_hot, LL swept by 20%) are recorded in `doc/records/`, and the crossings
+that miss a row are listed in `signoff/pending`. The Verilog-A model and its
+rows (S21 against the transistors, IIP3) are not built yet.
 
 ## Build and test
 
@@ -56,7 +59,12 @@ make        # netlists from the xschem sources, benches at tt, result tables
 make test   # the project's own tests, then signoff run on each configuration
 make layout # the drawn core from layout/lna_core.tcl, and its LVS schematic
 make rules  # LU.b and wide-line spaces on the drawn core (layout/rules)
+make sweeps # crossings, mismatch at ss_hot and the LL sweep, into doc/records
 ```
+
+`signoff sim signoff/lna.toml BENCH --schematic -D loads=estimated` runs a
+bench on the schematic with the estimated wiring, pads and MIM plates of
+`spice/wire_loads_estimated.spice` in place of the extraction.
 
 `make ladder` regenerates `spice/ladder.spice` from `scripts/ladder.tcl`,
 and `make plots` redraws the datasheet's plots from the last sign-off run
