@@ -347,7 +347,137 @@ temperatures, tt at both supply ends, and sf and fs. Ten mismatch samples
 are run at ss_hot (``make mismatch``), and LL is swept by 20% each way at
 the four corners (``make ll-sweep``). The figures are given below.
 
-CROSSINGS_TABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - S21 (dB)
+     - NF (dB)
+     - S11 (dB)
+     - S22 (dB)
+     - M1 drain (V)
+     - LD (V)
+     - Power-down (uA)
+   * - ss, 1.32 V, -40 C, wcs
+     - 10.20
+     - 3.43
+     - -7.57
+     - -11.03
+     - 0.429
+     - 0.944
+     - 0.00269
+   * - ff, 1.08 V, 85 C, bcs
+     - 9.01
+     - 5.17
+     - -6.42
+     - -7.77 (missed)
+     - 0.316
+     - 0.706
+     - 2.64
+   * - ff, 1.32 V, 85 C, bcs
+     - 10.21
+     - 5.02
+     - -6.64
+     - -7.50 (missed)
+     - 0.507
+     - 0.893
+     - 2.89
+   * - ss, 1.08 V, 85 C, bcs
+     - 7.63 (missed)
+     - 5.42
+     - -6.36
+     - -8.72
+     - 0.220
+     - 0.716
+     - 0.227
+   * - ss, 1.08 V, -40 C, bcs
+     - 8.87
+     - 3.96
+     - -6.61
+     - -10.08
+     - 0.204
+     - 0.737
+     - 0.0071
+   * - ff, 1.32 V, 85 C, wcs
+     - 8.90
+     - 4.65
+     - -7.28
+     - -8.78
+     - 0.534
+     - 0.896
+     - 2.83
+   * - ff, 1.32 V, -40 C, wcs
+     - 10.10
+     - 3.40
+     - -7.46
+     - -9.86
+     - 0.518
+     - 0.934
+     - 0.0186
+   * - ff, 1.08 V, 85 C, wcs
+     - 8.27
+     - 4.82
+     - -7.03
+     - -9.23
+     - 0.342
+     - 0.711
+     - 2.58
+   * - tt, 1.08 V, 27 C
+     - 9.26
+     - 4.40
+     - -6.88
+     - -9.43
+     - 0.275
+     - 0.726
+     - 0.0862
+   * - tt, 1.32 V, 27 C
+     - 10.47
+     - 4.25
+     - -7.17
+     - -8.84
+     - 0.473
+     - 0.923
+     - 0.0918
+   * - sf, 1.08 V, 85 C
+     - 8.43
+     - 5.07
+     - -6.75
+     - -9.13
+     - 0.255
+     - 0.709
+     - 0.451
+   * - fs, 1.08 V, 85 C
+     - 8.84
+     - 5.00
+     - -6.76
+     - -8.86
+     - 0.310
+     - 0.718
+     - 1.46
+   * - sf, 1.32 V, -40 C
+     - 10.66
+     - 3.54
+     - -7.37
+     - -9.75
+     - 0.434
+     - 0.930
+     - 0.00478
+   * - fs, 1.32 V, -40 C
+     - 10.66
+     - 3.54
+     - -7.25
+     - -9.45
+     - 0.485
+     - 0.938
+     - 0.0122
+
+The misses stand in ``signoff/pending`` with their analysis in design note
+14. The ten mismatch samples at ss_hot (``make mismatch``) give a least S21
+of 7.84 to 8.21 dB, one sample of ten below 8 dB, a greatest noise figure
+of 4.96 to 5.09 dB and a supply power of 10.47 to 11.89 mW. With LL 20%
+below or above its 2.45 nH (``make ll-sweep``), S21 at ss_hot is 7.11 dB
+and 7.42 dB and at ss_cold 7.95 dB and 8.31 dB, so LL must be held well
+within 20%; noise figure, S11, S22 and K stay met.
 
 8. What was and was not run
 ===========================

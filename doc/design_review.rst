@@ -241,9 +241,9 @@ unless a row names another run.
      - The single-finger tail diode MTAIL gives 3.2% sigma of tail current.
      - low
      - Not changed.
-     - Ten mismatch samples at tt: S21 9.93 dB least, power 15.35 mW at
-       most, met. At ss_hot (``make mismatch``) one sample of ten gives
-       7.90 dB.
+     - Ten mismatch samples at tt on the extracted core: S21 9.38 dB least,
+       power 14.82 mW at most, met. At ss_hot (``make mismatch``) one sample
+       of ten gives 7.84 dB, listed in ``signoff/pending``.
    * - D7
      - Power-down current decays slowly without a pull-down on NTAIL.
      - low

@@ -2,19 +2,19 @@
 
 # Ten mismatch samples at ss_hot
 
-Netlist: schematic.
+Netlist: configured.
 
 | Figure | ss_hot | ss_hot sample 1 | ss_hot sample 2 | ss_hot sample 3 | ss_hot sample 4 | ss_hot sample 5 | ss_hot sample 6 | ss_hot sample 7 | ss_hot sample 8 | ss_hot sample 9 | ss_hot sample 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| s21_band (dB) | 8.1 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| nf_band (dB) | 4.961 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| s11_band (dB) | -6.82 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| s21_band (dB) | 8.161 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| nf_band (dB) | 4.987 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| s11_band (dB) | -6.982 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
 | s22_band (dB) | -10.43 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| k_wide | 19.24 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| power_tt (mW) | 11.41 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| s21_mismatch (dB) | not run | 8.124 | 8.096 | 8.142 | 8.163 | 7.897 | 8.201 | 8.163 | 8.026 | 8.134 | 8.125 |
-| nf_mismatch (dB) | not run | 4.937 | 4.961 | 4.995 | 4.929 | 4.959 | 4.957 | 4.923 | 4.945 | 4.947 | 4.962 |
-| power_mismatch (mW) | not run | 11.88 | 11.45 | 11.01 | 11.68 | 11.46 | 11.38 | 11.99 | 11.66 | 11.61 | 11.47 |
-| nf_6g5 (dB) | 3.369 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| m1_drain (V) | 0.2579 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| ld_headroom (V) | 0.7246 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| k_wide | 18.12 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| power_tt (mW) | 11.44 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| s21_mismatch (dB) | not run | 8.21 | 8.008 | 7.836 | 8.143 | 8.081 | 8.151 | 8.129 | 8.162 | 8.094 | 8.168 |
+| nf_mismatch (dB) | not run | 4.959 | 5.041 | 5.088 | 4.987 | 4.996 | 4.985 | 5.014 | 4.986 | 5.003 | 4.981 |
+| power_mismatch (mW) | not run | 11.89 | 10.97 | 10.47 | 11.39 | 11.34 | 11.5 | 11.25 | 11.55 | 11.21 | 11.64 |
+| nf_6g5 (dB) | 3.564 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| m1_drain (V) | 0.2469 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+| ld_headroom (V) | 0.72 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
