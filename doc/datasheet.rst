@@ -41,7 +41,8 @@ pads.
 
 .. image:: img/noise_figure.png
 
-The plots are drawn by ``scripts/plots.tcl`` from the sign-off run
+The plots are drawn by ``scripts/plots.tcl`` from the sign-off run on the
+extracted core
 (``make plots``).
 
 2. Ports
@@ -251,21 +252,21 @@ the signal nodes is given below.
      - To VSS (fF)
      - Largest coupling
    * - LD
-     - 29
+     - 28
      - 5
-     - D1, 15 fF
+     - D1, 14 fF
    * - GATE
-     - 50
-     - 26
+     - 48
+     - 25
      - SRC, 15 fF
    * - SRC
-     - 94
-     - 17
-     - D1, 61 fF
+     - 92
+     - 16
+     - D1, 59 fF
    * - D1
-     - 94
+     - 91
      - 7
-     - SRC, 61 fF
+     - SRC, 59 fF
    * - RFIN
      - 18
      - 14
@@ -275,8 +276,10 @@ the signal nodes is given below.
      - 42
      - FS, 6 fF
 
-These are from the first drawn version with M1 at 320 um and M2 at 90 um
-(``signoff extract``); the retune of design note 15 changed those widths.
+These are from ``signoff extract signoff/lna_core.toml lna_core``
+(capacitance only). Most of D1's capacitance couples to SRC through the
+source strap over M1's drain strips; it costs 0.06 dB at 10.6 GHz (design
+note 15).
 The core passes the kit's DRC and LVS in ``signoff run
 signoff/lna_core.toml``, and the project's own LU.b and wide-line spacing
 scripts (``make rules``) find no violation.
