@@ -42,8 +42,7 @@ pads.
 .. image:: img/noise_figure.png
 
 The plots are drawn by ``scripts/plots.tcl`` from the sign-off run on the
-extracted core
-(``make plots``).
+extracted core (``make plots``).
 
 2. Ports
 ========
