@@ -39,8 +39,9 @@ ladder:
 # ------------------------------------------------------------------------------
 # Drawn core
 # ------------------------------------------------------------------------------
-# The LVS schematic of the core is one flat file: the ladder values, the leaf
-# netlists with their .subckt lines restored, and the core itself. Magic
+# The LVS schematic of the core is one flat file: the ladder values and the
+# core with its leaves inlined by scripts/flatten.tcl, so that inner nets
+# carry the extraction's names (xcas_d1) in both views. Magic
 # writes rppd without EXTBlock, which layout/extblock.tcl adds to the GDS.
 # Magic exits 0 after an error in its script, so the old GDS is removed first
 # and a missing one stops the build.

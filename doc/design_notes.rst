@@ -334,3 +334,20 @@ M1 at 300 um failed to draw (the LR pad then met VSS), and M2 at 80 um left
 M1's drain at 0.198 V at ss with bcs passives at -40 C, so the last line is
 the design. Result (``signoff run``, extracted): least S21 9.98 dB at tt,
 8.16 dB at ss_hot, 9.08 dB at ss_cold, 10.90 dB at ff_cold.
+
+16. Benches on the extracted core
+=================================
+
+The first sign-off run on the extracted core gave no figure from the power
+and startup benches: Magic's flat netlist names an inner net x1/n as x1_n,
+so ``v(xdut.xcore.xcas.d1)`` did not exist and the ``.ic`` lines of the
+forced start-up named nodes that were not there. The benches now probe
+``xcas_d1``, ``xfol_fs`` and ``xbias_*``, and ``scripts/flatten.tcl``
+inlines the leaves into the core's schematic under the same names, so the
+schematic and the extraction answer the same probes.
+
+The planted start-up faults first removed a device from the schematic only,
+which the extracted core never saw. Removing MKICK from the layout script as
+well broke its channel routing, so that slip became MKICK's gate wired to PD
+instead of KICKGATE, in schematic and layout alike. The startup row catches
+it at ss_cold (99.9997%).
