@@ -80,6 +80,8 @@ machines (`signoff help`). It runs the benches at every corner and mismatch
 sample and holds each figure to the locked limits in
 `signoff/lna.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off.
 
-CI (`.ci/run`) installs its packages, builds everything from source, runs
-`make test` and prints `signoff/pending`. A whole run on a clean clone took
-32 s on an 8-core machine (about 2.3 minutes of CPU time).
+CI (`.ci/run`) installs its packages, builds everything from source (the
+leaf netlists, the drawn core and its flat schematic), runs `make test` and
+prints `signoff/pending`. A whole run on a clean clone took 7 min 45 s on an
+8-core machine (49 minutes of CPU time), most of it in the benches on the
+extracted core.
