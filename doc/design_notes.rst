@@ -219,7 +219,7 @@ at ff_cold, the two figures that traded against each other.
    * - MF 70 um in 7 fingers
      - 8.12
      - -8.71
-   * - M2 90 um, tail mirror 84 um at L 1 um (this design)
+   * - M2 90 um, tail mirror 84 um at L 1 um (kept, retuned in notes 14 and 15)
      - 8.10
      - -8.41
 
