@@ -132,8 +132,8 @@ unless a row names another run.
      - iref_error_pct and kick_pct are absolute values, both divided by the
        forced run's reference current. The planted start-up slip leaves the
        bias off after the slow ramp.
-     - startup bench computes 100 |I_ramp - I_forced| / I_forced and
-       100 |I_kick| / I_forced. The fault ``startup_kick_on_pd`` leaves the
+     - startup bench computes 100 abs(I_ramp - I_forced) / I_forced and
+       100 abs(I_kick) / I_forced. The fault ``startup_kick_on_pd`` leaves the
        reference off at ss_cold, where it reads 99.9997%. At the other
        corners leakage starts the loop within the 100 us ramp, so they alone
        would not catch it.
