@@ -68,6 +68,17 @@ case record_pivot {
     }
 }
 
+case record_extracted_view {
+    set folder [sweep extracted "${header}s21_band,tt,10.1,dB,configured\n" {}]
+    set output [table $folder Title]
+    if {![string match "*Netlist: extracted layout (configured).*" $output]} {
+        error "view not named: $output"
+    }
+    if {![string match "*Netlist: schematic.*" [table $good Title]]} {
+        error "schematic view renamed"
+    }
+}
+
 case record_bench_figure {
     set output [table $good Title pd_current_ua]
     if {[cell $output pd_current_ua 1] ne "0.015" || [cell $output pd_current_ua 2] ne "0.0026"} {

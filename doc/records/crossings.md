@@ -2,7 +2,7 @@
 
 # Crossings of the corner ranges
 
-Netlist: configured.
+Netlist: extracted layout (configured).
 
 | Figure | ss_cold_hv | ff_hot_lv | ff_hot_hv | ss_bcs_hot | ss_bcs_cold | ff_wcs_hot | ff_wcs_cold | ff_wcs_hot_lv | tt_lv | tt_hv | sf_hot_lv | fs_hot_lv | sf_cold_hv | fs_cold_hv |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -2,7 +2,7 @@
 
 # LL at 0.8, 1.0 and 1.2 times 2.45 nH
 
-Netlist: configured.
+Netlist: extracted layout (configured).
 
 | Figure | tt ll=1.96n | tt ll=2.45n | tt ll=2.94n | ss_hot ll=1.96n | ss_hot ll=2.45n | ss_hot ll=2.94n | ss_cold ll=1.96n | ss_cold ll=2.45n | ss_cold ll=2.94n | ff_cold ll=1.96n | ff_cold ll=2.45n | ff_cold ll=2.94n |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|

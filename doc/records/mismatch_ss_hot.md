@@ -2,7 +2,7 @@
 
 # Ten mismatch samples at ss_hot
 
-Netlist: configured.
+Netlist: extracted layout (configured).
 
 | Figure | ss_hot | ss_hot sample 1 | ss_hot sample 2 | ss_hot sample 3 | ss_hot sample 4 | ss_hot sample 5 | ss_hot sample 6 | ss_hot sample 7 | ss_hot sample 8 | ss_hot sample 9 | ss_hot sample 10 |
 |---|---|---|---|---|---|---|---|---|---|---|---|
