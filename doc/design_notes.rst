@@ -351,3 +351,19 @@ which the extracted core never saw. Removing MKICK from the layout script as
 well broke its channel routing, so that slip became MKICK's gate wired to PD
 instead of KICKGATE, in schematic and layout alike. The startup row catches
 it at ss_cold (99.9997%).
+
+17. First drawing of the core
+=============================
+
+Three faults of the first drawing, each seen in ``signoff run
+signoff/lna_core.toml`` or in a scratch extraction while the core was drawn:
+
+* LD first extracted to 48 fF, from a route between M2's drain, Cc and a
+  pad placed apart. The LD pad now sits on Cc's top plate through TopVia2,
+  beside a single M2, and LD extracts to 28 fF. S21 at ss_hot at 10.6 GHz
+  rose from 6.78 dB to 7.99 dB on that first extraction.
+* Mirror dummies with only source and drain tied were counted as devices by
+  LVS. Each dummy now has gate, source and drain on VDD, which LVS drops.
+* Magic's MIM generator caps a side at 30 um without a warning, so the
+  62 um CFILT squares came out small. The script passes ``wmax 0 lmax 0``;
+  DRC is clean at 62 um.
