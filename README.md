@@ -82,6 +82,6 @@ sample and holds each figure to the locked limits in
 
 CI (`.ci/run`) installs its packages, builds everything from source (the
 leaf netlists, the drawn core and its flat schematic), runs `make test` and
-prints `signoff/pending`. A whole run on a clean clone took 7 min 51 s on an
-8-core machine (49 minutes of CPU time), most of it in the benches on the
+prints `signoff/pending`. A whole run on a clean clone took 7 min 21 s on an
+8-core machine (45 minutes of CPU time), most of it in the benches on the
 extracted core.
