@@ -3,7 +3,7 @@
 # ==============================================================================
 
 CELLS    := lna_cascode lna_follower lna_bias
-BENCHES  := sp noise power startup tran
+BENCHES  := sp noise power startup tran model
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/lna.toml
@@ -15,9 +15,9 @@ CONFIG   := signoff/lna.toml
 
 LADDER_ARGS := -f1 3.0e9 -f2 11.0e9 -ripple 0.1 -order 3 -r0 50 -ls 0.28e-9
 
-.PHONY: all netlists ladder layout layout-image benches plots rules test clean
+.PHONY: all netlists ladder layout layout-image model benches plots rules test clean
 
-all: netlists benches
+all: netlists model benches
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -72,12 +72,24 @@ build/spice/lna_core.spice: spice/ladder.spice spice/lna_core.spice scripts/flat
 	mv $@.tmp $@
 
 # ------------------------------------------------------------------------------
+# Verilog-A model
+# ------------------------------------------------------------------------------
+# The model bench (model/bench.tcl) fits its parameters at each corner and
+# loads this compiled model into ngspice.
+
+model: build/model/lna.osdi
+
+build/model/lna.osdi: model/lna.va
+	@mkdir -p build/model
+	openvaf $< -o $@
+
+# ------------------------------------------------------------------------------
 # Benches at the typical corner
 # ------------------------------------------------------------------------------
 
 # A missed row does not stop the others, and the tables are printed at the end.
 
-benches: netlists
+benches: netlists model
 	@for bench in $(BENCHES); do \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
 	done; \
@@ -147,7 +159,7 @@ ll-sweep: netlists
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists layout
+test: netlists layout model
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \

@@ -81,8 +81,8 @@ proc rf::load {path} {
             lappend names $word
         }
     }
-    if {[lindex $names 0] ni {frequency time}} {
-        fail "$path: first column is '[lindex $names 0]', not frequency or time"
+    if {[lindex $names 0] ni {frequency time v-sweep}} {
+        fail "$path: first column is '[lindex $names 0]', not frequency, time or v-sweep"
     }
 
     # rows

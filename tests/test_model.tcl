@@ -1,0 +1,215 @@
+# ==============================================================================
+# test_model.tcl    Tests of the model's fitting procedures
+# ==============================================================================
+
+set root      [file normalize [file join [file dirname [info script]] ..]]
+set cases     [file join $root tests cases]
+set scratch   [file join $root build tests model]
+set datafile  y1.dat
+
+source [file join $root tests common.tcl]
+source [file join $root model fit.tcl]
+
+# A failure raises an error here instead of ending the test.
+proc rf::fail {message} {
+    error $message
+}
+
+set pi [expr {acos(-1)}]
+set omega [lmap f {3.1e9 5e9 6.5e9 8e9 10.6e9} {expr {2 * $pi * $f}}]
+
+proc near {name got want tolerance} {
+    if {!(abs($got - $want) <= $tolerance)} {
+        error "$name = $got, expected $want within $tolerance"
+    }
+}
+
+proc fails {pattern body} {
+    if {![catch {uplevel 1 $body} message]} {
+        error "no failure"
+    }
+    if {![string match -nocase *$pattern* $message]} {
+        error "failed, but not about '$pattern': $message"
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Element fits
+# ------------------------------------------------------------------------------
+
+case conductance_and_capacitance {
+    set values [lmap w $omega {list 2.2e-3 [expr {$w * -480e-15}]}]
+    lassign [model::fit_conductance $omega $values] g c
+    near g $g 2.2e-3 1e-9
+    near c $c -480e-15 1e-18
+}
+
+case pole {
+    set values [lmap w $omega {model::cdiv {0.0617 0} [list 1 [expr {$w * 7e-12}]]}]
+    lassign [model::fit_pole $omega $values] gm tau
+    near gm $gm 0.0617 1e-6
+    near tau $tau 7e-12 1e-15
+}
+
+# The same pole with the opposite sign of gm, as the source column has
+case pole_negative {
+    set values [lmap w $omega {model::cdiv {-0.0722 0} [list 1 [expr {$w * 4.9e-12}]]}]
+    lassign [model::fit_pole $omega $values] gm tau
+    near gm $gm -0.0722 1e-6
+    near tau $tau 4.9e-12 1e-15
+}
+
+case pole_of_nothing {
+    fails "division by a complex zero" {
+        model::fit_pole $omega [lmap w $omega {list 0 0}]
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Polynomial
+# ------------------------------------------------------------------------------
+
+# Coefficients like those of the cascode, fifth order, over +-50 mV
+set known {6.75e-3 0.0617 0.167 -0.102 0.9 -4.0}
+set x {}
+set y {}
+for {set index -20} {$index <= 20} {incr index} {
+    set u [expr {$index * 0.0025}]
+    lappend x $u
+    set sum 0.0
+    foreach coefficient $known power {0 1 2 3 4 5} {
+        set sum [expr {$sum + $coefficient * $u ** $power}]
+    }
+    lappend y $sum
+}
+
+case polynomial_known {
+    set fitted [model::fit_polynomial $x $y 5]
+    foreach want $known got $fitted power {0 1 2 3 4 5} {
+        near a$power $got $want [expr {1e-6 * abs($want)}]
+    }
+}
+
+# A sweep read the wrong way round flips the odd coefficients.
+case polynomial_reversed_sweep {
+    set fitted [model::fit_polynomial [lmap u $x {expr {-$u}}] $y 5]
+    near a3 [lindex $fitted 3] 0.102 1e-6
+    near a2 [lindex $fitted 2] 0.167 1e-6
+}
+
+case polynomial_too_short {
+    fails "more than 5 points" {
+        model::fit_polynomial {0 1 2} {0 1 2} 5
+    }
+}
+
+case polynomial_unequal_lists {
+    fails "more than 3 points" {
+        model::fit_polynomial $x [lrange $y 1 end] 3
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Gate resistance
+# ------------------------------------------------------------------------------
+
+# An inner two-port (gate, src) of pure capacitances and a transconductance,
+# seen through 5.2 ohm in series with the gate: Y = Y' - r Y'ik Y'kj / (1 + r Y'kk).
+proc embedded {omega r} {
+    set ports {gate src}
+    set inner [dict create frequency [lmap w $omega {expr {$w / (2 * acos(-1))}}] ports $ports]
+    foreach w $omega {
+        lappend entries(gate,gate) [list 0 [expr {$w * 640e-15}]]
+        lappend entries(gate,src)  [list 0 [expr {$w * -480e-15}]]
+        lappend entries(src,gate)  [list -0.059 [expr {$w * -390e-15}]]
+        lappend entries(src,src)   [list 0.072 [expr {$w * 470e-15}]]
+    }
+    foreach row $ports {
+        foreach column $ports {
+            dict set inner matrix $row $column $entries($row,$column)
+        }
+    }
+    set outer [model::deembed $inner gate [expr {-$r}]]
+    list $inner $outer
+}
+
+case gate_resistance_known {
+    lassign [embedded $omega 5.2] inner outer
+    near r_gate [model::gate_resistance $outer gate] 5.2 0.01
+    set back [model::deembed $outer gate 5.2]
+    foreach row {gate src} {
+        foreach column {gate src} {
+            foreach want [model::entry $inner $row $column] got [model::entry $back $row $column] {
+                near "$row $column" [rf::cabs [rf::csub $got $want]] 0 1e-9
+            }
+        }
+    }
+}
+
+# With no series resistance the inner gate is reached at the pin.
+case gate_resistance_zero {
+    lassign [embedded $omega 0] inner outer
+    near r_gate [model::gate_resistance $outer gate] 0 0.01
+}
+
+# ------------------------------------------------------------------------------
+# Port runs from ngspice
+# ------------------------------------------------------------------------------
+
+# A known two-port driven as the model bench drives the core: 1 pF from a to
+# b, 0.2 pF from a to ground, 10 mS at b, and 50 mS from a into b through a
+# 10 ps pole. The signs of the entries follow from the source currents.
+case twoport_from_ngspice {
+    set folder [file join $scratch twoport]
+    simulate [file join $cases model_twoport.cir] $folder
+    set admittance [model::read_admittance $folder {a b}]
+    set omega_run [model::omega $admittance]
+
+    lassign [model::fit_conductance $omega_run [model::entry $admittance a b]] g c
+    near c_ab $c -1e-12 1e-15
+    lassign [model::fit_conductance $omega_run [model::entry $admittance a a]] g c
+    near c_aa $c 1.2e-12 1e-15
+    near g_aa $g 0 1e-9
+    lassign [model::fit_conductance $omega_run [model::entry $admittance b b]] g c
+    near g_bb $g 10e-3 1e-6
+    near c_bb $c 1e-12 1e-15
+
+    # b's column less the capacitor leaves the transconductance
+    set transfer [lmap y [model::entry $admittance b a] w $omega_run {
+        model::cadd $y [list 0 [expr {$w * 1e-12}]]
+    }]
+    lassign [model::fit_pole $omega_run $transfer] gm tau
+    near gm $gm 50e-3 1e-5
+    near tau $tau 10e-12 1e-14
+}
+
+case twoport_missing_run {
+    set folder [file join $scratch twoport_missing]
+    simulate [file join $cases model_twoport.cir] $folder
+    file delete [file join $folder y2.dat]
+    fails "cannot read" {
+        model::read_admittance $folder {a b}
+    }
+}
+
+case twoport_garbled_run {
+    set folder [file join $scratch twoport_garbled]
+    simulate [file join $cases model_twoport.cir] $folder
+    set text [slurp [file join $folder y1.dat]]
+    set channel [open [file join $folder y1.dat] w]
+    puts -nonewline $channel [regsub {\n(\s*\S+\s+)\S+} $text "\n\\1x.5e-3"]
+    close $channel
+    fails "not a finite number" {
+        model::read_admittance $folder {a b}
+    }
+}
+
+case twoport_missing_column {
+    set folder [file join $scratch twoport_column]
+    simulate [file join $cases model_twoport.cir] $folder
+    fails "no column i(vp3)" {
+        model::read_admittance $folder {a b c}
+    }
+}
+
+exit [expr {$failures > 0}]
