@@ -15,11 +15,13 @@ set tone_low  6.5e9
 set tone_high 6.6e9
 set tone_dbm  {-45 -35}
 set sweep_v   0.05
+set charge_step_v 0.02
 set osdi      [file join $root build model lna.osdi]
 
-# Core pins and the two inner follower nets that the block runs hold
-set ports {rfin ln1 x2 vbg gate src ld lr rfout fg fs}
-set nodes {rfin rfin ln1 ln1 x2 x2 vbg vbg gate gate src src ld ld lr lr
+# Core pins and the inner nets that the block runs hold: the cascode node
+# D1 and the follower's gate and source
+set ports {rfin ln1 x2 vbg gate src d1 ld lr rfout fg fs}
+set nodes {rfin rfin ln1 ln1 x2 x2 vbg vbg gate gate src src d1 xcore.xcas_d1 ld ld lr lr
            rfout rfout fg xcore.xfol_fg fs xcore.xfol_fs}
 
 # ------------------------------------------------------------------------------
@@ -186,6 +188,40 @@ proc sweep_run {directory bias name swept measured} {
         [lmap i $current {expr {-$i}}] 5
 }
 
+# Capacitance of one port to the core at 6.5 GHz with its bias moved by
+# -2 to +2 steps; the quadratic C(v) = b0 + b1 v + b2 v^2 gives the charge's
+# q2 = b1 / 2 and q3 = b2 / 3.
+proc charge_run {directory bias name port} {
+    set index [expr {[lsearch $::ports $port] + 1}]
+    set centre [dict get $bias $port]
+    set omega [expr {2 * acos(-1) * $::tone_low}]
+    set offsets {}
+    set deck [head "Charge of the core at $port"]
+    append deck ".include $::env(SIGNOFF_NETLIST)\n[held_ports $bias]"
+    append deck ".control\nset num_threads=1\nalter vp$index acmag = 1\n"
+    for {set step -2} {$step <= 2} {incr step} {
+        set offset [expr {$step * $::charge_step_v}]
+        lappend offsets $offset
+        append deck [format "alter vp%d dc = %.10e\n" $index [expr {$centre + $offset}]]
+        append deck "ac lin 1 $::tone_low $::tone_low\nprint i(vp$index)\n"
+    }
+    append deck ".endc\n.end\n"
+    set log [spice [file join $directory $name] $deck {}]
+    set pattern "^i\\(vp$index\\) = (\\S+),(\\S+)\\s*$"
+    set capacitance {}
+    foreach {- real imaginary} [regexp -all -inline -line $pattern $log] {
+        if {![rf::finite $imaginary]} {
+            error "charge run at $port: '$imaginary' is not a number"
+        }
+        lappend capacitance [expr {-$imaginary / $omega}]
+    }
+    if {[llength $capacitance] != [llength $offsets]} {
+        error "charge run at $port printed [llength $capacitance] of [llength $offsets] currents"
+    }
+    lassign [model::fit_polynomial $offsets $capacitance 2] - b1 b2
+    list [expr {$b1 / 2.0}] [expr {$b2 / 3.0}]
+}
+
 # ------------------------------------------------------------------------------
 # Model and transistor runs
 # ------------------------------------------------------------------------------
@@ -240,23 +276,34 @@ rf::main {
             error "$name is not set; run this as signoff's command bench"
         }
     }
-    if {![file isfile $osdi]} {
-        error "$osdi does not exist; make model compiles it"
-    }
     set directory $env(SIGNOFF_DIR)
 
     # block runs and fit
     set bias [operating_point $directory]
     set admittance [admittance_run $directory $bias]
     set parameters [model::parameters $admittance]
-    set cascode [sweep_run $directory $bias cascode gate ld]
+    set input [sweep_run $directory $bias input gate d1]
+    set cascode [sweep_run $directory $bias cascode d1 ld]
+    set output [sweep_run $directory $bias output ld ld]
     set follower [sweep_run $directory $bias follower fg fs]
-    dict set parameters k2  [lindex $cascode 2]
-    dict set parameters k3  [lindex $cascode 3]
+    dict set parameters k2  [lindex $input 2]
+    dict set parameters k3  [lindex $input 3]
+    dict set parameters m2  [lindex $cascode 2]
+    dict set parameters m3  [lindex $cascode 3]
+    dict set parameters o2  [lindex $output 2]
+    dict set parameters o3  [lindex $output 3]
     dict set parameters kf2 [expr {-[lindex $follower 2]}]
     dict set parameters kf3 [expr {-[lindex $follower 3]}]
+    foreach {name port} {g gate x d1 d ld f fg} {
+        lassign [charge_run $directory $bias charge_$port $port] q2 q3
+        dict set parameters q${name}2 $q2
+        dict set parameters q${name}3 $q3
+    }
     set card [model_card $parameters]
     write_file [file join $directory model_card.spice] $card\n
+    if {![file isfile $osdi]} {
+        error "$osdi does not exist; make model compiles it"
+    }
 
     # S21 of the model and of the transistors
     lassign [sp_run [file join $directory sp_model] [model_top $card] "pre_osdi $osdi"] frequency model_db
@@ -283,5 +330,5 @@ rf::main {
     rf::emit iip3_dbm              [dict get $result($high) iip3_dbm]
     rf::emit im3_slope             $slope
     rf::emit gate_resistance_ohm   [dict get $parameters r_gate]
-    rf::emit gm_ms                 [expr {1000 * [dict get $parameters gm_dg]}]
+    rf::emit gm_ms                 [expr {1000 * [dict get $parameters g_xg]}]
 }

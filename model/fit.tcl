@@ -132,24 +132,6 @@ proc model::fit_conductance {omega values} {
     list [expr {$sum_g / [llength $values]}] [expr {$sum_wb / $sum_ww}]
 }
 
-# y = gm / (1 + j omega tau), fitted on 1 / y = 1 / gm + j omega tau / gm.
-proc model::fit_pole {omega values} {
-    set sum_a 0.0
-    set sum_wb 0.0
-    set sum_ww 0.0
-    foreach w $omega y $values {
-        set z [cdiv {1 0} $y]
-        set sum_a [expr {$sum_a + [lindex $z 0]}]
-        set sum_wb [expr {$sum_wb + $w * [lindex $z 1]}]
-        set sum_ww [expr {$sum_ww + $w * $w}]
-    }
-    set a [expr {$sum_a / [llength $values]}]
-    if {$a == 0} {
-        error "no transconductance to fit a pole to"
-    }
-    list [expr {1.0 / $a}] [expr {$sum_wb / $sum_ww / $a}]
-}
-
 # Least squares polynomial, coefficients from order 0 up. x is scaled to
 # its largest magnitude first, so the normal equations stay well conditioned.
 proc model::fit_polynomial {x y order} {
@@ -250,22 +232,17 @@ proc model::parameters {admittance} {
         dict set result c_$name $c
     }
 
-    # couplings of the two devices
+    # couplings of the devices
     foreach {name row column} {
-        gg gate gate  gs gate src  gd gate ld
-        sg src gate   ss src src   sd src ld
+        gg gate gate  gs gate src  gx gate d1
+        sg src gate   ss src src   sx src d1
+        xg d1 gate    xs d1 src    xx d1 d1    xd d1 ld
+        dx ld d1
         fs fg fs      sf fs fg
     } {
         lassign [fit_conductance $omega [entry $inner $row $column]] g c
         dict set result g_$name $g
         dict set result c_$name $c
-    }
-
-    # drain current
-    foreach {name column} {dg gate ds src} {
-        lassign [fit_pole $omega [entry $inner ld $column]] gm tau
-        dict set result gm_$name $gm
-        dict set result tau_$name $tau
     }
     return $result
 }

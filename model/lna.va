@@ -5,13 +5,15 @@
 // admittance is a conductance g and a capacitance c taken from the extracted
 // core at one corner; names give the row and column of the core's
 // admittance matrix (c_sg: current into the source from the gate voltage).
+// The weak nonlinearity is a cubic in the channel currents (k) and in the
+// charges on the inner gate, LD and the follower's gate (q).
 
 `include "disciplines.vams"
 
 module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
     inout rfin, ln1, x2, vbg, gate, src, ld, lr, rfout;
     electrical rfin, ln1, x2, vbg, gate, src, ld, lr, rfout;
-    electrical gi, fg, fs, pole_g, pole_s;
+    electrical gi, d1, fg, fs;
 
     // ------------------------------------------------------------------------
     // Ladder capacitors, pads and load resistor
@@ -33,30 +35,48 @@ module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
     // ------------------------------------------------------------------------
     // Cascode
     // ------------------------------------------------------------------------
-    // The drain current at LD lags through the cascode node. Its part from
-    // the gate and its part from the source (gm + gmb) have poles of their own.
+    // Letters name the inner gate (g), the source (s), the cascode node D1
+    // (x) and the drain LD (d). M1's channel runs from x to s, M2's from d
+    // to x, and the pole of the drain current is D1's capacitance against
+    // M2's transconductance. M2's current is a cubic in D1 (m) and in LD (o).
 
-    parameter real r_gate  = 5     from [0:inf);
+    parameter real r_gate  = 0     from [0:inf);
     parameter real g_gg    = 0;
-    parameter real c_gg    = 0.6e-12;
+    parameter real c_gg    = 0.4e-12;
     parameter real g_gs    = 0;
-    parameter real c_gs    = -0.5e-12;
-    parameter real g_gd    = 0;
-    parameter real c_gd    = -10e-15;
-    parameter real g_sg    = -0.06;
+    parameter real c_gs    = -0.25e-12;
+    parameter real g_gx    = 0;
+    parameter real c_gx    = -0.15e-12;
+    parameter real g_sg    = -0.066;
     parameter real c_sg    = 0;
-    parameter real g_ss    = 0.07;
+    parameter real g_ss    = 0.08;
     parameter real c_ss    = 0;
-    parameter real g_sd    = 0;
-    parameter real c_sd    = 0;
-    parameter real gm_dg   = 0.06;
-    parameter real tau_dg  = 10e-12 from [0:inf);
-    parameter real gm_ds   = -0.07;
-    parameter real tau_ds  = 10e-12 from [0:inf);
+    parameter real g_sx    = 0;
+    parameter real c_sx    = 0;
+    parameter real g_xg    = 0.066;
+    parameter real c_xg    = 0;
+    parameter real g_xs    = -0.08;
+    parameter real c_xs    = 0;
+    parameter real g_xx    = 0.05;
+    parameter real c_xx    = 0.3e-12;
+    parameter real g_xd    = 0;
+    parameter real c_xd    = 0;
+    parameter real g_dx    = -0.046;
+    parameter real c_dx    = 0;
     parameter real g_dd    = 0;
     parameter real c_dd    = 0;
     parameter real k2      = 0;
     parameter real k3      = 0;
+    parameter real m2      = 0;
+    parameter real m3      = 0;
+    parameter real o2      = 0;
+    parameter real o3      = 0;
+    parameter real qg2     = 0;
+    parameter real qg3     = 0;
+    parameter real qx2     = 0;
+    parameter real qx3     = 0;
+    parameter real qd2     = 0;
+    parameter real qd3     = 0;
 
     // ------------------------------------------------------------------------
     // Follower
@@ -78,13 +98,18 @@ module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
     parameter real c_rfout = 0;
     parameter real kf2     = 0;
     parameter real kf3     = 0;
+    parameter real qf2     = 0;
+    parameter real qf3     = 0;
 
-    real vgs, vgsf, channel, follower;
+    real vgs, vgsf, vx, channel, cascode, follower;
 
     analog begin
         vgs  = V(gi) - V(src);
         vgsf = V(fg) - V(fs);
+        vx   = V(d1);
         channel  = k2 * vgs * vgs + k3 * vgs * vgs * vgs;
+        cascode  = m2 * vx * vx + m3 * vx * vx * vx
+                   + o2 * V(ld) * V(ld) + o3 * V(ld) * V(ld) * V(ld);
         follower = kf2 * vgsf * vgsf + kf3 * vgsf * vgsf * vgsf;
 
         // ladder and load
@@ -95,21 +120,26 @@ module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
         I(vbg)  <+ g_vbg * V(vbg) + c_vbg * ddt(V(vbg));
         I(lr)   <+ g_lr * V(lr) + c_lr * ddt(V(lr));
 
-        // input device
-        I(gate, gi) <+ V(gate, gi) / r_gate;
-        I(gi)  <+ g_gg * V(gi) + g_gs * V(src) + g_gd * V(ld)
-                  + ddt(c_gg * V(gi) + c_gs * V(src) + c_gd * V(ld));
-        I(src) <+ g_sg * V(gi) + g_ss * V(src) + g_sd * V(ld)
-                  + ddt(c_sg * V(gi) + c_ss * V(src) + c_sd * V(ld)) - channel;
-
-        // drain current, one pole each, in 1 ohm units
-        I(pole_g) <+ V(pole_g) - gm_dg * V(gi) - channel + tau_dg * ddt(V(pole_g));
-        I(pole_s) <+ V(pole_s) - gm_ds * V(src) + tau_ds * ddt(V(pole_s));
-        I(ld)  <+ V(pole_g) + V(pole_s) + g_dd * V(ld) + c_dd * ddt(V(ld));
+        // input device and cascode
+        if (r_gate > 0)
+            I(gate, gi) <+ V(gate, gi) / r_gate;
+        else
+            V(gate, gi) <+ 0;
+        I(gi, src)  <+ ddt(qg2 * vgs * vgs + qg3 * vgs * vgs * vgs);
+        I(gi)  <+ g_gg * V(gi) + g_gs * V(src) + g_gx * vx
+                  + ddt(c_gg * V(gi) + c_gs * V(src) + c_gx * vx);
+        I(src) <+ g_sg * V(gi) + g_ss * V(src) + g_sx * vx
+                  + ddt(c_sg * V(gi) + c_ss * V(src) + c_sx * vx) - channel;
+        I(d1)  <+ g_xg * V(gi) + g_xs * V(src) + g_xx * vx + g_xd * V(ld)
+                  + ddt(c_xg * V(gi) + c_xs * V(src) + c_xx * vx + c_xd * V(ld))
+                  + ddt(qx2 * vx * vx + qx3 * vx * vx * vx) + channel - cascode;
+        I(ld)  <+ g_dx * vx + g_dd * V(ld) + ddt(c_dx * vx + c_dd * V(ld))
+                  + ddt(qd2 * V(ld) * V(ld) + qd3 * V(ld) * V(ld) * V(ld)) + cascode;
 
         // follower
         I(ld, fg)    <+ g_cc * V(ld, fg) + c_cc * ddt(V(ld, fg));
         I(fg)        <+ g_ff * V(fg) + g_fs * V(fs) + ddt(c_ff * V(fg) + c_fs * V(fs));
+        I(fg, fs)    <+ ddt(qf2 * vgsf * vgsf + qf3 * vgsf * vgsf * vgsf);
         I(fs)        <+ g_sf * V(fg) + g_so * V(fs) + ddt(c_sf * V(fg) + c_so * V(fs)) - follower;
         I(fs, rfout) <+ g_out * V(fs, rfout) + c_out * ddt(V(fs, rfout));
         I(rfout)     <+ g_rfout * V(rfout) + c_rfout * ddt(V(rfout));

@@ -44,27 +44,6 @@ case conductance_and_capacitance {
     near c $c -480e-15 1e-18
 }
 
-case pole {
-    set values [lmap w $omega {model::cdiv {0.0617 0} [list 1 [expr {$w * 7e-12}]]}]
-    lassign [model::fit_pole $omega $values] gm tau
-    near gm $gm 0.0617 1e-6
-    near tau $tau 7e-12 1e-15
-}
-
-# The same pole with the opposite sign of gm, as the source column has
-case pole_negative {
-    set values [lmap w $omega {model::cdiv {-0.0722 0} [list 1 [expr {$w * 4.9e-12}]]}]
-    lassign [model::fit_pole $omega $values] gm tau
-    near gm $gm -0.0722 1e-6
-    near tau $tau 4.9e-12 1e-15
-}
-
-case pole_of_nothing {
-    fails "division by a complex zero" {
-        model::fit_pole $omega [lmap w $omega {list 0 0}]
-    }
-}
-
 # ------------------------------------------------------------------------------
 # Polynomial
 # ------------------------------------------------------------------------------
@@ -157,8 +136,8 @@ case gate_resistance_zero {
 # ------------------------------------------------------------------------------
 
 # A known two-port driven as the model bench drives the core: 1 pF from a to
-# b, 0.2 pF from a to ground, 10 mS at b, and 50 mS from a into b through a
-# 10 ps pole. The signs of the entries follow from the source currents.
+# b, 0.2 pF from a to ground, 10 mS at b, and 50 mS from a into b. The signs
+# of the entries follow from the source currents.
 case twoport_from_ngspice {
     set folder [file join $scratch twoport]
     simulate [file join $cases model_twoport.cir] $folder
@@ -174,13 +153,10 @@ case twoport_from_ngspice {
     near g_bb $g 10e-3 1e-6
     near c_bb $c 1e-12 1e-15
 
-    # b's column less the capacitor leaves the transconductance
-    set transfer [lmap y [model::entry $admittance b a] w $omega_run {
-        model::cadd $y [list 0 [expr {$w * 1e-12}]]
-    }]
-    lassign [model::fit_pole $omega_run $transfer] gm tau
-    near gm $gm 50e-3 1e-5
-    near tau $tau 10e-12 1e-14
+    # the transconductance, with the capacitor's -j omega C beside it
+    lassign [model::fit_conductance $omega_run [model::entry $admittance b a]] g c
+    near gm $g 50e-3 1e-6
+    near c_ba $c -1e-12 1e-15
 }
 
 case twoport_missing_run {
@@ -209,6 +185,36 @@ case twoport_missing_column {
     simulate [file join $cases model_twoport.cir] $folder
     fails "no column i(vp3)" {
         model::read_admittance $folder {a b c}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Bench
+# ------------------------------------------------------------------------------
+
+case bench_outside_signoff {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        unset -nocomplain env($name)
+    }
+    refused "SIGNOFF_HEADER is not set" model/bench.tcl
+}
+
+# A core whose device has no model stops the first block run.
+case bench_failed_simulation {
+    set folder [file join $scratch bench]
+    file mkdir $folder
+    set env(SIGNOFF_HEADER)  [file join $cases model_header.spice]
+    set env(SIGNOFF_NETLIST) [file join $cases model_broken.spice]
+    set env(SIGNOFF_DIR)     $folder
+    set here [pwd]
+    cd $root
+    set outcome [catch {refused "ngspice" model/bench.tcl} message]
+    cd $here
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        unset env($name)
+    }
+    if {$outcome} {
+        error $message
     }
 }
 

@@ -3,15 +3,12 @@ Known two-port for the model's fitting
 * model_twoport.cir    Known two-port driven port by port
 * ==============================================================================
 * 1 pF from a to b, 0.2 pF from a to ground, 10 mS from b to ground, and
-* 50 mS from a into b through a 10 ps pole (1 ohm and 10 pF on node p).
+* 50 mS from a into b.
 
 cab    a  b  1p
 ca     a  0  0.2p
 gb     b  0  b 0  10m
-ep     q  0  a 0  1
-rp     q  p  1
-cp     p  0  10p
-gm     b  0  p 0  50m
+gm     b  0  a 0  50m
 
 vp1    a  0  dc 0 ac 0
 vp2    b  0  dc 0 ac 0
