@@ -8,15 +8,15 @@
 source [file join [file dirname [info script]] fit.tcl]
 if {[file exists [file join [file dirname [info script]] .. benches post twotone.tcl]]} {source [file join [file dirname [info script]] .. benches post twotone.tcl]}
 
-set root      [pwd]
-set band_low  3.1e9
-set band_high 10.6e9
-set tone_low  6.5e9
-set tone_high 6.6e9
-set tone_dbm  {-45 -35}
-set sweep_v   0.05
-set charge_step_v 0.02
-set osdi      [file join $root build model lna.osdi]
+set root        [pwd]
+set band_low    3.1e9
+set band_high   10.6e9
+set tone_low    6.5e9
+set tone_high   6.6e9
+set tone_dbm    {-45 -35}
+set sweep_v     0.05
+set charge_step 0.02
+set osdi        [file join $root build model lna.osdi]
 
 # Core pins and the inner nets that the block runs hold: the cascode node
 # D1 and the follower's gate and source
@@ -200,7 +200,7 @@ proc charge_run {directory bias name port} {
     append deck ".include $::env(SIGNOFF_NETLIST)\n[held_ports $bias]"
     append deck ".control\nset num_threads=1\nalter vp$index acmag = 1\n"
     for {set step -2} {$step <= 2} {incr step} {
-        set offset [expr {$step * $::charge_step_v}]
+        set offset [expr {$step * $::charge_step}]
         lappend offsets $offset
         append deck [format "alter vp%d dc = %.10e\n" $index [expr {$centre + $offset}]]
         append deck "ac lin 1 $::tone_low $::tone_low\nprint i(vp$index)\n"
@@ -290,8 +290,8 @@ rf::main {
     dict set parameters k3  [lindex $input 3]
     dict set parameters m2  [lindex $cascode 2]
     dict set parameters m3  [lindex $cascode 3]
-    dict set parameters o2  [lindex $output 2]
-    dict set parameters o3  [lindex $output 3]
+    dict set parameters n2  [lindex $output 2]
+    dict set parameters n3  [lindex $output 3]
     dict set parameters kf2 [expr {-[lindex $follower 2]}]
     dict set parameters kf3 [expr {-[lindex $follower 3]}]
     foreach {name port} {g gate x d1 d ld f fg} {

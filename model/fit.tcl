@@ -219,7 +219,7 @@ proc model::parameters {admittance} {
 
     # diagonals less the branches that end there
     foreach {name port} {
-        rfin rfin  ln1 ln1  x2 x2  vbg vbg  lr lr  dd ld  ff fg  so fs  rfout rfout
+        rfin rfin  ln1 ln1  x2 x2  vbg vbg  lr lr  dd ld  ff fg  oo fs  rfout rfout
     } {
         lassign [fit_conductance $omega [entry $inner $port $port]] g c
         if {[dict exists $branch $port]} {
@@ -238,7 +238,7 @@ proc model::parameters {admittance} {
         sg src gate   ss src src   sx src d1
         xg d1 gate    xs d1 src    xx d1 d1    xd d1 ld
         dx ld d1
-        fs fg fs      sf fs fg
+        fo fg fs      of fs fg
     } {
         lassign [fit_conductance $omega [entry $inner $row $column]] g c
         dict set result g_$name $g

@@ -5,8 +5,8 @@
 // admittance is a conductance g and a capacitance c taken from the extracted
 // core at one corner; names give the row and column of the core's
 // admittance matrix (c_sg: current into the source from the gate voltage).
-// The weak nonlinearity is a cubic in the channel currents (k) and in the
-// charges on the inner gate, LD and the follower's gate (q).
+// The weak nonlinearity is a cubic in each channel current (k, m, n, kf)
+// and in the charges on the inner gate, D1, LD and the follower (q).
 
 `include "disciplines.vams"
 
@@ -38,7 +38,7 @@ module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
     // Letters name the inner gate (g), the source (s), the cascode node D1
     // (x) and the drain LD (d). M1's channel runs from x to s, M2's from d
     // to x, and the pole of the drain current is D1's capacitance against
-    // M2's transconductance. M2's current is a cubic in D1 (m) and in LD (o).
+    // M2's transconductance. M2's current is a cubic in D1 (m) and in LD (n).
 
     parameter real r_gate  = 0     from [0:inf);
     parameter real g_gg    = 0;
@@ -69,8 +69,8 @@ module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
     parameter real k3      = 0;
     parameter real m2      = 0;
     parameter real m3      = 0;
-    parameter real o2      = 0;
-    parameter real o3      = 0;
+    parameter real n2      = 0;
+    parameter real n3      = 0;
     parameter real qg2     = 0;
     parameter real qg3     = 0;
     parameter real qx2     = 0;
@@ -81,17 +81,18 @@ module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
     // ------------------------------------------------------------------------
     // Follower
     // ------------------------------------------------------------------------
+    // Letters name the follower's gate (f) and source (o).
 
     parameter real g_cc    = 0;
     parameter real c_cc    = 1.4e-12;
     parameter real g_ff    = 0;
     parameter real c_ff    = 0.1e-12;
-    parameter real g_fs    = 0;
-    parameter real c_fs    = 0;
-    parameter real g_sf    = -0.03;
-    parameter real c_sf    = 0;
-    parameter real g_so    = 0.04;
-    parameter real c_so    = 0;
+    parameter real g_fo    = 0;
+    parameter real c_fo    = 0;
+    parameter real g_of    = -0.03;
+    parameter real c_of    = 0;
+    parameter real g_oo    = 0.04;
+    parameter real c_oo    = 0;
     parameter real g_out   = 0;
     parameter real c_out   = 5e-12;
     parameter real g_rfout = 0;
@@ -109,7 +110,7 @@ module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
         vx   = V(d1);
         channel  = k2 * vgs * vgs + k3 * vgs * vgs * vgs;
         cascode  = m2 * vx * vx + m3 * vx * vx * vx
-                   + o2 * V(ld) * V(ld) + o3 * V(ld) * V(ld) * V(ld);
+                   + n2 * V(ld) * V(ld) + n3 * V(ld) * V(ld) * V(ld);
         follower = kf2 * vgsf * vgsf + kf3 * vgsf * vgsf * vgsf;
 
         // ladder and load
@@ -138,9 +139,9 @@ module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
 
         // follower
         I(ld, fg)    <+ g_cc * V(ld, fg) + c_cc * ddt(V(ld, fg));
-        I(fg)        <+ g_ff * V(fg) + g_fs * V(fs) + ddt(c_ff * V(fg) + c_fs * V(fs));
+        I(fg)        <+ g_ff * V(fg) + g_fo * V(fs) + ddt(c_ff * V(fg) + c_fo * V(fs));
         I(fg, fs)    <+ ddt(qf2 * vgsf * vgsf + qf3 * vgsf * vgsf * vgsf);
-        I(fs)        <+ g_sf * V(fg) + g_so * V(fs) + ddt(c_sf * V(fg) + c_so * V(fs)) - follower;
+        I(fs)        <+ g_of * V(fg) + g_oo * V(fs) + ddt(c_of * V(fg) + c_oo * V(fs)) - follower;
         I(fs, rfout) <+ g_out * V(fs, rfout) + c_out * ddt(V(fs, rfout));
         I(rfout)     <+ g_rfout * V(rfout) + c_rfout * ddt(V(rfout));
     end
