@@ -89,10 +89,32 @@ benches: netlists
 # Datasheet plots
 # ------------------------------------------------------------------------------
 # Drawn with gnuplot from the folders of the last signoff run, so run
-# make test first.
+# make test first, or name a signoff sim folder with sp and noise at the four
+# corners in PLOT_RUN.
+
+PLOT_RUN ?= build/signoff/lna
 
 plots:
-	tclsh scripts/plots.tcl build/signoff/lna doc/img
+	tclsh scripts/plots.tcl $(PLOT_RUN) doc/img
+
+# ------------------------------------------------------------------------------
+# Touchstone files
+# ------------------------------------------------------------------------------
+# The sp bench on the extracted core at the four corners, one lna_CORNER.s2p
+# each. A missed row still leaves its sp.dat, which the converter checks.
+
+TOUCHSTONE_CORNERS := tt,ss_hot,ss_cold,ff_cold
+TOUCHSTONE_RUN     := signoff sim $(CONFIG) sp --corner $(TOUCHSTONE_CORNERS) --samples 0 -j 2 --out build/touchstone/runs
+
+.PHONY: touchstone
+
+touchstone: netlists layout
+	-$(TOUCHSTONE_RUN)
+	@for corner in $$(echo $(TOUCHSTONE_CORNERS) | tr , ' '); do \
+	    tclsh scripts/touchstone.tcl -corner $$corner -netlist "extracted layout of lna_core with its five lumped inductors" \
+	        -command "$(TOUCHSTONE_RUN)" build/touchstone/runs/spec/sp/$$corner/sp.dat build/touchstone/lna_$$corner.s2p || exit 1; \
+	    echo "build/touchstone/lna_$$corner.s2p"; \
+	done
 
 # ------------------------------------------------------------------------------
 # Layout rules of the specification
@@ -138,6 +160,16 @@ ll-sweep: netlists
 	-$(SWEEP) $(CONFIG) sp noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ll=1.96n,2.45n,2.94n --out build/sweeps/ll
 	@mkdir -p doc/records
 	$(RECORD) build/sweeps/ll "LL at 0.8, 1.0 and 1.2 times 2.45 nH" > doc/records/ll_sweep.md
+
+# Bias settling after PD falls, with the supply already up. Two runs at a time.
+
+.PHONY: settling
+
+settling: netlists layout
+	-signoff sim -j 2 sweeps/settling.toml settling --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sweeps/settling
+	@mkdir -p doc/records
+	$(RECORD) build/sweeps/settling "Bias settling after PD falls" \
+	    cascode_settle_us supply_settle_us follower_settle_us cascode_ma supply_ma follower_ma > doc/records/settling.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -6,91 +6,57 @@
 UWB low-noise amplifier, 3.1 to 10.6 GHz, IHP SG13G2
 ==========================================================
 
-Every figure in this datasheet is from the extracted layout of the drawn
-core unless it says otherwise, made by ``signoff run signoff/lna.toml`` at
-the corners of the locked limits: tt (1.2 V, 27 C), ss_hot (ss, 1.08 V,
-85 C, passives wcs), ss_cold (ss, 1.08 V, -40 C, wcs) and ff_cold (ff,
-1.32 V, -40 C, bcs). Ten mismatch samples are run at tt. The five inductors
-are lumped models in every run.
-
 1. Description
 ==============
 
 The amplifier is a single-stage NMOS cascode with inductive source
-degeneration. A third-order Chebyshev band-pass ladder matches its input over
-the band, and the gate-source capacitance of M1 with Lg and Ls forms the
-ladder's last resonator. The gate is biased through Lg and Lp from VBG, so no
-resistor or blocking capacitor sits at the gate. The cascode gate VCAS is
-switched to VDD while the amplifier runs, which leaves M1 the most drain
-voltage at 1.08 V. A shunt-peaked load (RL and LL) holds the gain up at the
-top of the band, and a source follower drives the 50 ohm output.
+degeneration, for the 3.1 to 10.6 GHz band of an ultra-wideband receiver. A
+third-order Chebyshev band-pass ladder matches its input over the band, and
+the gate-source capacitance of M1 with Lg and Ls forms the ladder's last
+resonator. The gate is biased through Lg and Lp from VBG, so no resistor or
+blocking capacitor sits at the gate. The cascode gate VCAS is switched to VDD
+while the amplifier runs, which leaves M1 the most drain voltage at 1.08 V. A
+shunt-peaked load (RL and LL) holds the gain up at the top of the band, and a
+source follower drives the 50 ohm output. Every transistor is an sg13_lv MOS
+on one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C).
 
 The bias generator holds two self-biased loops. The main loop is a
-threshold-difference reference with start-up and power-down. The second is
-a weak-inversion beta multiplier whose current is proportional to absolute
-temperature over an rppd resistance. It feeds the follower's tail, because
-the follower's gm at a fixed current moves only 8% over the corners while
-the main loop's current falls at ss_hot, and it takes about 1 uA from the
-main loop so that it cannot rest at zero. M1 is biased through a scaled
-replica fed two thirds from the main loop and one third from the second
-loop. The five inductors are lumped models with Q = 10 at 6.5 GHz (a fixed
-series resistance of 2 pi 6.5 GHz L / 10), placed outside the core on its
-pads.
+threshold-difference reference with start-up and power-down. The second is a
+weak-inversion beta multiplier whose current is proportional to absolute
+temperature over an rppd resistance. It feeds the follower's tail, and takes
+about 1 uA from the main loop so that it cannot rest at zero. M1 is biased
+through a scaled replica fed two thirds from the main loop and one third from
+the second loop.
 
-.. image:: img/sparameters.png
+The IP holds no logic of its own. PD is a static input driven by the
+receiver's logic, and inside the core it reaches only the power-down switches
+and one transistor-level inverter of the bias generator. Nothing is
+synthesised.
 
-.. image:: img/noise_figure.png
+The drawn core holds the transistors, resistors and MIM capacitors. The five
+inductors (L1, Lp, Lg, Ls and LL) are placed outside it and land on pads of
+their own. In every run they are lumped models with Q = 10 at 6.5 GHz, a fixed
+series resistance of 2 pi 6.5 GHz L / 10.
 
-The plots are drawn by ``scripts/plots.tcl`` from the sign-off run on the
-extracted core (``make plots``).
-
-2. Ports
-========
-
-The core's ports are listed below. Each inductor terminal has a pad of its
-own.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Port
-     - Type
-     - Function
-   * - VDD, VSS
-     - supply
-     - 1.2 V (1.08 to 1.32 V) and ground
-   * - PD
-     - digital in
-     - power-down, high is off, 1.2 V CMOS level
-   * - RFIN
-     - RF in
-     - 50 ohm input, DC-blocked by C1
-   * - RFOUT
-     - RF out
-     - 50 ohm output, DC-blocked by Cout
-   * - LN1, X2
-     - pads
-     - L1 between LN1 and X2, Cp from X2 to VSS
-   * - X2, VBG
-     - pads
-     - Lp between X2 and the bypassed gate bias VBG
-   * - X2, GATE
-     - pads
-     - Lg between X2 and the gate of M1
-   * - SRC
-     - pad
-     - Ls between the source of M1 and VSS
-   * - LD, LR
-     - pads
-     - LL between the cascode drain and the lower end of RL
-
-3. Electrical characteristics
+2. Electrical characteristics
 =============================
 
-The table gives each row of the specification at every corner. S-parameters
-and noise figure are the worst over 3.1 to 10.6 GHz, K the least over 0.1 to
-30 GHz. Noise figure is from .noise with the 50 ohm source referred to 290 K
-at every temperature.
+The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (ss,
+1.08 V, 85 C, passives wcs), ss_cold (ss, 1.08 V, -40 C, wcs) and ff_cold
+(ff, 1.32 V, -40 C, bcs). Every figure is from the extracted layout of the
+drawn core (``make layout``, capacitance extraction) with the five lumped
+inductors, unless it says otherwise. S-parameters and noise figure are the worst over 3.1 to
+10.6 GHz, and K and mu the least over 0.1 to 30 GHz. Noise figure is from
+.noise with the 50 ohm source referred to 290 K at every temperature.
+
+The table gives each row of the specification and the bias point at every
+corner. The sp and noise rows are from ``signoff sim signoff/lna.toml sp
+noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out
+build/plots/runs``, the power rows from ``signoff sim signoff/lna.toml power
+startup --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out
+build/datasheet/corners``, and the transient gain from the last sign-off run,
+``signoff run signoff/lna.toml``, which was not repeated. The sim runs give
+the same figures as that sign-off run in every row that both hold.
 
 .. list-table::
    :header-rows: 1
@@ -122,9 +88,9 @@ at every temperature.
    * - Noise figure at 6.5 GHz (dB)
      - at most 3.5 at tt (stretch)
      - 2.67
-     -
-     -
-     -
+     - 3.56
+     - 2.39
+     - 1.96
    * - S11 (dB), greatest
      - at most -6
      - -7.06
@@ -161,12 +127,30 @@ at every temperature.
      - 11.44
      - 9.45
      - 17.15
+   * - Supply current (mA)
+     -
+     - 11.86
+     - 10.59
+     - 8.75
+     - 12.99
    * - Cascode current (mA)
      -
      - 6.75
      - 5.96
      - 5.62
      - 7.73
+   * - M1 drain (V)
+     - at least 0.2
+     - 0.373
+     - 0.247
+     - 0.228
+     - 0.493
+   * - Cascode drain LD (V)
+     - at least 0.45
+     - 0.824
+     - 0.720
+     - 0.744
+     - 0.925
    * - Power-down current (uA)
      -
      - 0.089
@@ -174,23 +158,54 @@ at every temperature.
      - 0.0056
      - 0.019
 
-The power bench prints the supply power at every corner, and the limit
-applies at tt. The ten mismatch samples at tt
-give a least S21 of 9.38 to 10.19 dB, a greatest noise figure of 4.27 to
-4.42 dB and a supply power of 12.91 to 14.82 mW. The drawn core alone
-(``signoff run signoff/lna_core.toml``) gives the same noise figure at each
-corner.
+The power limit applies at tt. The M1 drain and LD rows are the design's
+own, which keep M1 and M2 saturated. The transient gain is read 0.85 us
+after PD falls, before the bias has settled (Section 4.4), so it reads low at
+the slow corners.
 
-4. Bias generator
+.. image:: img/sparameters.png
+
+.. image:: img/noise_figure.png
+
+The two plots are drawn by ``scripts/plots.tcl`` (``make plots
+PLOT_RUN=build/plots/runs``) from the sp and noise run named above, on the
+extracted layout.
+
+Ten mismatch samples at tt (``signoff sim signoff/lna.toml sp noise power
+--corner tt --samples 10 -j 2 --out build/datasheet/mismatch``, extracted
+layout) give a least S21 of 9.38 to 10.19 dB, a greatest noise figure of
+4.27 to 4.42 dB and a supply power of 12.91 to 14.82 mW. Ten samples at
+ss_hot are given in Section 7.
+
+2.1 Stability
+-------------
+
+The amplifier is unconditionally stable at every corner from 0.1 to 30 GHz,
+with K and mu above 1 at every point. K is least near 8.5 GHz and mu at 0.1 GHz, where both ports reflect almost
+fully. The plot below is drawn by ``make plots PLOT_RUN=build/plots/runs``
+from the sp run named above, on the extracted layout.
+
+.. image:: img/stability.png
+
+3. Bias generator
 =================
 
 The main reference current is set by the difference of the gate-source
 voltages of a short device like M1 and a long one, across RREF (3.6 kohm),
-about 50 uA at tt. The follower's loop carries about 17 uA in RFREF
-(5.2 kohm) at tt. The startup bench ramps the supply from 0 V to its corner
-value in 100 us with PD low and compares each loop's current at the end of
-the ramp with the same circuit forced into its on-state. The table gives
-both errors and the start-up branch's current once the bias runs.
+about 50 uA at tt. The follower's loop carries about 17.5 uA in RFREF
+(5.2 kohm) at tt. Both are read from the voltages across RREF and RFREF in
+the startup bench.
+
+3.1 Start-up
+------------
+
+The startup bench ramps the supply from 0 V to its corner value in 100 us
+with PD low, and compares each loop's current at the end of the ramp with the
+same circuit forced into its on-state. The table gives both errors and the
+start-up branch's current once the bias runs, from ``signoff sim
+signoff/lna.toml power startup --corner tt,ss_hot,ss_cold,ff_cold --samples
+0 -j 2 --out build/datasheet/corners`` on the extracted layout. The
+specification's limits are 5% for the error and 1% for the start-up branch.
 
 .. list-table::
    :header-rows: 1
@@ -216,32 +231,213 @@ both errors and the start-up branch's current once the bias runs.
      - 0.00005
      - 0.00004
 
+3.2 Power-down
+--------------
+
 With PD high the inverter turns the start-up off, pulls the PMOS mirror
 gates of both loops to VDD, switches VCAS from VDD to VSS and pulls VBG,
-NTAIL and the follower loop's NMOS gate to VSS. The whole amplifier then
-draws the power-down current of Section 3, 6 us after PD rises. Leakage is
-worst at ff, 1.32 V, 85 C, where the crossing run of Section 7 reads
-2.9 uA, and that is the maximum this datasheet gives.
+NTAIL and the follower loop's NMOS gate to VSS. The power bench reads the
+power-down current 6 to 8 us after PD rises, and Section 2 gives it at the
+four corners (0.0056 to 0.23 uA).
+
+Leakage is worst at ff, 1.32 V, 85 C. There the crossings run
+(``make crossings``, record "Crossings of the corner ranges", extracted
+layout) reads 2.89 uA with bcs passives and 2.83 uA with wcs passives, so
+this datasheet gives 2.9 uA as the maximum power-down current. The four
+corners alone would understate it 13 to 500 times.
+
+4. Integration
+==============
+
+4.1 Ports and pads
+------------------
+
+The core's ports are listed below. Each inductor terminal has a 20 um
+TopMetal2 pad of its own, and X2 has three.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - VDD, VSS
+     - supply
+     - 1.2 V (1.08 to 1.32 V) and ground
+   * - PD
+     - digital in
+     - power-down, high is off, 1.2 V CMOS level, no pull-up or pull-down
+   * - RFIN
+     - RF in
+     - 50 ohm input, DC-blocked by C1
+   * - RFOUT
+     - RF out
+     - 50 ohm output, DC-blocked by Cout
+   * - LN1, X2
+     - pads
+     - L1 between LN1 and X2, with Cp from X2 to VSS inside the core
+   * - X2, VBG
+     - pads
+     - Lp between X2 and the bypassed gate bias VBG
+   * - X2, GATE
+     - pads
+     - Lg between X2 and the gate of M1
+   * - SRC
+     - pad
+     - Ls between the source of M1 and VSS
+   * - LD, LR
+     - pads
+     - LL between the cascode drain and the lower end of RL
+
+4.2 Inductors
+-------------
+
+The five inductors are the integrator's. The table gives the values that
+every figure of this datasheet assumes, with the series resistance of the
+lumped model. L1, Lp and Lg come from the ladder synthesis
+(``scripts/ladder.tcl``), Ls and LL are design values.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductor
+     - Pads
+     - Value (nH)
+     - Series resistance (ohm)
+     - Tolerance
+   * - L1
+     - LN1, X2
+     - 1.026
+     - 4.19
+     - not swept
+   * - Lp
+     - X2, VBG
+     - 1.681
+     - 6.87
+     - not swept
+   * - Lg
+     - X2, GATE
+     - 0.746
+     - 3.05
+     - not swept
+   * - Ls
+     - SRC, VSS
+     - 0.280
+     - 1.14
+     - not swept
+   * - LL
+     - LD, LR
+     - 2.45
+     - 10.0
+     - tighter than 20%, not yet known
+
+LL was swept by 20% each way at the four corners (``make ll-sweep``, record
+"LL at 0.8, 1.0 and 1.2 times 2.45 nH", extracted layout). At 0.8 and
+1.2 times its value, S21 is 7.11 and 7.42 dB at ss_hot, and 7.95 dB at
+ss_cold with 0.8 times, against 8 dB. The noise figure, S11, S22 and K stay
+met, and tt and ff_cold keep S21 above 8.7 dB. A 20% tolerance on LL is
+therefore not met, and the tolerance that is met has not been swept. LL's
+tolerance stands as an open item in the pending list. The other four
+inductors were not swept.
+
+4.3 Supply and power-down sequencing
+------------------------------------
+
+PD may be low or high while the supply rises. With PD low, the bias starts
+from a supply ramp of 100 us (startup bench) or of 1 us (power bench) at
+every corner. With PD high, the core stays off until PD falls (Section 4.4).
+The tran bench releases PD 0.2 us after a 1 us ramp. PD has no pull-up or
+pull-down in the core, so it must be driven at all times. Every bench drives
+it through 1 kohm, with an edge of 1 ns in the power and settling benches
+and 100 ps in the tran bench.
+
+4.4 Bias settling after PD falls
+--------------------------------
+
+With the supply up and PD held high, PD falls through 1 kohm with a 1 ns
+edge. The table gives the time from PD's fall through half the supply until
+each current stays within 1% of its final value. The follower's current is
+the supply current less the cascode current, so it carries the bias
+generator's 0.4 mA as well. The figures are from ``make settling``
+(``signoff sim -j 2 sweeps/settling.toml settling --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sweeps/settling``, record
+"Bias settling after PD falls"), on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cascode (us)
+     - Supply (us)
+     - Follower (us)
+     - Cascode current (mA)
+   * - tt
+     - 1.15
+     - 1.07
+     - 0.50
+     - 6.75
+   * - ss_hot
+     - 1.51
+     - 1.41
+     - 0.72
+     - 5.96
+   * - ss_cold
+     - 1.47
+     - 1.39
+     - 0.73
+     - 5.62
+   * - ff_cold
+     - 0.88
+     - 0.81
+     - 0.38
+     - 7.72
+
+The amplifier is ready 1.5 us after PD falls at the slowest corner, and the
+cascode is the last current to settle. The record's own row holds the bias
+to the 0.85 us after which the tran bench reads its gain, and misses it at
+all four corners. A copy of the tran bench with its tone and window moved
+2 us later, run once with ``signoff sim`` at the four corners and not kept,
+read 13.77, 11.70, 12.76 and 15.04 dB at tt, ss_hot, ss_cold and ff_cold,
+up to 0.89 dB above the transient gain of Section 2.
+
+4.5 S-parameter files
+---------------------
+
+``make touchstone`` runs the sp bench on the extracted core at the four
+corners (``signoff sim signoff/lna.toml sp --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/touchstone/runs``) and
+writes ``build/touchstone/lna_CORNER.s2p`` for each. The files are Touchstone
+1.1 (``# GHz S RI R 50``), with S11, S21, S12 and S22 from 0.1 to 30 GHz in
+0.1 GHz steps, and a comment line naming the corner, the netlist and the
+command. They hold the core with the five lumped inductors of Section 4.2,
+so other inductors need a run of their own.
 
 5. Layout
 =========
 
 The drawn core (``layout/lna_core.tcl``, built by ``make layout``) is
-472 x 238 um. It holds the cascode, the follower, the bias generator, their
+471 x 238 um, the bounding box of its GDS. It holds the cascode, the follower, the bias generator, their
 MIM capacitors, the ladder MIMs C1 and Cp, and a 20 um TopMetal2 pad for
 each inductor terminal (LN1, X2 three times, VBG, GATE, SRC, LD, LR) and for
 RFIN, RFOUT, VDD, VSS and PD.
 
 .. image:: img/layout.png
 
+The picture is drawn from the GDS of ``make layout`` by ``make
+layout-image``.
+
 M1 is one row of 155 fingers with its replica MREP at one end in the same
-finger geometry and orientation. M2 sits directly below M1's centre, and M1's drain
-strips and M2's source strips meet on one short Metal1 bar (D1). The two
-devices do not share diffusion: the kit's generator draws each as a row of
-its own, and D1 carries both drain junctions (see ``signoff/pending``). The PMOS mirrors of each loop are one interdigitated device with
-dummies at both ends. The LD pad sits on Cc's top plate beside M2. Every
-bypass and shunt MIM has its bottom plate on VSS. Extracted capacitance on
-the signal nodes is given below.
+finger geometry and orientation. M2 sits directly below M1's centre, and
+M1's drain strips and M2's source strips meet on one short Metal1 bar (D1).
+The two devices do not share diffusion, because the kit's generator draws
+each as a row of its own, and D1 carries both drain junctions (an open item
+of the pending list). The PMOS mirrors of each loop are one interdigitated
+device with dummies at both ends. The LD pad sits on Cc's top plate beside
+M2. Every bypass and shunt MIM has its bottom plate on VSS.
+
+The extracted capacitance on the signal nodes is given below, summed from
+``signoff extract signoff/lna_core.toml lna_core -j 1 --out
+build/datasheet/extract --to build/datasheet/extracted`` (capacitance only).
 
 .. list-table::
    :header-rows: 1
@@ -275,21 +471,20 @@ the signal nodes is given below.
      - 42
      - FS, 6 fF
 
-These are from ``signoff extract signoff/lna_core.toml lna_core``
-(capacitance only). Most of D1's capacitance couples to SRC through the
-source strap over M1's drain strips; it costs 0.06 dB at 10.6 GHz (design
-note 15).
-The core passes the kit's DRC and LVS in ``signoff run
-signoff/lna_core.toml``, and the project's own LU.b and wide-line spacing
-scripts (``make rules``) find no violation.
+Most of D1's capacitance couples to SRC through the source strap over M1's
+drain strips, which costs little gain (Design notes, note 15). The core
+passes the kit's DRC and LVS in ``signoff run signoff/lna_core.toml``, and
+the project's own LU.b and wide-line spacing scripts (``make rules``) find no
+violation.
 
 6. Changes from the original design
 ===================================
 
 The published design ("A systematic approach to CMOS ultra-wideband
-low-noise amplifier design with LC ladder matching", Sections III to V) is a
-0.13 um CMOS cascode on a 1 V supply. The table compares it with this
-design and gives the reason for each change.
+low-noise amplifier design with LC ladder matching", Sections II to V) is a
+0.13 um CMOS cascode on a 1 V supply, with a two-section LC ladder at its
+input, an RF choke as its load and a source follower at its output. The table
+compares it with this design and gives the reason for each change.
 
 .. list-table::
    :header-rows: 1
@@ -299,55 +494,153 @@ design and gives the reason for each change.
      - This design
      - Reason
    * - Process and supply
-     - 0.13 um CMOS, 1 V
-     - SG13G2 sg13_lv MOS, 1.2 V (1.08 to 1.32 V)
-     - the kit of this IP
+     - 0.13 um CMOS, 1 V (abstract and Section V)
+     - SG13G2 sg13_lv MOS, 1.2 V (1.08 to 1.32 V, -40 to 85 C)
+     - the kit of this IP and its supply range
    * - Input match
-     - two-section L ladder (L1 0.8 nH, C1 0.235 pF, C2 0.641 pF, L2 4 nH)
-     - third-order Chebyshev band-pass ladder, 3.0 to 11.0 GHz, 0.1 dB
-       ripple: L1 1.026 nH, C1 0.748 pF, Lp 1.681 nH, Cp 0.457 pF,
-       Lg 0.746 nH, Ls 0.28 nH, C3 0.748 pF
-     - a synthesised ladder covers the whole band; the design band is wider
-       than 3.1 to 10.6 GHz so that MIM spread and the VBG bypass keep both
-       edges matched
+     - two L sections of equal Q (Section III)
+     - third-order Chebyshev band-pass ladder from its low-pass prototype,
+       3.0 to 11.0 GHz with 0.1 dB ripple
+     - a synthesised ladder covers the band by construction, and the design
+       band is wider than 3.1 to 10.6 GHz so that the MIM spread and the
+       VBG bypass keep both edges matched (Design notes, note 6)
    * - Input device
-     - 120 um, Ls 0.8 nH
-     - M1 310 um (155 fingers of 2 um), Ls 0.28 nH
-     - sized from the gate impedance that the extracted M1 presents with its
-       Miller capacitance, wiring and pad
-   * - Cascode
-     - cascode gate biased below VDD
-     - VCAS switched to VDD, M2 84 um, 6.75 mA at tt
-     - the most drain voltage on M1 at 1.08 V; fT of M1 sets the noise at
-       10.6 GHz
+     - 120 um, Ls 0.8 nH for a bond-wire package (Sections II and III)
+     - M1 310 um (155 fingers of 2 um, L 0.13 um), Ls 0.28 nH on a pad
+     - Ls = 50 ohm / (2 pi fT) for M1's fT, and M1 sized from the gate
+       impedance that the extracted device presents (notes 1 and 15)
+   * - Cascode device and bias
+     - cascode current 3.92 mA (Section IV)
+     - M2 84 um (42 fingers of 2 um), VCAS switched to VDD by MPCAS,
+       6.75 mA at tt
+     - M1's drain voltage at 1.08 V and its fT, which sets the noise at
+       10.6 GHz at 85 C (notes 3 and 13)
    * - Load
-     - RF choke of 3 nH
-     - RL 30 um x 5 um rppd (about 45 ohm) with LL 2.45 nH (shunt peaking)
-     - a resistive load holds the low band, the inductor the high band
+     - RF choke of 3 nH (Section IV)
+     - RL (rppd 30 x 5 um, about 45 ohm) with LL 2.45 nH in series
+     - a resistive load holds the low band, the peaking inductor the high
+       band
    * - Output
-     - source follower
-     - source follower MF 70 um at 4.7 mA, tail from a PTAT loop
-     - gm held inside the window between gain at ss_hot and S22 at ff_cold
+     - source follower sized from its gm (Section IV)
+     - MF 70 um (7 fingers, L 0.13 um) at 4.7 mA, tail MT 108 um
+       (L 0.26 um) from a PTAT loop, Cc 1.4 pF, Cout 5.4 pF
+     - the follower's gm must stay between the gain at ss_hot and S22 at
+       ff_cold (notes 13 and 14)
    * - Inductors
-     - ideal
-     - Q = 10 at 6.5 GHz, fixed series resistance
-     - on-chip inductor loss, which costs most at 3.1 GHz
+     - no loss stated
+     - Q = 10 at 6.5 GHz, fixed series resistance (Section 4.2)
+     - the loss of on-chip inductors, which costs most at 3.1 GHz, where Q
+       is 4.8
+   * - Bias
+     - a gate bias of about 0.65 V, no generator described (Section IV)
+     - threshold-difference reference with start-up and power-down, a PTAT
+       loop for the follower's tail, M1 biased from a replica through Lp
+     - a bias that tracks M1 over the corners and an off state for the
+       receiver (notes 7, 13 and 14)
    * - Power
-     - 8.85 mW
-     - 14.2 mW at tt
-     - the loss of the inductors and the slow corner
+     - 8.846 mW (Section IV)
+     - 14.23 mW at tt
+     - the inductor loss and the slow and hot corner
+
+The ladder's elements are compared below by kind. The published values are
+those of Section III, where the series reactances Xs1 and Xs2 and the shunt
+reactances Xp1 and Xp2 become an inductor, a capacitor, a capacitor and an
+inductor. This design's values are written by ``make ladder``, and C3 is the
+effective gate capacitance that M1 is sized to present.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Published
+     - This design
+   * - series inductors
+     - L1 0.8 nH
+     - L1 1.026 nH, Lg 0.746 nH
+   * - series capacitors
+     - C2 0.641 pF
+     - C1 0.748 pF, and C3 0.748 pF presented by M1
+   * - shunt capacitor
+     - C1 0.235 pF
+     - Cp 0.457 pF
+   * - shunt inductor
+     - L2 4 nH
+     - Lp 1.681 nH, to the bypassed VBG
+   * - source inductor
+     - Ls 0.8 nH
+     - Ls 0.28 nH
+
+The devices that set a figure are listed below with their currents at tt.
+The currents are the schematic's operating point, read from each device in
+a one-off ``signoff sim --schematic`` deck at tt that was not kept. The
+cascode current is the same 6.75 mA on the extracted layout (Section 2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Current at tt
+     - Sets
+   * - M1
+     - 310 / 0.13 um, 155 fingers
+     - 6.75 mA
+     - input match, gain, noise
+   * - M2
+     - 84 / 0.13 um, 42 fingers
+     - 6.75 mA
+     - M1's drain, LD capacitance
+   * - RL
+     - rppd 30 x 5 um, about 45 ohm
+     - 6.75 mA
+     - gain at 3.1 GHz, LD voltage
+   * - MF
+     - 70 / 0.13 um, 7 fingers
+     - 4.70 mA
+     - S22, follower loss
+   * - MT
+     - 108 / 0.26 um, 54 fingers
+     - 4.70 mA
+     - follower current, mirrored 54:1 from MTAIL
+   * - MREF1, MREF4
+     - 4 / 0.13 um and 32 / 2 um
+     - 50 uA
+     - main reference, with RREF 3.6 kohm
+   * - MFREF1, MFREF8
+     - 20 / 1 um and 160 / 1 um
+     - 19 and 17.5 uA
+     - PTAT loop, with RFREF 5.2 kohm
+   * - MREP
+     - 8 / 0.13 um, 4 fingers
+     - 179 uA
+     - M1's bias through RFILT, VBG and Lp
+
+The changes made to meet the corners are described in the Design notes,
+notes 12 to 17, and summarised here. The MIM bottom plates went into the
+schematic's wire loads, with every bypass plate on VSS (note 12). The design
+was then changed, not retuned: VCAS tied to VDD, the current split anew
+between the cascode and the follower, RL 30 um wide, Cc 1.4 pF with its
+plate on the follower's gate, MF 70 um, and the follower's tail fed from the
+PTAT loop (note 13). A third of the replica's current now comes from the
+PTAT loop, which mended M1's drain at the cold crossing (note 14). On the
+extracted core M1 went from 320 to 310 um, M2 from 90 to 84 um and LL from
+2.3 to 2.45 nH (note 15). The benches changed for the extracted netlist and
+not the circuit (note 16). The LD pad was placed on Cc's top plate, where
+LD now extracts to 28 fF (note 17).
 
 7. Runs outside CI
 ==================
 
-Three sweeps are made by ``make sweeps`` on the extracted core and recorded
-in ``doc/records/``, misses included. The crossings (``make crossings``)
-run sp, noise, power and startup at 14 combinations of the specification's
-ranges that the four corners leave out: slow and cold at high supply, fast
-and hot at either supply, each process with the opposite passives at both
-temperatures, tt at both supply ends, and sf and fs. Ten mismatch samples
-are run at ss_hot (``make mismatch``), and LL is swept by 20% each way at
-the four corners (``make ll-sweep``). The figures are given below.
+Four sweeps are made on the extracted core and recorded, misses included.
+The crossings (``make crossings``) run sp, noise, power and startup at 14
+combinations of the specification's ranges that the four corners leave out:
+slow and cold at high supply, fast and hot at either supply, each process
+with the opposite passives at both temperatures, tt at both supply ends,
+and sf and fs. Ten mismatch samples are run at ss_hot (``make mismatch``),
+LL is swept by 20% each way at the four corners (``make ll-sweep``), and the
+bias settling after PD falls is run at the four corners (``make settling``,
+Section 4.4). The crossings are given below, from the record "Crossings of
+the corner ranges".
 
 .. list-table::
    :header-rows: 1
@@ -473,18 +766,21 @@ the four corners (``make ll-sweep``). The figures are given below.
      - 0.938
      - 0.0122
 
-The misses stand in ``signoff/pending`` with their analysis in design note
-14. The ten mismatch samples at ss_hot (``make mismatch``) give a least S21
-of 7.84 to 8.21 dB, one sample of ten below 8 dB, a greatest noise figure
-of 4.96 to 5.09 dB and a supply power of 10.47 to 11.89 mW. With LL 20%
-below or above its 2.45 nH (``make ll-sweep``), S21 at ss_hot is 7.11 dB
-and 7.42 dB and at ss_cold 7.95 dB and 8.31 dB, so LL must be held well
-within 20%; noise figure, S11, S22 and K stay met.
+K is 10.7 or more at every crossing, the start-up error 0.0005% or less,
+and the start-up branch 0.027% or less once running. The three misses stand in the pending list, with their analysis in
+the Design notes, note 14. The ten mismatch samples at ss_hot (record "Ten
+mismatch samples at ss_hot") give a least S21 of 7.84 to 8.21 dB, one sample
+of ten below 8 dB, a greatest noise figure of 4.96 to 5.09 dB and a supply
+power of 10.47 to 11.89 mW. That sample stands in the pending list too,
+because the locked mismatch rows are held at tt.
 
 8. What was and was not run
 ===========================
 
-The sign-off runs cover every row above on the extracted core. The
-Verilog-A model with its S21 comparison and two-tone IIP3 is not built, so
-rows model_s21 and iip3 stand in ``signoff/pending``, and no linearity
-figure is given. Crossing misses stand there too.
+The sign-off run covers every row of Section 2 on the extracted core at the
+four corners, with ten mismatch samples at tt. The sp, noise, power and
+startup benches and the tt mismatch samples were run again for this
+datasheet, the tran bench was not. The sweeps of Section 7 were run once
+each. The bias settling was run at the four corners only, not at
+the crossings. Only LL was swept for tolerance. The power-down current at
+ff, 1.32 V, 85 C is from the crossings run, not a corner of the sign-off.

@@ -5,7 +5,8 @@
 # Usage: tclsh scripts/plots.tcl ?RUN? ?OUT?
 #
 # RUN defaults to build/signoff/lna (the folder of signoff run) and OUT to
-# doc/img. gnuplot draws the PNG files.
+# doc/img. RUN may also be the --out folder of signoff sim with sp and noise
+# at the four corners. gnuplot draws the PNG files.
 
 source [file join [file dirname [info script]] .. benches post rf.tcl]
 
@@ -38,6 +39,21 @@ rf::main {
             lappend columns [lmap value [rf::column $data $name complex] {rf::db20 [rf::cabs $value]}]
         }
         write_rows [file join $scratch sp_$corner.txt] $columns
+
+        # Rollett K and mu
+        set rollett {}
+        set mu {}
+        foreach s11 [rf::column $data S_1_1 complex] s21 [rf::column $data S_2_1 complex] \
+                s12 [rf::column $data S_1_2 complex] s22 [rf::column $data S_2_2 complex] {
+            set loop [rf::cabs [rf::cmul $s12 $s21]]
+            set delta [rf::csub [rf::cmul $s11 $s22] [rf::cmul $s12 $s21]]
+            set mag11 [rf::cabs $s11]
+            set mag22 [rf::cabs $s22]
+            lappend rollett [expr {(1 - $mag11**2 - $mag22**2 + [rf::cabs $delta]**2) / (2 * $loop)}]
+            set mismatch [rf::cabs [rf::csub $s22 [rf::cmul $delta [rf::conj $s11]]]]
+            lappend mu [expr {(1 - $mag11**2) / ($mismatch + $loop)}]
+        }
+        write_rows [file join $scratch stability_$corner.txt] [list $ghz $rollett $mu]
 
         set data [rf::load [file join $run spec noise $corner noise.dat]]
         set frequency [rf::scale $data frequency]
@@ -88,6 +104,37 @@ rf::main {
         set ylabel 'Noise figure (dB)'
         unset object 1
         plot [join $lines {, }]
+    "
+    set lines {}
+    foreach corner $corners {
+        lappend lines "'$scratch/stability_$corner.txt' using 1:2 with lines lw 2 title 'K $corner'"
+    }
+    set limit "1 with lines lc rgb 'black' dt 2 notitle"
+    append script "
+        set terminal pngcairo size 720,560 font \",10\" noenhanced
+        set output '$out/stability.png'
+        set multiplot layout 2,1
+        set lmargin 10
+        set rmargin 20
+        set xrange \[0:30\]
+        set xlabel 'Frequency (GHz)'
+        set logscale y
+        set format y '1e%T'
+        set yrange \[0.5:1e6\]
+        set ylabel 'Rollett K'
+        plot [join $lines {, }], $limit
+    "
+    set lines {}
+    foreach corner $corners {
+        lappend lines "'$scratch/stability_$corner.txt' using 1:3 with lines lw 2 title 'mu $corner'"
+    }
+    append script "
+        unset logscale y
+        set format y '%g'
+        set yrange \[0.8:*\]
+        set ylabel 'mu'
+        plot [join $lines {, }], $limit
+        unset multiplot
     "
     set channel [open [file join $scratch plots.gp] w]
     puts $channel $script

@@ -1,0 +1,59 @@
+# ==============================================================================
+# touchstone.tcl    Touchstone file from an sp bench run
+# ==============================================================================
+#
+# Usage: tclsh scripts/touchstone.tcl -corner NAME -netlist TEXT -command TEXT
+#                                     SP_DAT S2P
+#
+# SP_DAT is the sp.dat of one run of benches/sp.sp. S2P is written in
+# Touchstone 1.1, frequency in GHz and real and imaginary parts against 50 ohm.
+
+source [file join [file dirname [info script]] .. benches post rf.tcl]
+
+rf::main {
+    set option [dict create -corner {} -netlist {} -command {}]
+    set arguments $argv
+    while {[string match -* [lindex $arguments 0]]} {
+        set key [lindex $arguments 0]
+        if {![dict exists $option $key] || [llength $arguments] < 2} {
+            rf::fail "unknown option or missing value: $key"
+        }
+        dict set option $key [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    dict for {key value} $option {
+        if {[string trim $value] eq {}} {
+            rf::fail "$key is required"
+        }
+        if {[string match *\n* $value]} {
+            rf::fail "$key must be one line"
+        }
+    }
+    if {[llength $arguments] != 2} {
+        rf::fail "expected SP_DAT and S2P, got: $arguments"
+    }
+    lassign $arguments input output
+
+    set data [rf::load $input]
+    set frequency [rf::scale $data frequency]
+    foreach name {S_1_1 S_2_1 S_1_2 S_2_2} {
+        set column($name) [rf::column $data $name complex]
+    }
+
+    # Two-port data lines hold S11, S21, S12, S22 in that order. The numbers
+    # are copied as ngspice wrote them, so nothing is rounded.
+    set lines [list "# GHz S RI R 50"]
+    lappend lines [format "! Corner %s on the %s, from: %s" \
+        [dict get $option -corner] [dict get $option -netlist] [dict get $option -command]]
+    foreach f $frequency s11 $column(S_1_1) s21 $column(S_2_1) \
+            s12 $column(S_1_2) s22 $column(S_2_2) {
+        lappend lines [join [list [format %.10g [expr {$f / 1e9}]] {*}$s11 {*}$s21 {*}$s12 {*}$s22] " "]
+    }
+
+    # written whole or not at all
+    set scratch $output.tmp
+    set channel [open $scratch w]
+    puts $channel [join $lines \n]
+    close $channel
+    file rename -force $scratch $output
+}

@@ -21,6 +21,9 @@ on one 1.2 V supply (1.08 to 1.32 V, -40 to 85 C).
 The five inductors (wavy lines) are lumped models with Q = 10 at 6.5 GHz,
 kept outside the drawn core and landing on its pads.
 
+The IP has no logic of its own. PD is driven by the receiver's logic, and
+nothing is synthesised.
+
 ## Results
 
 The table gives the rows of the specification at each corner, as the
@@ -60,6 +63,8 @@ make test   # the project's own tests, then signoff run on each configuration
 make layout # the drawn core from layout/lna_core.tcl, and its LVS schematic
 make rules  # LU.b and wide-line spaces on the drawn core (layout/rules)
 make sweeps # crossings, mismatch at ss_hot and the LL sweep, into doc/records
+make touchstone # S-parameter files of the extracted core, build/touchstone/lna_CORNER.s2p
+make settling   # bias settling after PD falls, into doc/records/settling.md
 ```
 
 `signoff sim signoff/lna.toml BENCH --schematic -D loads=estimated` runs a
