@@ -154,9 +154,9 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff
 SWEEP     := signoff sim -j 4
 RECORD    := tclsh scripts/record.tcl
 
-.PHONY: sweeps crossings mismatch ll-sweep
+.PHONY: sweeps crossings mismatch ll-sweep inductor-sweep
 
-sweeps: crossings mismatch ll-sweep
+sweeps: crossings mismatch ll-sweep inductor-sweep
 
 crossings: netlists
 	-$(SWEEP) sweeps/crossings.toml sp noise power startup --corner $(CROSSINGS) --samples 0 --out build/sweeps/crossings
@@ -172,6 +172,26 @@ ll-sweep: netlists
 	-$(SWEEP) $(CONFIG) sp noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ll=1.96n,2.45n,2.94n --out build/sweeps/ll
 	@mkdir -p doc/records
 	$(RECORD) build/sweeps/ll "LL at 0.8, 1.0 and 1.2 times 2.45 nH" > doc/records/ll_sweep.md
+
+# Each inductor alone at 0.9, 0.95, 1.05 and 1.1 times its design value
+# (spice/ladder.spice and lna_top), the others at theirs.
+
+INDUCTORS := l1=0.9235n,0.9748n,1.0261n,1.0774n,1.1287n \
+             lp=1.5132n,1.5973n,1.6813n,1.7654n,1.8495n \
+             lg=0.6715n,0.7088n,0.7461n,0.7834n,0.8207n \
+             ls=0.252n,0.266n,0.28n,0.294n,0.308n \
+             ll=2.205n,2.3275n,2.45n,2.5725n,2.695n
+
+inductor-sweep: netlists
+	@mkdir -p doc/records
+	@rm -f build/sweeps/inductors.md
+	@for setting in $(INDUCTORS); do \
+	    name=$${setting%%=*}; \
+	    $(SWEEP) $(CONFIG) sp noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at $$setting --out build/sweeps/inductors/$$name; \
+	    $(RECORD) build/sweeps/inductors/$$name "$$name at 0.9 to 1.1 times its design value" | \
+	        { [ -s build/sweeps/inductors.md ] && sed 1d || cat; } >> build/sweeps/inductors.md; \
+	done; \
+	mv build/sweeps/inductors.md doc/records/inductor_sweep.md
 
 # Bias settling after PD falls, with the supply already up. Two runs at a time.
 

@@ -10,21 +10,23 @@ LNA 6.5 GHz gain after power-up
 * ------------------------------------------------------------------------------
 * The supply rises in 1 us and PD falls at 1.2 us, through 1 kohm with a
 * 100 ps edge. The tone (-30 dBm available, 20 mV peak open-circuit) starts at
-* 2 us, once the bias has settled, and the gain is read from 2.05 to 2.1 us.
+* 3 us and the gain is read from 3.05 to 3.1 us. The cascode current takes up
+* to 1.5 us after PD falls to settle within 1% (make settling), so an earlier
+* window reads the gain of a bias still rising.
 * A 10 ps step limit over the power-up took 2 minutes, so the limit is 100 ps
 * and the error control alone sets the step (about 4 ps) during the tone.
 
 vdd    vdd   0     pwl(0 0 1u {vdd})
 vpd    pdin  0     pwl(0 {vdd} 1.2u {vdd} 1.2001u 0)
 rpd    pdin  pd    1k
-vsrc   src   0     dc 0 sin(0 20m 6.5e9 2u)
+vsrc   src   0     dc 0 sin(0 20m 6.5e9 3u)
 rsrc   src   rfin  50
 rload  rfout 0     50
 
 xdut   vdd 0 pd rfin rfout lna_top
 
 .save v(src) v(rfout) i(vdd)
-.tran 5p 2.1u 2.04u 100p
+.tran 5p 3.1u 3.04u 100p
 
 .control
 set num_threads=1

@@ -392,3 +392,19 @@ LD, and D1's capacitance against M2's transconductance gives the pole. The
 gate resistance falls to 0.26 ohm. ``signoff sim signoff/lna.toml model
 --samples 0`` then gave an S21 error of 0.10 to 0.12 dB at tt, ss_hot,
 ss_cold and ff_cold, and an IIP3 of -8.95 dBm at tt.
+
+19. Transient gain read before the bias settled
+===============================================
+
+The tran bench read its 6.5 GHz gain from 2.05 to 2.1 us, 0.85 us after PD
+falls. ``make settling`` (doc/records/settling.md) shows the cascode current
+needs 0.88 to 1.51 us after PD falls to come within 1% of its final value,
+the longest at ss_hot, so the row gain_corners was judged on a bias still
+rising. It still passed (10.81 dB at ss_hot, against 8 dB), but the figure
+was low.
+
+Fix: the tone starts at 3 us and the gain is read from 3.05 to 3.1 us, 1.85 us
+after PD falls, and the settling row of ``sweeps/settling.toml`` holds every
+corner's settling under that. ``signoff sim signoff/lna.toml tran --corner
+ss_hot,tt --samples 0`` then read 11.70 dB at ss_hot and 13.77 dB at tt. The
+transient takes 406 s of CPU at tt, against 316 s before.
