@@ -120,7 +120,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff
 SWEEP     := signoff sim -j 4
 RECORD    := tclsh scripts/record.tcl
 
-.PHONY: sweeps crossings mismatch ll-sweep
+.PHONY: sweeps crossings mismatch ll-sweep linearity
 
 sweeps: crossings mismatch ll-sweep
 
@@ -138,6 +138,18 @@ ll-sweep: netlists
 	-$(SWEEP) $(CONFIG) sp noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ll=1.96n,2.45n,2.94n --out build/sweeps/ll
 	@mkdir -p doc/records
 	$(RECORD) build/sweeps/ll "LL at 0.8, 1.0 and 1.2 times 2.45 nH" > doc/records/ll_sweep.md
+
+# Two signoff calls, because --at pin applies to every bench named and the
+# compression bench sweeps its own levels.
+
+LINEARITY := signoff sim -j 2 sweeps/linearity.toml
+
+linearity: netlists layout
+	-$(LINEARITY) twotone --corner tt --samples 0 --at pin=-40,-35 --out build/sweeps/linearity/twotone
+	-$(LINEARITY) compression --corner tt --samples 0 --out build/sweeps/linearity/compression
+	@mkdir -p doc/records
+	{ $(RECORD) build/sweeps/linearity/twotone "Two tones at 6.5 and 6.6 GHz, tt" fund_dbm im3_dbm gain_db && echo && \
+	  $(RECORD) build/sweeps/linearity/compression "One tone at 6.5 GHz in 2 dB steps, tt" gain_db op1db_dbm first_dbm last_dbm; } > doc/records/linearity.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -253,3 +253,54 @@ proc rf::worst {axis values from to sense} {
     set order [dict get {min -increasing max -decreasing} $sense]
     lindex [lsort -real -index 0 $order $candidates] 0
 }
+
+# ------------------------------------------------------------------------------
+# Tones
+# ------------------------------------------------------------------------------
+
+# COUNT samples STEP apart from FROM on, by linear interpolation between the
+# simulator's points. The caller checks that the data cover the span.
+proc rf::resample {time values from step count} {
+    set samples {}
+    set last [expr {[llength $time] - 1}]
+    set index 1
+    for {set sample 0} {$sample < $count} {incr sample} {
+        set t [expr {$from + $sample * $step}]
+        while {$index < $last && [lindex $time $index] < $t} {
+            incr index
+        }
+        set t0 [lindex $time $index-1]
+        set t1 [lindex $time $index]
+        set v0 [lindex $values $index-1]
+        set v1 [lindex $values $index]
+        lappend samples [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+    }
+    return $samples
+}
+
+# Peak amplitude of one tone in uniform samples from FROM on, STEP apart,
+# which must span whole periods of it.
+proc rf::amplitude {samples frequency from step} {
+    set omega [expr {2 * acos(-1) * $frequency}]
+    set real 0.0
+    set imaginary 0.0
+    set sample 0
+    foreach v $samples {
+        set t [expr {$from + $sample * $step}]
+        set real [expr {$real + $v * cos($omega * $t)}]
+        set imaginary [expr {$imaginary - $v * sin($omega * $t)}]
+        incr sample
+    }
+    expr {2.0 * hypot($real, $imaginary) / $sample}
+}
+
+# One tone over whole periods at 64 samples a period. Linear interpolation
+# reads every amplitude low by the same factor when the simulator's step is
+# coarse (5% at 8 points a period), so a ratio of two amplitudes is not
+# affected.
+proc rf::tone_amplitude {time values frequency from periods} {
+    set per_period 64
+    set step [expr {1.0 / ($frequency * $per_period)}]
+    set samples [resample $time $values $from $step [expr {$periods * $per_period}]]
+    amplitude $samples $frequency $from $step
+}

@@ -10,35 +10,6 @@
 
 source [file join [file dirname [info script]] rf.tcl]
 
-set per_period  64
-
-# Amplitude of one tone over whole periods, from a uniform resampling.
-# Linear interpolation reads every amplitude low by the same factor when the
-# step is coarse (5% at 8 samples a period), so gain_db is not affected.
-proc tone_amplitude {time values frequency from periods} {
-    global per_period
-    set count [expr {$periods * $per_period}]
-    set step [expr {1.0 / ($frequency * $per_period)}]
-    set omega [expr {2 * acos(-1) * $frequency}]
-    set real 0.0
-    set imaginary 0.0
-    set index 1
-    for {set sample 0} {$sample < $count} {incr sample} {
-        set t [expr {$from + $sample * $step}]
-        while {$index < [llength $time] - 1 && [lindex $time $index] < $t} {
-            incr index
-        }
-        set t0 [lindex $time $index-1]
-        set t1 [lindex $time $index]
-        set v0 [lindex $values $index-1]
-        set v1 [lindex $values $index]
-        set v [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
-        set real [expr {$real + $v * cos($omega * $t)}]
-        set imaginary [expr {$imaginary - $v * sin($omega * $t)}]
-    }
-    expr {2.0 * hypot($real, $imaginary) / $count}
-}
-
 rf::main {
     set option [dict create -freq {} -from {} -to {} -rs 50 -rl 50 \
                             -input v(in) -output v(out)]
@@ -104,8 +75,8 @@ rf::main {
     set from [expr {max($first, min($from, $last - $periods / $frequency))}]
 
     # gain into the load
-    set vsrc [tone_amplitude $time $source $frequency $from $periods]
-    set vout [tone_amplitude $time $output $frequency $from $periods]
+    set vsrc [rf::tone_amplitude $time $source $frequency $from $periods]
+    set vout [rf::tone_amplitude $time $output $frequency $from $periods]
     if {$vsrc == 0} {
         rf::fail "no tone at [dict get $option -input]"
     }
