@@ -154,9 +154,9 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff
 SWEEP     := signoff sim -j 4
 RECORD    := tclsh scripts/record.tcl
 
-.PHONY: sweeps crossings mismatch ll-sweep inductor-sweep
+.PHONY: sweeps crossings mismatch ll-sweep inductor-sweep linearity settling
 
-sweeps: crossings mismatch ll-sweep inductor-sweep
+sweeps: crossings mismatch ll-sweep inductor-sweep linearity settling
 
 crossings: netlists
 	-$(SWEEP) sweeps/crossings.toml sp noise power startup --corner $(CROSSINGS) --samples 0 --out build/sweeps/crossings
@@ -195,13 +195,23 @@ inductor-sweep: netlists
 
 # Bias settling after PD falls, with the supply already up. Two runs at a time.
 
-.PHONY: settling
-
 settling: netlists layout
 	-signoff sim -j 2 sweeps/settling.toml settling --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sweeps/settling
 	@mkdir -p doc/records
 	$(RECORD) build/sweeps/settling "Bias settling after PD falls" \
 	    cascode_settle_us supply_settle_us follower_settle_us cascode_ma supply_ma follower_ma > doc/records/settling.md
+
+# Two signoff calls, because --at pin applies to every bench named and the
+# compression bench sweeps its own levels.
+
+LINEARITY := signoff sim -j 2 sweeps/linearity.toml
+
+linearity: netlists layout
+	-$(LINEARITY) twotone --corner tt --samples 0 --at pin=-40,-35 --out build/sweeps/linearity/twotone
+	-$(LINEARITY) compression --corner tt --samples 0 --out build/sweeps/linearity/compression
+	@mkdir -p doc/records
+	{ $(RECORD) build/sweeps/linearity/twotone "Two tones at 6.5 and 6.6 GHz, tt" fund_dbm im3_dbm gain_db && echo && \
+	  $(RECORD) build/sweeps/linearity/compression "One tone at 6.5 GHz in 2 dB steps, tt" gain_db op1db_dbm first_dbm last_dbm; } > doc/records/linearity.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
