@@ -13,8 +13,9 @@ LNA 6.5 GHz gain after power-up
 * 3 us and the gain is read from 3.05 to 3.1 us. The cascode current takes up
 * to 1.5 us after PD falls to settle within 1% (make settling), so an earlier
 * window reads the gain of a bias still rising.
-* A 10 ps step limit over the power-up took 2 minutes, so the limit is 100 ps
-* and the error control alone sets the step (about 4 ps) during the tone.
+* The step limit is 1 ns, and the error control alone sets the step (about
+* 4 ps) during the tone. A 100 ps limit read the same gain in half again the
+* CPU time.
 
 vdd    vdd   0     pwl(0 0 1u {vdd})
 vpd    pdin  0     pwl(0 {vdd} 1.2u {vdd} 1.2001u 0)
@@ -26,7 +27,7 @@ rload  rfout 0     50
 xdut   vdd 0 pd rfin rfout lna_top
 
 .save v(src) v(rfout) i(vdd)
-.tran 5p 3.1u 3.04u 100p
+.tran 5p 3.1u 3.04u 1n
 
 .control
 set num_threads=1

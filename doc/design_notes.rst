@@ -407,4 +407,6 @@ Fix: the tone starts at 3 us and the gain is read from 3.05 to 3.1 us, 1.85 us
 after PD falls, and the settling row of ``sweeps/settling.toml`` holds every
 corner's settling under that. ``signoff sim signoff/lna.toml tran --corner
 ss_hot,tt --samples 0`` then read 11.70 dB at ss_hot and 13.77 dB at tt. The
-transient takes 406 s of CPU at tt, against 316 s before.
+longer power-up raised the transient's CPU time at tt from 316 s to 406 s,
+and a step limit of 1 ns in place of 100 ps brought it to 260 s with the same
+13.77 dB.

@@ -6,14 +6,14 @@
 # bench model (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set).
 
 source [file join [file dirname [info script]] fit.tcl]
-if {[file exists [file join [file dirname [info script]] .. benches post twotone.tcl]]} {source [file join [file dirname [info script]] .. benches post twotone.tcl]}
+source [file join [file dirname [info script]] .. benches post twotone.tcl]
 
 set root        [pwd]
 set band_low    3.1e9
 set band_high   10.6e9
 set tone_low    6.5e9
 set tone_high   6.6e9
-set tone_dbm    {-45 -35}
+set tone_dbm    {-40 -35}
 set sweep_v     0.05
 set charge_step 0.02
 set osdi        [file join $root build model lna.osdi]
