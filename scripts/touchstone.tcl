@@ -11,16 +11,7 @@
 source [file join [file dirname [info script]] .. benches post rf.tcl]
 
 rf::main {
-    set option [dict create -corner {} -netlist {} -command {}]
-    set arguments $argv
-    while {[string match -* [lindex $arguments 0]]} {
-        set key [lindex $arguments 0]
-        if {![dict exists $option $key] || [llength $arguments] < 2} {
-            rf::fail "unknown option or missing value: $key"
-        }
-        dict set option $key [lindex $arguments 1]
-        set arguments [lrange $arguments 2 end]
-    }
+    lassign [rf::options [dict create -corner {} -netlist {} -command {}] $argv] option arguments
     dict for {key value} $option {
         if {[string trim $value] eq {}} {
             rf::fail "$key is required"

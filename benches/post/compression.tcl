@@ -90,17 +90,8 @@ proc rf::compression {time source output frequency from dwell settle levels rs r
 # ------------------------------------------------------------------------------
 
 rf::main {
-    set option [dict create -freq {} -from {} -dwell {} -settle {} -levels {} \
-                            -rs 50 -rl 50 -input v(in) -output v(out)]
-    set arguments $argv
-    while {[string match -* [lindex $arguments 0]]} {
-        set key [lindex $arguments 0]
-        if {![dict exists $option $key] || [llength $arguments] < 2} {
-            rf::fail "unknown option or missing value: $key"
-        }
-        dict set option $key [lindex $arguments 1]
-        set arguments [lrange $arguments 2 end]
-    }
+    lassign [rf::options [dict create -freq {} -from {} -dwell {} -settle {} -levels {} \
+                            -rs 50 -rl 50 -input v(in) -output v(out)] $argv] option arguments
     foreach key {-freq -from -dwell -settle -levels -rs -rl} {
         set value [dict get $option $key]
         if {$value eq {}} {

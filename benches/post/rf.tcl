@@ -41,6 +41,21 @@ proc rf::main {body} {
     }
 }
 
+# Options as -name value pairs ahead of the other arguments, over their
+# defaults. Returns the options and the arguments that follow them.
+proc rf::options {defaults arguments} {
+    set option $defaults
+    while {[string match -* [lindex $arguments 0]]} {
+        set key [lindex $arguments 0]
+        if {![dict exists $option $key] || [llength $arguments] < 2} {
+            fail "unknown option or missing value: $key"
+        }
+        dict set option $key [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    list $option $arguments
+}
+
 # Folder of the run: the argument, else SIGNOFF_DIR, else the current one.
 proc rf::directory {arguments} {
     if {[llength $arguments] > 1} {

@@ -11,17 +11,8 @@
 source [file join [file dirname [info script]] rf.tcl]
 
 rf::main {
-    set option [dict create -freq {} -from {} -to {} -rs 50 -rl 50 \
-                            -input v(in) -output v(out)]
-    set arguments $argv
-    while {[string match -* [lindex $arguments 0]]} {
-        set key [lindex $arguments 0]
-        if {![dict exists $option $key] || [llength $arguments] < 2} {
-            rf::fail "unknown option or missing value: $key"
-        }
-        dict set option $key [lindex $arguments 1]
-        set arguments [lrange $arguments 2 end]
-    }
+    lassign [rf::options [dict create -freq {} -from {} -to {} -rs 50 -rl 50 \
+                            -input v(in) -output v(out)] $argv] option arguments
     foreach key {-freq -from} {
         if {[dict get $option $key] eq {}} {
             rf::fail "$key is required"

@@ -101,17 +101,8 @@ proc rf::two_tone {time output f1 f2 from to pin_dbm {rl 50}} {
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     rf::main {
-        set option [dict create -f1 {} -f2 {} -from {} -to {} -pin {} -rl 50 \
-                                -output v(out)]
-        set arguments $argv
-        while {[string match -* [lindex $arguments 0]]} {
-            set key [lindex $arguments 0]
-            if {![dict exists $option $key] || [llength $arguments] < 2} {
-                rf::fail "unknown option or missing value: $key"
-            }
-            dict set option $key [lindex $arguments 1]
-            set arguments [lrange $arguments 2 end]
-        }
+        lassign [rf::options [dict create -f1 {} -f2 {} -from {} -to {} -pin {} -rl 50 \
+                                -output v(out)] $argv] option arguments
         foreach key {-f1 -f2 -from -to -pin} {
             if {[dict get $option $key] eq {}} {
                 rf::fail "$key is required"
