@@ -54,9 +54,9 @@ corner. The sp and noise rows are from ``signoff sim signoff/lna.toml sp
 noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out
 build/plots/runs``, the power rows from ``signoff sim signoff/lna.toml power
 startup --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out
-build/datasheet/corners``, and the transient gain from the last sign-off run,
-``signoff run signoff/lna.toml``, which was not repeated. The sim runs give
-the same figures as that sign-off run in every row that both hold.
+build/datasheet/corners``, and the transient gain from the sign-off run
+``signoff run signoff/lna.toml``. The sim runs give the same figures as that
+sign-off run in every row that both hold.
 
 .. list-table::
    :header-rows: 1
@@ -117,10 +117,10 @@ the same figures as that sign-off run in every row that both hold.
      - 1.02
    * - Gain at 6.5 GHz, transient (dB)
      - at least 8
-     - 13.67
-     - 10.81
-     - 11.94
-     - 15.03
+     - 13.77
+     - 11.70
+     - 12.75
+     - 15.04
    * - Supply power (mW)
      - at most 16 at tt
      - 14.23
@@ -159,9 +159,8 @@ the same figures as that sign-off run in every row that both hold.
      - 0.019
 
 The power limit applies at tt. The M1 drain and LD rows are the design's
-own, which keep M1 and M2 saturated. The transient gain is read 0.85 us
-after PD falls, before the bias has settled (Section 4.4), so it reads low at
-the slow corners.
+own, which keep M1 and M2 saturated. The transient gain is read 1.85 us
+after PD falls, once the bias has settled (Section 4.4).
 
 .. image:: img/sparameters.png
 
@@ -175,7 +174,7 @@ Ten mismatch samples at tt (``signoff sim signoff/lna.toml sp noise power
 --corner tt --samples 10 -j 2 --out build/datasheet/mismatch``, extracted
 layout) give a least S21 of 9.38 to 10.19 dB, a greatest noise figure of
 4.27 to 4.42 dB and a supply power of 12.91 to 14.82 mW. Ten samples at
-ss_hot are given in Section 7.
+ss_hot are given in Section 9.
 
 2.1 Stability
 -------------
@@ -393,12 +392,9 @@ tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sweeps/settling``, record
      - 7.72
 
 The amplifier is ready 1.5 us after PD falls at the slowest corner, and the
-cascode is the last current to settle. The record's own row holds the bias
-to the 0.85 us after which the tran bench reads its gain, and misses it at
-all four corners. A copy of the tran bench with its tone and window moved
-2 us later, run once with ``signoff sim`` at the four corners and not kept,
-read 13.77, 11.70, 12.76 and 15.04 dB at tt, ss_hot, ss_cold and ff_cold,
-up to 0.89 dB above the transient gain of Section 2.
+cascode is the last current to settle. The record's own row holds every
+corner under the 1.85 us after which the tran bench reads its gain (Design
+notes, note 19).
 
 4.5 S-parameter files
 ---------------------
@@ -477,7 +473,165 @@ passes the kit's DRC and LVS in ``signoff run signoff/lna_core.toml``, and
 the project's own LU.b and wide-line spacing scripts (``make rules``) find no
 violation.
 
-6. Changes from the original design
+6. Linearity
+============
+
+Linearity at 6.5 GHz comes from two sources. The transistor runs drive the
+whole amplifier with the extracted core at tt, powered up and released from
+PD as in the tran bench, with the tones starting once the bias has settled.
+Each transient takes about 4 minutes, so they are made outside CI by ``make
+linearity`` (records "Two tones at 6.5 and 6.6 GHz, tt" and "One tone at
+6.5 GHz in 2 dB steps, tt"). The model's two-tone run is part of the model
+bench at every corner of every sign-off run (Section 7).
+
+IIP3 is the available power of one tone plus half the difference between
+the weaker fundamental and the stronger third-order product at the 50 ohm
+load. The tones are at 6.5 and 6.6 GHz, the products at 6.4 and 6.7 GHz, all
+read over 10 ns. Input P1dB is the available power at which the gain of one
+tone has fallen 1 dB below its gain at -40 dBm. The table gives both sources.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - IIP3 (dBm), -40 dBm a tone
+     - transistors
+     - -9.13
+     -
+     -
+     -
+   * - IIP3 (dBm), -35 dBm a tone
+     - transistors
+     - -9.22
+     -
+     -
+     -
+   * - IIP3 (dBm), -35 dBm a tone
+     - model
+     - -8.95
+     - -7.31
+     - -9.77
+     - -10.66
+   * - IM3 slope, -40 to -35 dBm (dB/dB)
+     - transistors
+     - 3.03
+     -
+     -
+     -
+   * - IM3 slope, -40 to -35 dBm (dB/dB)
+     - model
+     - 3.00
+     - 3.00
+     - 3.03
+     - 2.99
+   * - Input P1dB (dBm)
+     - transistors
+     - -17.74
+     -
+     -
+     -
+   * - Output P1dB (dBm)
+     - transistors
+     - -4.92
+     -
+     -
+     -
+
+The transistor figures are from ``make linearity``, which runs ``signoff sim
+-j 2 sweeps/linearity.toml twotone --corner tt --samples 0 --at pin=-40,-35``
+and ``signoff sim -j 2 sweeps/linearity.toml compression --corner tt
+--samples 0`` on the extracted layout. The model figures are from the model
+bench of ``signoff run signoff/lna.toml``. The model reads 0.27 dB above the
+transistors at tt. The specification's stretch row asks for at least
+-12 dBm from the model, and the least is -10.66 dBm at ff_cold, where the
+gain is highest. The products rise 3.0 dB per dB at -40 and -35 dBm a tone,
+so both levels lie in the weakly nonlinear range.
+
+7. Behavioural model
+====================
+
+``model/lna.va`` is a Verilog-A model of the drawn core (module
+``lna_core_model``), compiled by OpenVAF (``make model`` writes
+``build/model/lna.osdi``). It is a signal model. Every node sits at 0 V, and
+the bias, power-down, start-up and noise are not modelled. It holds:
+
+* the admittance matrix between the core's pins, the cascode node D1 and the
+  follower's gate and source, each entry a conductance and a capacitance,
+  with C1, Cc and Cout as two-terminal branches,
+* a series gate resistance in front of M1,
+* a cubic in the current of M1 (in its gate-source voltage), of M2 (in D1
+  and in LD) and of the follower, and in the charges on M1's gate, D1, LD
+  and the follower's gate.
+
+The model bench (``model/bench.tcl``, bench ``model`` of
+``signoff/lna.toml``) fits it at every corner of every sign-off run, from
+block runs of the extracted core at that corner:
+
+* the operating point of the whole amplifier with its inductors,
+* the admittance matrix, with each of twelve nodes held at its bias and
+  driven in turn from 3.1 to 10.6 GHz in 0.1 GHz steps,
+* DC sweeps of 50 mV each way at GATE, D1, LD and the follower's gate, each
+  fitted with a fifth-order polynomial of which the second and third
+  coefficients are kept,
+* the capacitance at 6.5 GHz at five bias points 20 mV apart at the same
+  four nodes, fitted with a quadratic.
+
+The bench then runs the sp bench's deck with the model in place of the core
+(``model/lna_model.spice``) and with the extracted core, and prints the
+greatest difference of S21 over 3.1 to 10.6 GHz. The model's five inductors
+take their design values from the ladder synthesis and the top level, so a
+slip in the top netlist's inductors shows as a difference. The table gives
+the figures of ``signoff run signoff/lna.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S21 of the model less the transistors, greatest (dB)
+     - at most 1
+     - 0.10
+     - 0.11
+     - 0.12
+     - 0.10
+   * - S21 at 6.5 GHz, model (dB)
+     -
+     - 13.77
+     - 11.68
+     - 12.76
+     - 15.06
+   * - S21 at 6.5 GHz, transistors (dB)
+     -
+     - 13.82
+     - 11.75
+     - 12.82
+     - 15.11
+   * - IIP3, model (dBm)
+     - at least -12 (stretch)
+     - -8.95
+     - -7.31
+     - -9.77
+     - -10.66
+
+After a sign-off run, each corner's fitted card is
+``build/signoff/lna/spec/model/CORNER/model_card.spice``. A receiver
+simulation can include it with ``spice/inductor_q10.spice``,
+``spice/ladder.spice``, the ``.param`` lines of ``spice/lna_top.spice`` and
+``model/lna_model.spice``, and load the model with ``pre_osdi
+build/model/lna.osdi``. The model was compared with the transistors at -40
+and -35 dBm a tone only. At higher levels the orders above the third, which
+the fit leaves out, matter, and the transistors compress 1 dB at -17.7 dBm.
+
+8. Changes from the original design
 ===================================
 
 The published design ("A systematic approach to CMOS ultra-wideband
@@ -628,19 +782,21 @@ extracted core M1 went from 320 to 310 um, M2 from 90 to 84 um and LL from
 not the circuit (note 16). The LD pad was placed on Cc's top plate, where
 LD now extracts to 28 fF (note 17).
 
-7. Runs outside CI
+9. Runs outside CI
 ==================
 
-Four sweeps are made on the extracted core and recorded, misses included.
-The crossings (``make crossings``) run sp, noise, power and startup at 14
-combinations of the specification's ranges that the four corners leave out:
-slow and cold at high supply, fast and hot at either supply, each process
-with the opposite passives at both temperatures, tt at both supply ends,
-and sf and fs. Ten mismatch samples are run at ss_hot (``make mismatch``),
-LL is swept by 20% each way at the four corners (``make ll-sweep``), and the
-bias settling after PD falls is run at the four corners (``make settling``,
-Section 4.4). The crossings are given below, from the record "Crossings of
-the corner ranges".
+Six sweeps are made on the extracted core and recorded, misses included
+(``make sweeps``). The crossings (``make crossings``) run sp, noise, power
+and startup at 14 combinations of the specification's ranges that the four
+corners leave out: slow and cold at high supply, fast and hot at either
+supply, each process with the opposite passives at both temperatures, tt at
+both supply ends, and sf and fs. Ten mismatch samples are run at ss_hot
+(``make mismatch``). LL is swept by 20% each way (``make ll-sweep``) and each
+inductor by 5 and 10% each way (``make inductor-sweep``) at the four
+corners (Section 4.2). The bias settling after PD falls is run at the four
+corners (``make settling``, Section 4.4), and the transistor linearity at tt
+(``make linearity``, Section 6). The crossings are given below, from the
+record "Crossings of the corner ranges".
 
 .. list-table::
    :header-rows: 1
@@ -774,13 +930,16 @@ of ten below 8 dB, a greatest noise figure of 4.96 to 5.09 dB and a supply
 power of 10.47 to 11.89 mW. That sample stands in the pending list too,
 because the locked mismatch rows are held at tt.
 
-8. What was and was not run
-===========================
+10. What was and was not run
+============================
 
-The sign-off run covers every row of Section 2 on the extracted core at the
-four corners, with ten mismatch samples at tt. The sp, noise, power and
-startup benches and the tt mismatch samples were run again for this
-datasheet, the tran bench was not. The sweeps of Section 7 were run once
-each. The bias settling was run at the four corners only, not at
-the crossings. Only LL was swept for tolerance. The power-down current at
-ff, 1.32 V, 85 C is from the crossings run, not a corner of the sign-off.
+The sign-off run covers every row of Section 2 and the model rows of
+Section 7 on the extracted core at the four corners, with ten mismatch
+samples at tt. The sp, noise, power and startup benches and the tt mismatch
+samples were run again for this datasheet with ``signoff sim``. The sweeps
+of Section 9 were run once each. The bias settling was run at the four
+corners only, not at the crossings, and the transistor linearity at tt
+only. The power-down current at ff, 1.32 V, 85 C is from the crossings run,
+not a corner of the sign-off. The model is compared with the transistors on
+S21 over the band and on IIP3 at tt. Its S11, S22 and K are not compared,
+and it holds no noise.

@@ -375,12 +375,13 @@ The first model held only the core's pins and the follower's two inner nets
 in its block runs. M1's drain current reached LD through a fitted pole,
 behind a fitted gate resistance of 5.2 ohm, and the weak nonlinearity was
 M1's and the follower's DC transfer. Its S21 was within 0.24 dB of the
-transistors at tt, but its IIP3 was -6.2 dBm. A two-tone run of the extracted
-core at tt (-35 dBm a tone, from the operating point, outside the project)
-gave -9.2 dBm, and the third-order products at LD were 18 dB apart: -54.7 dBc
-on the transistors and -72.4 dBc on the model. The input was not the cause,
-because the model's gate charge, fitted from the gate capacitance at five
-bias points, moved IIP3 by only 0.6 dB.
+transistors at tt, but its IIP3 was -6.2 dBm, where ``make linearity`` gives
+-9.22 dBm on the extracted core at tt at -35 dBm a tone. A two-tone run of
+the extracted core that also saved LD, started from the operating point,
+made once and not kept, put the third-order products at LD 18 dB apart:
+-54.7 dBc on the transistors and -72.4 dBc on the model. The input was not
+the cause, because the model's gate charge, fitted from the gate capacitance
+at five bias points, moved IIP3 by only 0.6 dB.
 
 The products come from M2. LD swings 55 mV a tone, and M2's current depends
 on its drain voltage with a third-order coefficient of 8.4 mA/V3 when D1 is
@@ -389,9 +390,9 @@ held. A fitted pole hides D1, so the model had no place for that term.
 Fix: the block runs hold D1 as well. M1's channel runs into D1 and M2's out
 of it, each with the cubic of a DC sweep at that node, M2's in both D1 and
 LD, and D1's capacitance against M2's transconductance gives the pole. The
-gate resistance falls to 0.26 ohm. ``signoff sim signoff/lna.toml model
---samples 0`` then gave an S21 error of 0.10 to 0.12 dB at tt, ss_hot,
-ss_cold and ff_cold, and an IIP3 of -8.95 dBm at tt.
+gate resistance falls to 0.26 ohm. ``signoff run signoff/lna.toml`` then
+gave an S21 error of 0.10 to 0.12 dB at tt, ss_hot, ss_cold and ff_cold, and
+an IIP3 of -8.95 dBm at tt, 0.27 dB above the transistors.
 
 19. Transient gain read before the bias settled
 ===============================================

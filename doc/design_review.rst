@@ -74,7 +74,13 @@ unless a row names another run.
      - high
      - The model carries the cascode's output admittance and the follower's
        input admittance and output impedance, fitted from block runs.
-     - Not built yet. The rows model_s21 and iip3 stand in the pending list.
+     - Model bench, row model_s21 of ``signoff run signoff/lna.toml`` on the
+       extracted core: the model holds the admittance matrix of the core's
+       pins with D1 and the follower's gate and source as nodes, fitted at
+       each corner, and its S21 is within 0.10 to 0.12 dB of the
+       transistors at tt, ss_hot, ss_cold and ff_cold. The planted fault
+       ladder_swapped (Lp and Lg swapped in the top level) is caught by
+       model_s21 at every corner (5.3 to 6.4 dB).
    * - R6
      - A missing start-up, or one stuck on, and a dead mismatch sample, all
        read as passes.
@@ -110,10 +116,12 @@ unless a row names another run.
      - A tone through the 100 us ramp needs about 26 million time steps.
      - medium
      - The tran bench powers up in 1 us, releases PD at 1.2 us and starts
-       the tone at 2 us. The slow ramp is the startup bench's alone.
-     - tran bench prints its analysis time: about 20 s a corner with a
-       100 ps step limit (2 minutes at 10 ps, design note 11). The CI time
-       is given in the README.
+       the tone at 3 us, once the bias has settled (design note 19). The
+       slow ramp is the startup bench's alone.
+     - tran bench prints its analysis time: 20 s a corner on the schematic
+       with a 100 ps step limit (design note 11), 260 s at tt on the
+       extracted core with a 1 ns limit (design note 19). The CI time is
+       given in the README.
    * - R9
      - No configuration runs DRC, LVS and extraction, so every row is judged
        on the schematic.
@@ -184,7 +192,13 @@ unless a row names another run.
      - IIP3 and P1dB of the transistors for the model's comparison.
      - information
      - The model's two-tone run uses -35 dBm a tone or less.
-     - Not built; the model and its rows stand in ``signoff/pending``.
+     - Model bench, tones of -40 and -35 dBm: IIP3 -8.95 dBm at tt (-7.31 to
+       -10.66 dBm over the corners), IM3 slope 3.00. ``make linearity`` on
+       the extracted core at tt, with the tones after the bias has settled:
+       IIP3 -9.13 and -9.22 dBm at -40 and -35 dBm a tone, IM3 slope 3.03,
+       input P1dB -17.74 dBm. A copy of that run with the tones at 2 us,
+       before the bias settles, made once and not kept, read -10.2 dBm,
+       close to the review's -10.4 dBm.
    * - C7
      - The follower's bias followed M1's threshold; constant gm needs 22%
        more current at ss_hot.

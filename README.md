@@ -41,30 +41,41 @@ corners.
 | S11, greatest over the band (dB) | at most -6 | -7.06 | -6.98 | -7.19 | -6.94 |
 | S22, greatest over the band (dB) | at most -8 | -9.11 | -10.43 | -11.44 | -8.30 |
 | Rollett K, least over 0.1 to 30 GHz | above 1 | 13.2 | 18.1 | 17.1 | 10.3 |
-| Gain at 6.5 GHz, transient of the whole circuit (dB) | at least 8 | 13.67 | 10.81 | 11.94 | 15.03 |
+| Gain at 6.5 GHz, transient of the whole circuit (dB) | at least 8 | 13.77 | 11.70 | 12.75 | 15.04 |
 | Supply power (mW) | at most 16 at tt | 14.23 | | | |
 | Start-up error after a 100 us ramp (%) | at most 5 | 0.0001 | 0.0003 | 0.00005 | 0.00005 |
 | Start-up branch once running (%) | at most 1 | 0.0004 | 0.0010 | 0.0000004 | 0.00004 |
 | Noise figure at 6.5 GHz (dB), stretch | at most 3.5 at tt | 2.67 | | | |
+| S21 of the Verilog-A model less the transistors, greatest (dB) | at most 1 | 0.10 | 0.11 | 0.12 | 0.10 |
+| IIP3 at 6.5 GHz, model (dBm), stretch | at least -12 | -8.95 | -7.31 | -9.77 | -10.66 |
 
 The ten mismatch samples at tt give a least S21 of 9.38 dB, a greatest noise
 figure of 4.42 dB and at most 14.82 mW. The drawn core alone passes DRC, LVS
 and its noise row in `signoff run signoff/lna_core.toml` (SIGNOFF PASS).
-Runs outside CI (crossings of the corner ranges, ten mismatch samples at
-ss_hot, LL swept by 20%) are recorded in `doc/records/`, and the crossings
-that miss a row are listed in `signoff/pending`. The Verilog-A model and its
-rows (S21 against the transistors, IIP3) are not built yet.
+The model rows come from the Verilog-A model `model/lna.va`, fitted at each
+corner to block runs of the extracted core by the model bench
+(`model/bench.tcl`). On the transistors at tt (`make linearity`), IIP3 is
+-9.22 dBm at -35 dBm a tone and input P1dB -17.74 dBm. Runs outside CI
+(crossings of the corner ranges, ten mismatch samples at ss_hot, the
+inductor sweeps, bias settling, linearity) are recorded in `doc/records/`,
+and every row that misses is listed in `signoff/pending`.
 
 ## Build and test
 
 ```
-make        # netlists from the xschem sources, benches at tt, result tables
-make test   # the project's own tests, then signoff run on each configuration
-make layout # the drawn core from layout/lna_core.tcl, and its LVS schematic
-make rules  # LU.b and wide-line spaces on the drawn core (layout/rules)
-make sweeps # crossings, mismatch at ss_hot and the LL sweep, into doc/records
+make            # netlists, the compiled model, benches at tt, result tables
+make test       # the project's own tests, then signoff run on each configuration
+make layout     # the drawn core from layout/lna_core.tcl, and its LVS schematic
+make model      # model/lna.va compiled by OpenVAF into build/model/lna.osdi
+make rules      # LU.b and wide-line spaces on the drawn core (layout/rules)
+make sweeps     # every sweep below, into doc/records
+make crossings  # crossings of the corner ranges
+make mismatch   # ten mismatch samples at ss_hot
+make ll-sweep   # LL at 0.8, 1.0 and 1.2 times its value
+make inductor-sweep # each inductor at 0.9 to 1.1 times its value
+make settling   # bias settling after PD falls
+make linearity  # two-tone IIP3 and input P1dB of the transistors at tt
 make touchstone # S-parameter files of the extracted core, build/touchstone/lna_CORNER.s2p
-make settling   # bias settling after PD falls, into doc/records/settling.md
 ```
 
 `signoff sim signoff/lna.toml BENCH --schematic -D loads=estimated` runs a
@@ -86,7 +97,8 @@ sample and holds each figure to the locked limits in
 `signoff/lna.limits.toml`. Only a last line of `SIGNOFF PASS` is signed off.
 
 CI (`.ci/run`) installs its packages, builds everything from source (the
-leaf netlists, the drawn core and its flat schematic), runs `make test` and
+leaf netlists, the drawn core and its flat schematic, the compiled model),
+runs `make test` and
 prints `signoff/pending`. A whole run on a clean clone took 7 min 21 s on an
 8-core machine (45 minutes of CPU time), most of it in the benches on the
 extracted core.
