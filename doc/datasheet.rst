@@ -308,36 +308,39 @@ lumped model. L1, Lp and Lg come from the ladder synthesis
      - LN1, X2
      - 1.026
      - 4.19
-     - not swept
+     - 5%
    * - Lp
      - X2, VBG
      - 1.681
      - 6.87
-     - not swept
+     - 5%
    * - Lg
      - X2, GATE
      - 0.746
      - 3.05
-     - not swept
+     - 10%
    * - Ls
      - SRC, VSS
      - 0.280
      - 1.14
-     - not swept
+     - 5%
    * - LL
      - LD, LR
      - 2.45
      - 10.0
-     - tighter than 20%, not yet known
+     - under 5%, not found
 
-LL was swept by 20% each way at the four corners (``make ll-sweep``, record
-"LL at 0.8, 1.0 and 1.2 times 2.45 nH", extracted layout). At 0.8 and
-1.2 times its value, S21 is 7.11 and 7.42 dB at ss_hot, and 7.95 dB at
-ss_cold with 0.8 times, against 8 dB. The noise figure, S11, S22 and K stay
-met, and tt and ff_cold keep S21 above 8.7 dB. A 20% tolerance on LL is
-therefore not met, and the tolerance that is met has not been swept. LL's
-tolerance stands as an open item in the pending list. The other four
-inductors were not swept.
+The tolerance is the largest change of one inductor, the others at their
+values, at which every row still holds at the four corners. Each inductor
+was set to 0.9, 0.95, 1.05 and 1.1 times its value (``make inductor-sweep``,
+record "l1 at 0.9 to 1.1 times its design value" and the four after it,
+extracted layout), and LL also to 0.8 and 1.2 times (``make ll-sweep``). S21
+at ss_hot, with 0.16 dB of margin, is the row that sets every tolerance. It
+falls below 8 dB with L1 at 1.1 times (7.95 dB), Lp at 0.9 times (7.92 dB)
+and Ls at 1.1 times (7.97 dB), and with LL at 0.95 and 1.05 times (7.94 and
+7.97 dB). LL therefore needs a tolerance under 5%, which no sweep has found,
+and it stands as an open item in the pending list with the others. The noise
+figure, S11, S22 and K stay met over every sweep.
 
 4.3 Supply and power-down sequencing
 ------------------------------------
