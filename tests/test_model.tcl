@@ -132,6 +132,40 @@ case gate_resistance_zero {
 }
 
 # ------------------------------------------------------------------------------
+# Parameters of lna.va
+# ------------------------------------------------------------------------------
+
+# The twelve nodes of the bench, all zero but C1 (0.75 pF with 14 fF more at
+# RFIN), Cc (1.4 pF), a gate of 0.4 pF and M1's 67 mS into D1. The gate has
+# no conductance, so no gate resistance is found.
+case parameters_known {
+    set ports {rfin ln1 x2 vbg gate src d1 ld lr rfout fg fs}
+    set admittance [dict create frequency [lmap w $omega {expr {$w / (2 * $pi)}}] ports $ports]
+    foreach row $ports {
+        foreach column $ports {
+            dict set admittance matrix $row $column [lmap w $omega {list 0 0}]
+        }
+    }
+    foreach {row column g c} {
+        rfin rfin  0 0.764e-12   rfin ln1 0 -0.75e-12   ln1 rfin 0 -0.75e-12   ln1 ln1 0 0.75e-12
+        ld ld      0 1.4e-12     ld fg    0 -1.4e-12    fg ld    0 -1.4e-12    fg fg   0 1.4e-12
+        gate gate  0 0.4e-12     d1 gate  0.067 0
+    } {
+        dict set admittance matrix $row $column [lmap w $omega {list $g [expr {$w * $c}]}]
+    }
+    set result [model::parameters $admittance]
+    near r_gate [dict get $result r_gate] 0 0.01
+    near c_c1   [dict get $result c_c1] 0.75e-12 1e-18
+    near c_rfin [dict get $result c_rfin] 14e-15 1e-18
+    near c_ln1  [dict get $result c_ln1] 0 1e-18
+    near c_cc   [dict get $result c_cc] 1.4e-12 1e-18
+    near c_dd   [dict get $result c_dd] 0 1e-18
+    near c_gg   [dict get $result c_gg] 0.4e-12 1e-18
+    near g_xg   [dict get $result g_xg] 0.067 1e-9
+    near g_sg   [dict get $result g_sg] 0 1e-9
+}
+
+# ------------------------------------------------------------------------------
 # Port runs from ngspice
 # ------------------------------------------------------------------------------
 
