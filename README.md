@@ -99,6 +99,7 @@ sample and holds each figure to the locked limits in
 CI (`.ci/run`) installs its packages, builds everything from source (the
 leaf netlists, the drawn core and its flat schematic, the compiled model),
 runs `make test` and
-prints `signoff/pending`. A whole run on a clean clone took 7 min 21 s on an
-8-core machine (45 minutes of CPU time), most of it in the benches on the
-extracted core.
+prints `signoff/pending`. A whole run on a clean clone took 9 min 27 s on an
+8-core machine (57 minutes of CPU time), most of it in the benches on the
+extracted core. Both configurations ended in `SIGNOFF PASS`, with the open
+items of `signoff/pending` outside the rows they judge.
