@@ -19,7 +19,7 @@ LNA two-tone intermodulation at 6.5 GHz after power-up
 * 6% low at 2 us and within 0.03% of its final value at 2.8 us, so both tones
 * start there with zero phase. The figures are read from 2.81 to 2.83 us, two
 * periods of the 100 MHz spacing. A 1 ns step limit gave the same bias to
-* 1 uV as the tran bench's 100 ps, with a tenth of the steps.
+* 1 uV as a 100 ps limit, with a tenth of the steps.
 
 vdd     vdd    0      pwl(0 0 1u {vdd})
 vpd     pdin   0      pwl(0 {vdd} 1.2u {vdd} 1.2001u 0)

@@ -47,9 +47,7 @@ proc write_file {path text} {
 proc spice {folder deck outputs} {
     file mkdir $folder
     write_file [file join $folder run.sp] $deck
-    if {[catch {cd $folder} message]} {
-        error $message
-    }
+    cd $folder
     set status [catch {exec ngspice -b run.sp > run.log 2>@1} message]
     cd $::root
     set log [read_file [file join $folder run.log]]
@@ -69,11 +67,14 @@ proc spice {folder deck outputs} {
     return $log
 }
 
+proc inductor_includes {} {
+    return ".include $::root/spice/inductor_q10.spice\n.include $::root/spice/ladder.spice\n"
+}
+
 # The amplifier's top level with the extracted core: lna_top without its
 # includes, after the inductor model and the ladder values.
 proc transistor_top {} {
-    set text ".include $::root/spice/inductor_q10.spice\n"
-    append text ".include $::root/spice/ladder.spice\n"
+    set text [inductor_includes]
     foreach line [split [read_file $::root/spice/lna_top.spice] \n] {
         if {![regexp -nocase {^\s*\.include} $line]} {
             append text $line\n
@@ -85,8 +86,7 @@ proc transistor_top {} {
 # The model's top level takes the ladder and the load inductor from the
 # design values, so a slip in lna_top shows as a difference from the model.
 proc model_top {card} {
-    set text ".include $::root/spice/inductor_q10.spice\n"
-    append text ".include $::root/spice/ladder.spice\n"
+    set text [inductor_includes]
     foreach line [split [read_file $::root/spice/lna_top.spice] \n] {
         if {[regexp -nocase {^\s*\.param} $line]} {
             append text $line\n
