@@ -411,3 +411,15 @@ ss_hot,tt --samples 0`` then read 11.70 dB at ss_hot and 13.77 dB at tt. The
 longer power-up raised the transient's CPU time at tt from 316 s to 406 s,
 and a step limit of 1 ns in place of 100 ps brought it to 260 s with the same
 13.77 dB.
+
+20. Inductor tolerance
+======================
+
+``make inductor-sweep`` (doc/records/inductor_sweep.md, extracted layout)
+moved each inductor alone to 0.9, 0.95, 1.05 and 1.1 times its value. S21 at
+ss_hot fell below 8 dB with LL at 0.95 and 1.05 times (7.94 and 7.97 dB),
+L1 at 1.1 times (7.95 dB), Lp at 0.9 times (7.92 dB) and Ls at 1.1 times
+(7.97 dB). The cause is the margin of S21 at ss_hot, 0.16 dB at the design
+values, and LL's peaking has a sharp optimum there. No fix was found: the
+tolerances (5%, 10% for Lg, under 5% for LL) are in the datasheet and the
+miss stands in the pending list.
