@@ -3,71 +3,58 @@
 # ==============================================================================
 
 # ------------------------------------------------------------------------------
-# Device sizes
+# Device sizes and nets
 # ------------------------------------------------------------------------------
-# As in the schematics: MOSFET w is the total width over nf fingers, lengths
-# and MIM sides in um. A device in pieces is drawn as that many equal parts.
+# Read from the netlisted leaves: MOSFET w is the total width over ng fingers,
+# lengths and MIM sides in um, pins in SPICE order (d g s b, or plus minus
+# body, or top and bottom plate).
 
-set size {
-    M1         {w 310    l 0.13   nf 155}
-    M2         {w 84     l 0.13   nf 42    pieces 1}
-    RL         {w 30     l 5}
-    CCAS       {side 36}
-
-    CC         {side 30.5}
-    RB         {w 1      l 40}
-    MF         {w 70     l 0.13   nf 7}
-    MT         {w 108    l 0.26   nf 54}
-    RT         {w 1      l 20}
-    CT         {side 36}
-    COUT       {side 60}
-
-    MPREF1     {w 16     l 0.5    nf 8}
-    MPREF4     {w 16     l 0.5    nf 8}
-    MREF1      {w 4      l 0.13   nf 2}
-    MREF4      {w 32     l 2      nf 16}
-    RREF       {w 2      l 28}
-    CPGATE     {side 26}
-    CNGATE     {side 26}
-    MPULL      {w 0.15   l 40     nf 1}
-    MSENSE     {w 2      l 2      nf 1}
-    MKICK      {w 1      l 0.5    nf 1}
-    RKICK      {w 2      l 28}
-    MPCAS      {w 4      l 0.13   nf 2}
-    CCAS_BIAS  {side 40}
-    MPREP      {w 40     l 0.5    nf 20}
-    MPREPF     {w 50     l 1      nf 25}
-    MCREP      {w 4      l 0.13   nf 2}
-    MREP       {w 8      l 0.13   nf 4}
-    RDEG       {w 11.8   l 1.93}
-    RFILT      {w 1      l 20}
-    CFILT      {side 62}
-    MPTAIL     {w 84     l 1      nf 42}
-    MTAIL      {w 2      l 0.26   nf 1}
-    MPFREF1    {w 16     l 1      nf 8}
-    MPFREF2    {w 16     l 1      nf 8}
-    MFREF1     {w 20     l 1      nf 10    pieces 2}
-    MFREF8     {w 160    l 1      nf 80    pieces 4}
-    RFREF      {w 1      l 20}
-    MPINJ      {w 1      l 2      nf 1}
-    MOFFFP     {w 1      l 0.13   nf 1}
-    MOFFFN     {w 1      l 0.13   nf 1}
-    MINVP      {w 1      l 0.13   nf 1}
-    MINVN      {w 0.5    l 0.13   nf 1}
-    MOFFP      {w 1      l 0.13   nf 1}
-    MOFFN      {w 1      l 0.13   nf 1}
-    MOFFG      {w 1      l 0.13   nf 1}
-    MOFFC      {w 1      l 0.13   nf 1}
-    MOFFT      {w 1      l 0.13   nf 1}
-    MOFFK      {w 0.5    l 0.13   nf 1}
+proc micron {value} {
+    if {[regexp {^([-+0-9.eE]+)u$} $value - number]} {
+        return $number
+    }
+    if {[string is double -strict $value]} {
+        return $value
+    }
+    error "cannot read the size $value"
 }
 
-proc size {device key} {
-    return [dict get $::size $device $key]
+set device [dict create]
+foreach cell {lna_cascode lna_follower lna_bias} {
+    set handle [open build/xschem/$cell.spice]
+    foreach line [split [read $handle] \n] {
+        if {![string match X* $line]} continue
+        set words [regexp -all -inline {\S+} $line]
+        set name [string range [lindex $words 0] 1 end]
+        set pins {}
+        set values [dict create]
+        foreach word [lrange $words 1 end] {
+            if {[regexp {^(\w+)=(\S+)$} $word - key value]} {
+                dict set values $key [micron $value]
+            } else {
+                lappend pins $word
+            }
+        }
+        if {[dict exists $device $name]} {
+            error "$name is in two leaves"
+        }
+        dict set values model [lindex $pins end]
+        dict set values pins [lrange $pins 0 end-1]
+        dict set device $name $values
+    }
+    close $handle
 }
 
-proc finger {device} {
-    return [expr {[size $device w] / double([size $device nf])}]
+proc size {name key} {
+    return [dict get $::device $name $key]
+}
+
+proc finger {name} {
+    return [expr {[size $name w] / double([size $name ng])}]
+}
+
+proc net {name index} {
+    return [lindex [size $name pins] $index]
 }
 
 # Ladder MIMs: the side solves 1.5 s^2 + 0.16 s = C (fF), as in
@@ -76,11 +63,11 @@ set handle [open spice/ladder.spice]
 foreach line [split [read $handle] \n] {
     if {[regexp {^\.param\s+(c1|cp)\s*=\s*(\S+)} $line - name value]} {
         set side [expr {(sqrt(0.0256 + 6 * $value * 1e15) - 0.16) / 3}]
-        dict set size [string toupper $name] [dict create side [expr {round($side * 100) / 100.0}]]
+        dict set device [string toupper $name] [dict create w [expr {round($side * 100) / 100.0}]]
     }
 }
 close $handle
-if {![dict exists $size C1] || ![dict exists $size CP]} {
+if {![dict exists $device C1] || ![dict exists $device CP]} {
     error "spice/ladder.spice lacks c1 or cp"
 }
 
@@ -165,14 +152,15 @@ proc pin {net level x y row} {
 
 # A kit MOSFET with its own wiring. Gate contacts are on side top or bot and
 # joined by a Metal1 bar; the strips of net bus run to a Metal1 bus on the far
-# side; every other strip net gets a Metal2 track over the active area that
-# ends in a stub column right of the device. The gate stub rises from the middle
-# of the bar. A device with no gate net is a dummy, its gates tied to its
-# strips.
+# side; every other strip net gets a Metal2 track over the active area, which
+# ends in a stub column right of the device (or at its edge, with stubs 0).
+# The gate stub rises from the middle of the bar. A device with no gate net
+# is a dummy, its gates tied to its strips.
 proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}} {
     set busheight  0.45
     set gateheight 0.6
     set busext     1.0
+    set stubs      1
     dict with opts {}
 
     set pitch [expr {$l + 0.38}]
@@ -220,7 +208,8 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
         set y1 [expr {$ya + 0.07 + $index * ($height + $space)}]
         set y2 [expr {$y1 + $height}]
         set first [lsearch -exact $strips $net]
-        set stub [expr {$xe + 0.6 + 0.8 * $index}]
+        set last [lsearch -exact -all $strips $net]
+        set stub [expr {$stubs ? $xe + 0.6 + 0.8 * $index : $xa + 0.15 + [lindex $last end] * $pitch}]
         rect m2 [expr {$xa + 0.15 + $first * $pitch - 0.15}] $y1 [expr {$stub + 0.15}] $y2
         set k 0
         foreach strip $strips {
@@ -231,7 +220,7 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
             incr k
         }
         dict set result tracks $net [list $y1 $y2 $stub]
-        if {$row ne ""} {
+        if {$row ne "" && $stubs} {
             pin $net 2 $stub [expr {($y1 + $y2) / 2}] $row
         }
         incr index
@@ -249,20 +238,23 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
         set s1 [expr {$ye - 0.07}]
         set s2 $b1
     }
+    set first ""
     set last 0
     set k 0
     foreach strip $strips {
         if {$strip eq $bus} {
             set cx [expr {$xa + 0.15 + $k * $pitch}]
             rect m1 [expr {$cx - 0.13}] $s1 [expr {$cx + 0.13}] $s2
+            if {$first eq ""} {set first [expr {$cx - 0.13}]}
             set last $cx
         }
         incr k
     }
-    rect m1 [expr {$xa - $busext}] $b1 [expr {$last + 0.13}] $b2
-    dict set result bus [list [expr {$xa - $busext}] $b1 [expr {$last + 0.13}] $b2]
-    if {$row ne ""} {
-        pin $bus 1 [expr {$xa - $busext + 0.2}] [expr {($b1 + $b2) / 2}] $row
+    set left [expr {$busext > 0 ? $xa - $busext : $first}]
+    rect m1 $left $b1 [expr {$last + 0.13}] $b2
+    dict set result bus [list $left $b1 [expr {$last + 0.13}] $b2]
+    if {$row ne "" && $stubs} {
+        pin $bus 1 [expr {$left + 0.2}] [expr {($b1 + $b2) / 2}] $row
     }
 
     # gate bar, or for a dummy a Metal1 block that ties its gates to its strips
@@ -285,13 +277,13 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
         set last [expr {$xa + 0.34 + $l / 2 + ($nf - 1) * $pitch + $half}]
         rect m1 $first $g1 $last $g2
         dict set result gate [list $g1 $g2]
-        if {$row ne ""} {
+        if {$row ne "" && $stubs} {
             set middle [expr {($first + $last) / 2}]
             set offset [expr {$gateheight - 0.24}]
             pin $gate 1 $middle [expr {$side eq "top" ? $g1 + $offset : $g2 - $offset}] $row
         }
     }
-    set right [expr {$count > 0 ? $xe + 0.6 + 0.8 * ($count - 1) + 0.15 : $xe}]
+    set right [expr {$count > 0 && $stubs ? $xe + 0.6 + 0.8 * ($count - 1) + 0.15 : $xe}]
     dict set result right $right
     return $result
 }
@@ -299,9 +291,11 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
 # Kit rppd without guard ring, its heads on Metal1. The heads are drawn out
 # sideways, the bottom one to the left and the top one to the right, so that
 # both stubs clear the body.
-proc res {name x y w l bottom top {row ""}} {
+proc res {name x y {row ""}} {
+    set w [size $name w]
+    set l [size $name l]
     place $x $y
-    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0
+    magic::gencell sg13g2::rppd $name w $w l $l bar 0 guard 0 vias 0
     set h1 [expr {$y + 0.045}]
     set h2 [expr {$y + $l + 0.525}]
     set result [dict create bottom [list $h1 [expr {$h1 + 0.29}]] top [list $h2 [expr {$h2 + 0.29}]] \
@@ -309,14 +303,15 @@ proc res {name x y w l bottom top {row ""}} {
     if {$row ne ""} {
         rect m1 [expr {$x - 0.8}] $h1 [expr {$x + 0.5}] [expr {$h1 + 0.29}]
         rect m1 [expr {$x + $w - 0.5}] $h2 [expr {$x + $w + 0.8}] [expr {$h2 + 0.29}]
-        pin $bottom 1 [expr {$x - 0.5}] [expr {$h1 + 0.145}] $row
-        pin $top 1 [expr {$x + $w + 0.5}] [expr {$h2 + 0.145}] $row
+        pin [net $name 0] 1 [expr {$x - 0.5}] [expr {$h1 + 0.145}] $row
+        pin [net $name 1] 1 [expr {$x + $w + 0.5}] [expr {$h2 + 0.145}] $row
     }
     return $result
 }
 
 # Kit cap_cmim. Returns the Metal5 bottom plate and the TopMetal1 top plate.
-proc mim {name x y side} {
+proc mim {name x y {side ""}} {
+    if {$side eq ""} {set side [size $name w]}
     place $x $y
     magic::gencell sg13g2::cap_cmim $name w $side l $side wmax 0 lmax 0
     set outer [expr {$side + 1.2}]
@@ -340,12 +335,14 @@ proc ntap {x1 y1 x2 y2} {
 # Inductor and port pad: TopMetal2 square on TopMetal1 through TopVia2. The
 # port label goes on one pad of each net.
 set labels {}
+set padSize 20.0
 
 proc pad {x y {net ""}} {
-    rect m7 $x $y [expr {$x + 20}] [expr {$y + 20}]
-    via 6 $x $y [expr {$x + 20}] [expr {$y + 20}]
+    set size $::padSize
+    rect m7 $x $y [expr {$x + $size}] [expr {$y + $size}]
+    via 6 $x $y [expr {$x + $size}] [expr {$y + $size}]
     if {$net ne ""} {
-        lappend ::labels $net [expr {$x + 10}] [expr {$y + 10}]
+        lappend ::labels $net [expr {$x + $size / 2}] [expr {$y + $size / 2}]
     }
 }
 
@@ -353,9 +350,10 @@ proc pad {x y {net ""}} {
 # Channel wiring
 # ------------------------------------------------------------------------------
 # Each net has a Metal4 rail in the channel. Pins of the lower row rise to it
-# on Metal3, pins of the upper row drop to it on Metal5.
+# on Metal3, pins of the upper row drop to it on Metal5. A rail may be carried
+# further right than its last pin, to leave the channel there.
 
-proc channel {y0 tracks} {
+proc channel {y0 tracks {reach {}}} {
     set rail [dict create]
     set y $y0
     foreach {net height} $tracks {
@@ -392,30 +390,44 @@ proc channel {y0 tracks} {
             dict set span $net [list $x $x]
         }
     }
+    dict for {net x} $reach {
+        lassign [dict get $span $net] low high
+        dict set span $net [list $low [expr {max($high, $x)}]]
+    }
     dict for {net range} $span {
         lassign $range low high
         lassign [dict get $rail $net] r1 r2
         rect m4 [expr {$low - 0.4}] $r1 [expr {$high + 0.4}] $r2
     }
     set ::pins {}
-    return [dict create rail $rail span $span]
+    return $rail
 }
 
-# Interdigitated PMOS group on one gate: strip nets for a single kit device,
-# two fingers to a drain strip, spread evenly. A device of odd finger count
-# leaves one finger, which is drawn apart; interleave returns it as leftover.
-proc interleave {source devices} {
+# Common-centroid PMOS group on one gate: strip nets for a single kit device,
+# two fingers to a drain strip. The left half is spread evenly and the right
+# half mirrors it; the one device with an odd count of finger pairs takes the
+# middle.
+proc centroid {source devices} {
     set units {}
-    set total 0
-    set leftover {}
-    foreach {net device} $devices {
-        set nf [size $device nf]
-        dict set units $net [expr {$nf / 2}]
-        incr total [expr {$nf / 2}]
-        if {$nf % 2} {lappend leftover $net}
+    set middle {}
+    foreach {net name} $devices {
+        set nf [size $name ng]
+        if {$nf % 2} {
+            error "$name has $nf fingers; a common-centroid group needs pairs"
+        }
+        set pairs [expr {$nf / 2}]
+        if {$pairs % 2} {
+            if {$middle ne ""} {
+                error "$name and the device on $middle both have an odd count of finger pairs"
+            }
+            set middle $net
+        }
+        dict set units $net [expr {$pairs / 2}]
     }
-    set strips [list $source]
+    set total 0
+    dict for {net count} $units {incr total $count}
     set placed [dict map {net count} $units {expr 0}]
+    set half {}
     for {set step 0} {$step < $total} {incr step} {
         set best ""
         set score -1e9
@@ -424,9 +436,14 @@ proc interleave {source devices} {
             if {$lag > $score} {set score $lag; set best $net}
         }
         dict incr placed $best
-        lappend strips $best $source
+        lappend half $best
     }
-    return [list $strips $leftover]
+    set order [concat $half $middle [lreverse $half]]
+    set strips [list $source]
+    foreach net $order {
+        lappend strips $net $source
+    }
+    return $strips
 }
 
 # ==============================================================================
@@ -455,56 +472,38 @@ set upperY [expr {$channelTop + 1.5}]
 # ------------------------------------------------------------------------------
 # Lower row
 # ------------------------------------------------------------------------------
+# MFREF1 and MFREF8 are drawn in pieces, interleaved against gradients.
 
-# name       device   gate      source   drain
-set lowerMos {
-    MINVN    MINVN    PD        VSS      PDB
-    MOFFK    MOFFK    PD        VSS      KICKGATE
-    MOFFN    MOFFN    PD        VSS      NGATE
-    MOFFC    MOFFC    PD        VSS      VCAS
-    MOFFT    MOFFT    PD        VSS      NTAIL
-    MOFFFN   MOFFFN   PD        VSS      FNGATE
-    MOFFG    MOFFG    PD        VSS      VBG
-    MTAIL    MTAIL    NTAIL     VSS      NTAIL
-    MREF1    MREF1    NGATE     VSS      NGATE
-    MREF4    MREF4    NGATE     NSRC     PGATE
-    RREF     RREF     -         NSRC     VSS
-    MSENSE   MSENSE   NGATE     VSS      KICKGATE
-    MKICK    MKICK    KICKGATE  KICKSRC  PGATE
-    RKICK    RKICK    -         KICKSRC  VSS
-    MFREF8A  MFREF8   FNGATE    FSRC     FPGATE
-    MFREF1A  MFREF1   FNGATE    VSS      FNGATE
-    MFREF8B  MFREF8   FNGATE    FSRC     FPGATE
-    MFREF8C  MFREF8   FNGATE    FSRC     FPGATE
-    MFREF1B  MFREF1   FNGATE    VSS      FNGATE
-    MFREF8D  MFREF8   FNGATE    FSRC     FPGATE
-    RFREF    RFREF    -         FSRC     VSS
-    RFILT    RFILT    -         REPGATE  VBG
-    RDEG     RDEG     -         REPSRC   VSS
-    MCREP    MCREP    VCAS      REPMID   REPGATE
-    MREP     MREP     REPGATE   REPSRC   REPMID
+set pieces {MFREF1 2 MFREF8 4}
+set lowerRow {
+    MINVN MOFFK MOFFN MOFFC MOFFT MOFFFN MOFFG MTAIL MREF1 MREF4 RREF MSENSE
+    MKICK RKICK MFREF8 MFREF1 MFREF8 MFREF8 MFREF1 MFREF8 RFREF RFILT RDEG
+    MCREP
 }
 
 set x 4.0
 set vssBuses {}
-foreach {name device gate source drain} $lowerMos {
-    if {$gate eq "-"} {
-        set w [size $device w]
+set drawn [dict create]
+foreach name $lowerRow {
+    if {[size $name model] eq "rppd"} {
         set x [expr {$x + 0.8}]
-        set item [res $name $x $lowerY $w [size $device l] $source $drain lower]
+        set item [res $name $x $lowerY lower]
         set x [expr {[dict get $item right] + $gap}]
         continue
     }
-    set nf [size $device nf]
-    if {[dict exists $size $device pieces]} {
-        set nf [expr {$nf / [size $device pieces]}]
+    lassign [size $name pins] drain gate source
+    set nf [size $name ng]
+    set label $name
+    if {[dict exists $pieces $name]} {
+        set nf [expr {$nf / [dict get $pieces $name]}]
+        dict incr drawn $name
+        set label $name[format %c [expr {64 + [dict get $drawn $name]}]]
     }
     set x [expr {$x + 1.0}]
-    set item [mos $name nmos $x [expr {$lowerY - 0.18}] [finger $device] [size $device l] $nf top \
+    set item [mos $label nmos $x [expr {$lowerY - 0.18}] [finger $name] [size $name l] $nf top \
         [list $source $drain] $source $gate lower]
     if {$source eq "VSS"} {lappend vssBuses [dict get $item bus]}
     set x [expr {[dict get $item right] + $gap}]
-    if {$name eq "MREP"} {set mrep $item}
 }
 set lowerEnd $x
 
@@ -520,21 +519,13 @@ foreach bus $vssBuses {
 # Upper row
 # ------------------------------------------------------------------------------
 
-# name       device   gate      drain
-set upperMos {
-    MINVP    MINVP    PD        PDB
-    MOFFP    MOFFP    PDB       PGATE
-    MOFFFP   MOFFFP   PDB       FPGATE
-    MPCAS    MPCAS    PD        VCAS
-    MPINJ    MPINJ    PGATE     FNGATE
-}
-
 set x 4.0
 set vddBuses {}
-foreach {name device gate drain} $upperMos {
+foreach name {MINVP MOFFP MOFFFP MPCAS MPINJ} {
+    lassign [size $name pins] drain gate source
     set x [expr {$x + 0.7}]
-    set item [mos $name pmos $x [expr {$upperY - 0.37}] [finger $device] [size $device l] \
-        [size $device nf] bot [list VDD $drain] VDD $gate upper]
+    set item [mos $name pmos $x [expr {$upperY - 0.37}] [finger $name] [size $name l] \
+        [size $name ng] bot [list $source $drain] $source $gate upper]
     lappend vddBuses [dict get $item bus]
     set x [expr {[dict get $item right] + $gap}]
 }
@@ -547,41 +538,33 @@ magic::gencell sg13g2::sg13_lv_pmos MPULL w [size MPULL w] l [size MPULL l] nf 1
     viasrc 0 viadrn 0 viagate 0 topc 0 botc 1
 rect m1 [expr {$x - 0.9}] [expr {$y + 0.38}] [expr {$x + 0.59}] [expr {$y + 0.54}]
 rect m1 [expr {$x - 0.9}] [expr {$y - 0.45}] [expr {$x + 0.3}] [expr {$y + 0.54}]
-pin KICKGATE 1 [expr {$x - 0.45}] [expr {$y - 0.15}] upper
+pin [net MPULL 0] 1 [expr {$x - 0.45}] [expr {$y - 0.15}] upper
 rect m1 [expr {$x + 10.5}] [expr {$y - 0.45}] [expr {$x + 11.5}] [expr {$y + 0.235}]
-pin PD 1 [expr {$x + 11.0}] [expr {$y - 0.15}] upper
+pin [net MPULL 1] 1 [expr {$x + 11.0}] [expr {$y - 0.15}] upper
 set pullSource [list [expr {$x + 40.77}] [expr {$y + 0.38}] [expr {$x + 41.2}]]
 set x [expr {$x + 41.36 + $gap}]
 
-# mirrors, a dummy pair at each end
-set mirrors {
-    MIRA  PGATE   {NGATE MPREF1 PGATE MPREF4 REPGATE MPREP}
-    MIRB  FPGATE  {FPGATE MPFREF1 FNGATE MPFREF2 NTAIL MPTAIL REPGATE MPREPF}
-}
-foreach {name gate devices} $mirrors {
-    set first [lindex $devices 1]
+# mirrors, common-centroid with a dummy pair at each end
+foreach {name devices} {
+    MIRA  {MPREF1 MPREF4 MPREP}
+    MIRB  {MPFREF1 MPFREF2 MPTAIL MPREPF}
+} {
+    set first [lindex $devices 0]
+    set gate [net $first 1]
     set l [size $first l]
     set w [finger $first]
-    foreach {net device} $devices {
-        if {[size $device l] != $l || abs([finger $device] - $w) > 1e-6} {
-            error "$device differs in finger size from $first in $name"
+    set drains {}
+    foreach member $devices {
+        if {[size $member l] != $l || abs([finger $member] - $w) > 1e-6 || [net $member 1] ne $gate} {
+            error "$member differs in finger size or gate from $first in $name"
         }
+        lappend drains [net $member 0] $member
     }
-    lassign [interleave VDD $devices] strips leftover
-    set parts [list ${name}DL 2 VDD {}]
-    lappend parts $name [expr {[llength $strips] - 1}] $gate $strips
-    foreach net $leftover {
-        lappend parts ${name}$net 1 $gate [list VDD $net]
-    }
-    lappend parts ${name}DR 2 VDD {}
-    foreach {part nf partGate partStrips} $parts {
+    set strips [centroid VDD $drains]
+    foreach {part nf partGate partStrips} [list ${name}DL 2 "" {VDD VDD} \
+            $name [expr {[llength $strips] - 1}] $gate $strips ${name}DR 2 "" {VDD VDD}] {
         set x [expr {$x + 0.7}]
-        if {$partStrips eq ""} {
-            set item [mos $part pmos $x [expr {$upperY - 0.37}] $w $l $nf bot {VDD VDD} VDD "" upper]
-        } else {
-            set item [mos $part pmos $x [expr {$upperY - 0.37}] $w $l $nf bot \
-                $partStrips VDD $partGate upper]
-        }
+        set item [mos $part pmos $x [expr {$upperY - 0.37}] $w $l $nf bot $partStrips VDD $partGate upper]
         lappend vddBuses [dict get $item bus]
         set x [expr {[dict get $item right] + $gap}]
     }
@@ -611,174 +594,317 @@ proc mimpins {plates top bottom} {
 }
 
 set x [expr {$wellEnd + 3.0}]
-foreach {name device top bottom} {
-    CNGATE  CNGATE  NGATE  VSS
-    CPGATE  CPGATE  PGATE  VDD
-    CCAS_BIAS  CCAS_BIAS  VCAS   VSS
-} {
-    set plates [mim $name $x [expr {$channelTop + 5.0}] [size $device side]]
-    mimpins $plates $top $bottom
-    set x [expr {$x + [size $device side] + 4.0}]
+foreach name {CNGATE CPGATE} {
+    set plates [mim $name $x [expr {$channelTop + 5.0}]]
+    mimpins $plates [net $name 0] [net $name 1]
+    set x [expr {$x + [size $name w] + 4.0}]
 }
 
 # ------------------------------------------------------------------------------
-# Channel
+# Trunks
 # ------------------------------------------------------------------------------
+# Supplies, NTAIL and VCAS leave the channel on Metal5 between the lower row
+# and the cascode, VSS first so that CCAS joins it beside the others.
 
-# Trunks leave the channel on Metal5 through the lower row: PD and VBG at the
-# left end, the supplies, NTAIL and VCAS between the replica and M1.
 set trunk [dict create]
-set trunkX 1.0
-foreach net {PD VBG} {
-    dict set trunk $net $trunkX
-    set trunkX [expr {$trunkX - 2.0}]
-}
-set trunkX [expr {[dict get $mrep right] + 1.5}]
-foreach net {VSS VDD NTAIL VCAS} {
+set trunkX [expr {$lowerEnd + 0.5}]
+foreach net {VSS VCAS NTAIL VDD} {
     dict set trunk $net $trunkX
     set trunkX [expr {$trunkX + 1.0}]
 }
-set m1X [expr {$trunkX + 2.5}]
+dict set trunk PD 1.0
 
 proc trunk {net y} {
     pin $net 5 [dict get $::trunk $net] $y exit
 }
 
-
 # ==============================================================================
 # Cascode
 # ==============================================================================
-# M1 is one row of fingers in line with its replica MREP, gates on top. M2
-# sits below, in the middle or in equal pieces along M1, gates at the bottom.
-# The drain strips of M1 and the source strips of M2 meet on one bar, D1.
+# M1 is one row of fingers with its replica MREP at the left end, both with
+# 2 um fingers and gates on top. M2 sits under the middle of M1, gates at the
+# bottom on a poly bar, so that its LD strips leave downwards and its D1
+# strips upwards: the two nets meet only at the short contacts of M2's strips.
+# A closed substrate-tie ring holds the replica, M1 and M2.
 
-set m1 [mos M1 nmos $m1X [expr {$lowerY - 0.18}] [finger M1] [size M1 l] [size M1 nf] top \
-    {SRC D1} D1 GATE "" {busheight 0.8 busext 0 gateheight 1.2}]
+set ringLeft [expr {$trunkX + 1.0}]
+
+# replica with a dummy finger each side, wired by hand so that its pins
+# rise inside its own width
+set x [expr {$ringLeft + 2.0}]
+set dummyWidth [expr {[size MREP l] + 0.68}]
+set dummies {}
+foreach side {left replica right} {
+    if {$side eq "replica"} {
+        lassign [size MREP pins] drain gate source
+        set mrep [mos MREP nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] [size MREP ng] top \
+            [list $source $drain] $source $gate "" {busext 0 stubs 0}]
+        lassign [dict get $mrep bus] bx1 by1 bx2 by2
+        lassign [dict get $mrep tracks] - track
+        lassign $track t1 t2
+        lassign [dict get $mrep gate] g1 g2
+        set span [expr {$bx2 - $bx1}]
+        pin $source 1 [expr {$bx1 + 0.15 * $span}] [expr {($by1 + $by2) / 2}] lower
+        pin $drain 2 [expr {$bx1 + 0.5 * $span}] [expr {($t1 + $t2) / 2}] lower
+        pin $gate 1 [expr {$bx1 + 0.8 * $span}] [expr {$g1 + 0.36}] lower
+        set x [expr {[dict get $mrep xe] + 0.6}]
+    } else {
+        set item [mos MREPD$side nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] 1 top \
+            {VSS VSS} VSS "" "" {busext 0 stubs 0}]
+        lappend dummies [dict get $item bus]
+        set x [expr {[dict get $item xe] + 0.6}]
+    }
+}
+
+# M1, its source strap doubled on Metal3 and Metal4
+set m1 [mos M1 nmos [expr {$x + 0.4}] [expr {$lowerY - 0.18}] [finger M1] [size M1 l] [size M1 ng] top \
+    [list [net M1 2] [net M1 0]] [net M1 0] [net M1 1] "" {busheight 0.8 busext 0 gateheight 1.2}]
 set m1Left  [dict get $m1 xa]
 set m1Right [dict get $m1 xe]
 set center  [expr {($m1Left + $m1Right) / 2}]
-lassign [dict get $m1 bus] - d1Bottom d1Right d1Top
-
-# source strap doubled on Metal3 and Metal4
+lassign [dict get $m1 bus] d1Left d1Bottom d1Right d1Top
+lassign [dict get $m1 gate] gateBottom gateTop
 stack [expr {$m1Left + 0.3}] [expr {$lowerY + 0.25}] [expr {$m1Right - 0.3}] [expr {$lowerY + 1.75}] 2 4
 
-# D1 bar doubled on Metal2 between the pieces, but not over them, where it
-# would only couple to LD
-set pieces [size M2 pieces]
-set m2Fingers [expr {[size M2 nf] / $pieces}]
-set m2Width [expr {$m2Fingers * ([size M2 l] + 0.38) + 0.3}]
-set m2Bottom [expr {$lowerY - 3.3}]
-set ldStacks {}
-for {set i 0} {$i < $pieces} {incr i} {
-    set middle [expr {$m1Left + ($i + 0.5) * ($m1Right - $m1Left) / $pieces}]
-    set x [expr {$middle - $m2Width / 2}]
-    set piece [mos M2_$i nmos $x [expr {$m2Bottom - 0.37}] [finger M2] [size M2 l] $m2Fingers bot \
-        {D1 LD} D1 VCAS "" {busheight 0.8 busext 0}]
-    stack [expr {$middle - 2.0}] [expr {$m2Bottom + 0.4}] [expr {$middle + 2.0}] [expr {$m2Bottom + 1.6}] 2 6
-    lappend ldStacks $middle
-}
-lassign [dict get $piece gate] vcasBottom vcasTop
-set from $m1Left
-foreach middle [concat $ldStacks [expr {$m1Right + $m2Width / 2 + 1.0}]] {
-    set to [expr {min($middle - $m2Width / 2 - 1.0, $d1Right)}]
-    if {$to - $from > 1.0} {
-        rect via1 [expr {$from + 0.2}] [expr {$d1Bottom + 0.15}] [expr {$to - 0.2}] [expr {$d1Top - 0.15}]
-        rect m2 $from [expr {$d1Bottom + 0.1}] $to [expr {$d1Top - 0.1}]
+# D1 bar doubled on Metal2
+rect m2 $d1Left [expr {$d1Bottom + 0.1}] $d1Right [expr {$d1Top - 0.1}]
+rect via1 [expr {$d1Left + 0.2}] [expr {$d1Bottom + 0.2}] [expr {$d1Right - 0.2}] [expr {$d1Top - 0.2}]
+
+# M2: short contacts (30% of the strip), gates joined by a poly bar on top,
+# which VCAS contacts above the LD strips. D1 rises on Metal2 over the bar,
+# LD drops on Metal1 to a Metal4 bus, so LD crosses neither VCAS nor D1.
+set nf2    [size M2 ng]
+set w2     [finger M2]
+set pitch2 [expr {[size M2 l] + 0.38}]
+set width2 [expr {$nf2 * $pitch2 + 0.3}]
+set x2     [expr {$center - $width2 / 2}]
+set y2     [expr {$d1Bottom - 1.15 - $w2 - 0.18}]
+place $x2 $y2
+magic::gencell sg13g2::sg13_lv_nmos M2 w $w2 l [size M2 l] nf $nf2 \
+    viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 diffcov 30
+set reach [expr {($w2 - 0.14) * 0.15}]
+set contactLow  [expr {$y2 + 0.18 + $w2 / 2 - $reach}]
+set contactHigh [expr {$y2 + 0.18 + $w2 / 2 + $reach}]
+set polyLow [expr {$y2 + $w2 + 0.36}]
+rect poly [expr {$x2 + 0.34}] $polyLow [expr {$x2 + 0.34 + ($nf2 - 1) * $pitch2 + [size M2 l]}] [expr {$polyLow + 0.45}]
+set vcasY1 [expr {$polyLow + 0.075}]
+set vcasY2 [expr {$polyLow + 0.375}]
+set ldBus  [expr {$y2 - 0.1}]
+for {set k 0} {$k <= $nf2} {incr k} {
+    set cx [expr {$x2 + 0.15 + $k * $pitch2}]
+    if {$k % 2 == 0} {
+        rect via1 [expr {$cx - 0.1}] [expr {$contactHigh - 0.26}] [expr {$cx + 0.1}] [expr {$contactHigh - 0.06}]
+        rect m2 [expr {$cx - 0.13}] [expr {$contactHigh - 0.33}] [expr {$cx + 0.13}] [expr {$d1Top - 0.1}]
+    } else {
+        rect polycont [expr {$cx - 0.08}] [expr {$polyLow + 0.145}] [expr {$cx + 0.08}] [expr {$polyLow + 0.305}]
+        rect m1 [expr {$cx - 0.13}] [expr {$y2 - 0.6}] [expr {$cx + 0.13}] [expr {$contactLow + 0.1}]
+        landing $cx [expr {$y2 - 0.35}] 1 4
     }
-    set from [expr {$middle + $m2Width / 2 + 1.0}]
 }
+set ldLeft  [expr {$x2 + 0.15 + $pitch2 - 0.15}]
+set ldRight [expr {$x2 + 0.15 + ($nf2 - 1) * $pitch2 + 0.15}]
+rect m4 $ldLeft [expr {$ldBus - 1.1}] $ldRight $ldBus
+rect m1 [expr {$x2 - 0.8}] $vcasY1 $ldRight $vcasY2
 
-# LD strap on TopMetal1 between the pieces
-set ldLeft  [expr {[lindex $ldStacks 0] - 2.32}]
-set ldRight [expr {[lindex $ldStacks end] + 2.32}]
-rect m6 $ldLeft [expr {$m2Bottom + 0.08}] $ldRight [expr {$m2Bottom + 1.92}]
+# LD stack to TopMetal1 in the middle of the bus
+stack [expr {$center - 2.0}] [expr {$ldBus - 1.05}] [expr {$center + 2.0}] [expr {$ldBus - 0.05}] 4 6
 
-# VCAS bar under the pieces, fed by its trunk
+# VCAS line from the trunk, on Metal2 up to the poly bar's Metal1
 set vcasX [dict get $trunk VCAS]
-rect m1 [expr {$vcasX - 0.55}] $vcasBottom [expr {[lindex $ldStacks end] + $m2Width / 2 - 0.3}] $vcasTop
-set vcasY [expr {($vcasBottom + $vcasTop) / 2}]
-rect m1 [expr {$vcasX - 0.55}] [expr {$vcasY - 0.55}] [expr {$vcasX + 0.55}] [expr {$vcasY + 0.55}]
-stack [expr {$vcasX - 0.5}] [expr {$vcasY - 0.5}] [expr {$vcasX + 0.5}] [expr {$vcasY + 0.5}] 1 6
+set vcasY [expr {($vcasY1 + $vcasY2) / 2}]
+rect m2 [expr {$vcasX - 0.55}] $vcasY1 [expr {$x2 - 0.4}] $vcasY2
+rect via1 [expr {$x2 - 0.7}] [expr {$vcasY - 0.1}] [expr {$x2 - 0.5}] [expr {$vcasY + 0.1}]
+stack [expr {$vcasX - 0.5}] [expr {$vcasY - 0.5}] [expr {$vcasX + 0.5}] [expr {$vcasY + 0.5}] 2 6
 trunk VCAS $vcasY
 
-# substrate tie of the cascode
-set cascodeTie [expr {$vcasBottom - 1.0}]
-ptap $m1Left $cascodeTie $m1Right [expr {$cascodeTie + 0.4}]
+# substrate-tie ring, with the dummies tied down to it
+set ringRight  [expr {[dict get $m1 right] + 2.0}]
+set ringBottom [expr {$ldBus - 2.4}]
+set ringTop    [expr {$gateTop + 1.6}]
+foreach {x1 y1 x2 y2} [list \
+        $ringLeft $ringBottom $ringRight [expr {$ringBottom + 0.4}] \
+        $ringLeft [expr {$ringTop - 0.4}] $ringRight $ringTop \
+        $ringLeft $ringBottom [expr {$ringLeft + 0.4}] $ringTop \
+        [expr {$ringRight - 0.4}] $ringBottom $ringRight $ringTop] {
+    ptap $x1 $y1 $x2 $y2
+}
+rect m1 [expr {$ringLeft - 0.3}] [expr {$ringBottom - 0.3}] [expr {$ringRight + 0.3}] [expr {$ringBottom + 0.7}]
+rect m1 [expr {$ringLeft - 0.3}] [expr {$ringTop - 0.7}] [expr {$ringRight + 0.3}] [expr {$ringTop + 0.3}]
+rect m1 [expr {$ringLeft - 0.3}] [expr {$ringBottom - 0.3}] [expr {$ringLeft + 0.7}] [expr {$ringTop + 0.3}]
+rect m1 [expr {$ringRight - 0.7}] [expr {$ringBottom - 0.3}] [expr {$ringRight + 0.3}] [expr {$ringTop + 0.3}]
+foreach bus $dummies {
+    lassign $bus x1 y1 x2 y2
+    ptap $x1 [expr {$y1 - 1.0}] $x2 [expr {$y1 - 0.6}]
+    rect m1 $x1 [expr {$y1 - 0.8}] $x2 $y2
+}
 
-# GATE and SRC pads above M1
-lassign [dict get $m1 gate] gateBottom gateTop
-set padY [expr {$gateTop + 4.0}]
-stack [expr {$center + 3.0}] [expr {$gateBottom + 0.2}] [expr {$center + 7.0}] [expr {$gateTop - 0.2}] 1 6
-rect m6 [expr {$center + 3.0}] [expr {$gateBottom}] [expr {$center + 7.0}] [expr {$padY + 1.0}]
-pad [expr {$center + 2.0}] $padY GATE
-stack [expr {$center - 7.0}] [expr {$lowerY + 0.7}] [expr {$center - 3.0}] [expr {$lowerY + 1.6}] 4 6
-rect m6 [expr {$center - 7.0}] [expr {$lowerY + 0.4}] [expr {$center - 3.0}] [expr {$padY + 1.0}]
-pad [expr {$center - 22.0}] $padY SRC
+# wide VSS strap on Metal5 over the top of the ring, joined at both corners
+rect m5 [expr {$ringLeft - 0.3}] [expr {$ringTop - 1.2}] [expr {$ringRight + 0.3}] [expr {$ringTop + 0.3}]
+foreach x [list [expr {$ringLeft - 0.2}] [expr {$ringRight - 0.8}]] {
+    stack $x [expr {$ringTop - 0.6}] [expr {$x + 1.0}] [expr {$ringTop + 0.2}] 1 5
+}
+rect m5 [expr {$ringLeft - 0.3}] [expr {$ringBottom - 0.3}] [expr {$ringLeft + 0.7}] $ringTop
+stack [expr {$ringLeft - 0.2}] [expr {$ringBottom - 0.2}] [expr {$ringLeft + 0.6}] [expr {$ringBottom + 0.6}] 1 5
+
+# ------------------------------------------------------------------------------
+# Pads of the input
+# ------------------------------------------------------------------------------
+# One row above the ring: VSS and SRC (Ls), GATE and X2 (Lg), X2 and VBG
+# (Lp). A second row: RFIN, LN1 on the top plate of C1, and X2 over the
+# first row's X2 (L1). The X2 pads are joined on TopMetal2, and Cp sits
+# above them. The VBG filter lies beside its pad.
+
+set padPitch [expr {$padSize + 5.0}]
+set rowA [expr {$ringTop + 3.0}]
+set rowB [expr {$rowA + $padPitch}]
+set srcPadX  [expr {$m1Left + 8.0}]
+set vssPadX  [expr {$srcPadX - $padPitch}]
+set gatePadX [expr {$srcPadX + $padPitch}]
+set x2cPadX  [expr {$gatePadX + $padPitch}]
+set x2bPadX  [expr {$x2cPadX + $padPitch}]
+set vbgPadX  [expr {$x2bPadX + $padPitch}]
+
+pad $vssPadX $rowA VSS
+set vssLeft [expr {max($vssPadX + 2.0, $ringLeft + 1.0)}]
+stack $vssLeft [expr {$ringTop - 2.0}] [expr {$vssPadX + 18.0}] $ringTop 5 6
+rect m6 $vssLeft [expr {$ringTop - 2.0}] [expr {$vssPadX + 18.0}] [expr {$rowA + 1.0}]
+
+pad $srcPadX $rowA SRC
+stack [expr {$srcPadX + 4.0}] [expr {$lowerY + 0.7}] [expr {$srcPadX + 16.0}] [expr {$lowerY + 1.6}] 4 6
+rect m6 [expr {$srcPadX + 4.0}] [expr {$lowerY + 0.4}] [expr {$srcPadX + 16.0}] [expr {$rowA + 1.0}]
+
+pad $gatePadX $rowA GATE
+set gateStub [expr {$gatePadX + 16.0}]
+stack [expr {$gateStub - 12.0}] [expr {$gateBottom + 0.2}] $gateStub [expr {$gateTop - 0.2}] 1 6
+rect m6 [expr {$gateStub - 12.0}] $gateBottom $gateStub [expr {$rowA + 1.0}]
+
+pad $x2cPadX $rowA X2
+pad $x2bPadX $rowA
+pad $x2bPadX $rowB
+rect m7 [expr {$x2cPadX + 10.0}] [expr {$rowA + 5.0}] [expr {$x2bPadX + 10.0}] [expr {$rowA + 15.0}]
+rect m7 [expr {$x2bPadX + 5.0}] [expr {$rowA + 10.0}] [expr {$x2bPadX + 15.0}] [expr {$rowB + 10.0}]
+
+# C1 under LN1, its bottom plate to the RFIN pad
+set c1Side [size C1 w]
+set c1X [expr {$x2bPadX - 3.0 - $c1Side - 1.2}]
+set c1 [mim C1 $c1X [expr {$rowB + 10.0 - ($c1Side + 1.2) / 2}]]
+lassign [dict get $c1 top] tx1 ty1 tx2 ty2
+lassign [dict get $c1 bottom] bx1 by1 bx2 by2
+pad [expr {($tx1 + $tx2 - $padSize) / 2}] [expr {($ty1 + $ty2 - $padSize) / 2}] LN1
+set rfinPadX [expr {$bx1 - 4.0 - $padSize}]
+pad $rfinPadX $rowB RFIN
+rect m5 [expr {$rfinPadX + $padSize - 4.0}] [expr {$rowB + 4.0}] [expr {$bx1 + 1.0}] [expr {$rowB + 16.0}]
+via 5 [expr {$rfinPadX + $padSize - 3.7}] [expr {$rowB + 4.3}] [expr {$rfinPadX + $padSize - 1.3}] [expr {$rowB + 15.7}]
+
+# Cp above the X2 pads, its bottom plate to the VBG filter's
+set cpSide [size CP w]
+set cp [mim CP [expr {$x2bPadX + ($padSize - $cpSide - 1.2) / 2}] [expr {$rowB + $padSize + 4.0}]]
+lassign [dict get $cp top] tx1 ty1 tx2 ty2
+lassign [dict get $cp bottom] cpx1 cpy1 cpx2 cpy2
+rect m6 [expr {$x2bPadX + 4.0}] [expr {$rowB + $padSize - 1.0}] [expr {$x2bPadX + 16.0}] [expr {$ty1 + 2.0}]
+
+# VBG filter: four MIMs in a square with joined plates, the pad at its
+# lower left corner
+set filtSide [size CFILT1 w]
+set filtStep [expr {$filtSide + 1.2 + 3.0}]
+set filtX [expr {$vbgPadX + $padSize + 3.0}]
+set filtY [expr {$ringTop - 1.0}]
+foreach {name i j} {CFILT1 0 0 CFILT2 1 0 CFILT3 0 1 CFILT4 1 1} {
+    mim $name [expr {$filtX + $i * $filtStep}] [expr {$filtY + $j * $filtStep}]
+}
+set filtMid  [expr {$filtX + $filtStep - 3.0}]
+set filtMidY [expr {$filtY + $filtStep - 3.0}]
+foreach offset {20.0 40.0} {
+    foreach j {0 1} {
+        set y [expr {$filtY + $j * $filtStep + $offset}]
+        set x [expr {$filtX + $j * $filtStep + $offset}]
+        rect m6 [expr {$filtMid - 1.0}] $y [expr {$filtMid + 4.0}] [expr {$y + 6.0}]
+        rect m6 $x [expr {$filtMidY - 1.0}] [expr {$x + 6.0}] [expr {$filtMidY + 4.0}]
+        rect m5 $filtMid [expr {$y + 8.0}] [expr {$filtMid + 3.0}] [expr {$y + 12.0}]
+        rect m5 [expr {$x + 8.0}] $filtMidY [expr {$x + 12.0}] [expr {$filtMidY + 3.0}]
+    }
+}
+pad $vbgPadX $rowA VBG
+rect m6 [expr {$vbgPadX + $padSize - 1.0}] [expr {$rowA + 4.0}] [expr {$filtX + 4.0}] [expr {$rowA + 16.0}]
+rect m5 [expr {$cpx2 - 1.0}] [expr {$cpy1 + 4.0}] [expr {$filtX + 1.0}] [expr {$cpy1 + 10.0}]
+
+# VBG leaves the channel on its own rail, carried right over the second row
+# and dropped on Metal4 beside the Cp plate to the pad
+set vbgX [expr {$vbgPadX + 4.0}]
+set vbgRail $vbgX
+
+# VSS of the filter and Cp: Metal5 from the ring's right end
+rect m5 [expr {$ringRight - 0.7}] [expr {$ringTop - 1.2}] [expr {$filtX + 1.0}] [expr {$ringTop + 0.3}]
 
 # ==============================================================================
 # Load and follower
 # ==============================================================================
 # Cc hangs below M2 and the LD pad sits on its top plate through TopVia2,
-# shielded from the substrate by the plates, so that LD is the stack over M2,
+# shielded from the substrate by the plates, so that LD is the stack under M2,
 # the MIM top plate and the pad and little else.
 
-set strapY  -138.0
-set vddY    -62.0
+set vddY -62.0
 
 # Cc with the LD pad, LR pad and RL
-set ccSide [size CC side]
-set ccTop  -2.5
-set cc [mim CC [expr {$center - ($ccSide + 1.2) / 2}] [expr {$ccTop - $ccSide - 1.2}] $ccSide]
+set ccSide [size CC w]
+set ccTop  [expr {$ringBottom - 1.5}]
+set cc [mim CC [expr {$center - ($ccSide + 1.2) / 2}] [expr {$ccTop - $ccSide - 1.2}]]
 lassign [dict get $cc top] ctx1 cty1 ctx2 cty2
 lassign [dict get $cc bottom] cbx1 cby1 cbx2 cby2
-rect m6 [expr {$center - 0.85}] [expr {$cty2 - 1.0}] [expr {$center + 0.85}] [expr {$m2Bottom + 1.0}]
+rect m6 [expr {$center - 2.0}] [expr {$cty2 - 1.0}] [expr {$center + 2.0}] [expr {$ldBus - 0.1}]
 
 pad [expr {$center - 10.0}] [expr {($cby1 + $cby2) / 2 - 10.0}] LD
 
 set lrPadX [expr {$cbx1 - 24.0}]
 set lrPadY [expr {$ccTop - 20.8}]
 pad $lrPadX $lrPadY LR
+set rlW [size RL w]
 set rlY [expr {$lrPadY - 10.0 - [size RL l]}]
-set rl [res RL $lrPadX $rlY [size RL w] [size RL l] VDD LR]
+set rl [res RL $lrPadX $rlY]
 lassign [dict get $rl top] h1 h2
-rect m1 [expr {$lrPadX + 0.02}] $h1 [expr {$lrPadX + [size RL w] - 0.02}] [expr {$h2 + 2.0}]
+rect m1 [expr {$lrPadX + 0.02}] $h1 [expr {$lrPadX + $rlW - 0.02}] [expr {$h2 + 2.0}]
 stack [expr {$lrPadX + 2.0}] [expr {$h2 + 0.9}] [expr {$lrPadX + 18.0}] [expr {$h2 + 1.8}] 1 6
 rect m6 [expr {$lrPadX + 2.0}] [expr {$h2 + 0.6}] [expr {$lrPadX + 18.0}] [expr {$lrPadY + 1.0}]
 lassign [dict get $rl bottom] h1 h2
-rect m1 [expr {$lrPadX + 0.02}] [expr {$h1 - 2.8}] [expr {$lrPadX + [size RL w] - 0.02}] $h2
+rect m1 [expr {$lrPadX + 0.02}] [expr {$h1 - 2.8}] [expr {$lrPadX + $rlW - 0.02}] $h2
 stack [expr {$lrPadX + 4.0}] [expr {$h1 - 2.6}] [expr {$lrPadX + 20.0}] [expr {$h1 - 0.6}] 1 7
 rect m7 [expr {$lrPadX + 4.0}] [expr {$vddY - 2.0}] [expr {$lrPadX + 20.0}] [expr {$h1 - 0.6}]
 
 # MF, its gate on the Cc bottom plate and RB, its drain on the VDD strap
 set fx [expr {$center + 22.0}]
-set mf [mos MF nmos $fx -26.0 [finger MF] [size MF l] [size MF nf] top {FS VDD} FS FG "" {busheight 1.2}]
+set fy [expr {$ccTop - 23.5}]
+lassign [size MF pins] drain gate source
+set mf [mos MF nmos $fx $fy [finger MF] [size MF l] [size MF ng] top [list $source $drain] $source $gate "" {busheight 1.2}]
 lassign [dict get $mf bus] bx1 by1 bx2 by2
 stack [expr {$bx1 + 0.2}] [expr {$by1 + 0.25}] [expr {$bx2 - 0.1}] [expr {$by2 - 0.25}] 1 6
 set mfRight [dict get $mf xe]
-stack [expr {$fx + 0.3}] -23.0 [expr {$mfRight - 0.3}] -17.0 2 7
+stack [expr {$fx + 0.3}] [expr {$fy + 3.0}] [expr {$mfRight - 0.3}] [expr {$fy + 9.0}] 2 7
 lassign [dict get $mf gate] g1 g2
 stack [expr {$fx + 0.5}] [expr {$g1 + 0.1}] [expr {$mfRight - 0.5}] [expr {$g2 - 0.1}] 1 5
 rect m5 $cbx2 [expr {$g1 - 0.05}] [expr {$mfRight - 0.45}] [expr {$g2 + 1.2}]
 
+set rbW [size RB w]
 set rbX [expr {$center + 17.5}]
-set rb [res RB $rbX [expr {$g2 - 1.5 - [size RB l] - 0.86}] [size RB w] [size RB l] VDD FG]
+set rb [res RB $rbX [expr {$g2 - 1.5 - [size RB l] - 0.86}]]
 lassign [dict get $rb top] h1 h2
-rect m1 [expr {$rbX + 0.02}] $h1 [expr {$rbX + 0.98}] [expr {$h2 + 1.6}]
-stack [expr {$rbX + 0.1}] [expr {$h2 + 0.8}] [expr {$rbX + 0.9}] [expr {$h2 + 1.5}] 1 5
-rect m5 $cbx2 [expr {$h2 + 0.75}] [expr {$rbX + 1.0}] [expr {$g2 + 1.2}]
+rect m1 [expr {$rbX + 0.02}] $h1 [expr {$rbX + $rbW - 0.02}] [expr {$h2 + 1.6}]
+rect m1 [expr {$rbX - 0.25}] [expr {$h2 + 0.7}] [expr {$rbX + 0.75}] [expr {$h2 + 1.6}]
+stack [expr {$rbX - 0.15}] [expr {$h2 + 0.8}] [expr {$rbX + 0.65}] [expr {$h2 + 1.5}] 1 5
+rect m5 $cbx2 [expr {$h2 + 0.75}] [expr {$rbX + 0.75}] [expr {$g2 + 1.2}]
 lassign [dict get $rb bottom] h1 h2
-rect m1 [expr {$rbX - 0.5}] [expr {$h1 - 2.6}] [expr {$rbX + 1.5}] $h2
-stack [expr {$rbX - 0.5}] [expr {$h1 - 2.6}] [expr {$rbX + 1.5}] [expr {$h1 - 0.6}] 1 7
-rect m7 [expr {$rbX - 0.5}] [expr {$vddY - 2.0}] [expr {$rbX + 1.5}] [expr {$h1 - 0.6}]
+rect m1 [expr {$rbX - 0.75}] [expr {$h1 - 2.6}] [expr {$rbX + 1.25}] $h2
+stack [expr {$rbX - 0.75}] [expr {$h1 - 2.6}] [expr {$rbX + 1.25}] [expr {$h1 - 0.6}] 1 7
+rect m7 [expr {$rbX - 0.75}] [expr {$vddY - 2.0}] [expr {$rbX + 1.25}] [expr {$h1 - 0.6}]
 
 # VDD strap on TopMetal2 from the pad to RL, RB and MF
-set vddPadX 244.0
+set vddPadX [expr {$lrPadX - 37.0}]
 pad $vddPadX [expr {$vddY - 10.0}] VDD
 rect m7 [expr {$vddPadX + 19.0}] [expr {$vddY - 2.0}] [expr {$fx + 4.4}] [expr {$vddY + 2.0}]
-rect m7 [expr {$fx - 0.6}] [expr {$vddY - 2.0}] [expr {$fx + 4.4}] -16.5
+rect m7 [expr {$fx - 0.6}] [expr {$vddY - 2.0}] [expr {$fx + 4.4}] [expr {$fy + 9.5}]
 
 # MT with its own tie, FS on TopMetal1 to Cout
-set mt [mos MT nmos $fx -34.2 [finger MT] [size MT l] [size MT nf] top {VSS FS} VSS TG "" {}]
+lassign [size MT pins] drain gate source
+set mt [mos MT nmos $fx [expr {$fy - 8.2}] [finger MT] [size MT l] [size MT ng] top [list $source $drain] $source $gate "" {}]
 set mtRight [dict get $mt xe]
 lassign [dict get $mt bus] bx1 by1 bx2 by2
 set mtTie [expr {$by1 - 1.0}]
@@ -790,23 +916,22 @@ stack [expr {$fx + 1.0}] [expr {$t1 + 0.25}] [expr {$mtRight - 5.0}] [expr {$t2 
 lassign [dict get $mf bus] - mfBus1
 rect m6 [expr {$fx + 0.5}] [expr {$t1}] [expr {$fx + 3.5}] [expr {$mfBus1 + 0.3}]
 
-set coutSide [size COUT side]
+set coutSide [size COUT w]
 set coutX [expr {$mtRight + 3.5}]
-set cout [mim COUT $coutX [expr {-1.5 - $coutSide - 1.2}] $coutSide]
+set cout [mim COUT $coutX [expr {$ccTop - $coutSide - 1.2}]]
 lassign [dict get $cout top] otx1 oty1 otx2 oty2
 lassign [dict get $cout bottom] obx1 oby1 obx2 oby2
 rect m6 [expr {$mtRight - 6.0}] [expr {$t1 - 0.2}] [expr {$otx1 + 1.5}] [expr {$t2 + 2.5}]
 
 # RFOUT pad off the Cout bottom plate
-set rfoutY -36.0
+set rfoutY [expr {($oby1 + $oby2) / 2 - 10.0}]
 rect m5 [expr {$obx2 - 1.0}] [expr {$rfoutY + 2.0}] [expr {$obx2 + 5.0}] [expr {$rfoutY + 10.0}]
 via 5 [expr {$obx2 + 1.5}] [expr {$rfoutY + 2.5}] [expr {$obx2 + 4.5}] [expr {$rfoutY + 9.5}]
 rect m6 [expr {$obx2 + 1.2}] [expr {$rfoutY + 2.2}] [expr {$obx2 + 8.0}] [expr {$rfoutY + 9.8}]
 pad [expr {$obx2 + 7.0}] $rfoutY RFOUT
 
 # CT under MT, its top plate reached from the gate bar's end on Metal5
-set ctSide [size CT side]
-set ct [mim CT $fx [expr {$mtTie - 3.0 - $ctSide - 1.2}] $ctSide]
+set ct [mim CT $fx [expr {$mtTie - 3.0 - [size CT w] - 1.2}]]
 lassign [dict get $ct top] ttx1 tty1 ttx2 tty2
 lassign [dict get $ct bottom] tbx1 tby1 tbx2 tby2
 lassign [dict get $mt gate] g1 g2
@@ -817,12 +942,11 @@ via 5 $tgX [expr {$tby2 + 0.7}] [expr {$tgX + 1.8}] [expr {$tby2 + 1.7}]
 rect m6 [expr {$tgX - 0.32}] [expr {$tty2 - 1.0}] [expr {$tgX + 2.12}] [expr {$tby2 + 2.02}]
 rect m5 [expr {$fx + 1.95}] [expr {$mtTie + 0.2}] [expr {$fx + 12.05}] [expr {$tby2 - 0.5}]
 stack [expr {$fx + 2.0}] [expr {$mtTie + 0.0}] [expr {$fx + 12.0}] [expr {$mtTie + 0.4}] 1 5
-rect m5 [expr {$fx + 2.0}] $strapY [expr {$fx + 12.0}] [expr {$tby1 + 0.5}]
 
 # RT beside CT, NTAIL on Metal4 from its trunk
 set rtX [expr {$tbx2 + 3.0}]
 set rtY [expr {$oby1 - 4.0 - [size RT l] - 0.86}]
-set rt [res RT $rtX $rtY [size RT w] [size RT l] NTAIL TG]
+set rt [res RT $rtX $rtY]
 lassign [dict get $rt top] h1 h2
 rect m1 [expr {$rtX + 0.02}] $h1 [expr {$rtX + 0.98}] [expr {$h2 + 1.6}]
 stack [expr {$rtX + 0.1}] [expr {$h2 + 0.7}] [expr {$rtX + 0.9}] [expr {$h2 + 1.5}] 1 6
@@ -836,106 +960,54 @@ rect m4 [expr {$ntailX - 0.5}] [expr {$ntailY - 0.25}] [expr {$rtX + 0.95}] [exp
 rect via4 [expr {$ntailX - 0.1}] [expr {$ntailY - 0.15}] [expr {$ntailX + 0.1}] [expr {$ntailY + 0.35}]
 trunk NTAIL [expr {$ntailY + 0.1}]
 
-# VDD trunk to the strap, VSS trunk to CCAS and the strap, cascode tie to the strap
+# ------------------------------------------------------------------------------
+# Supplies
+# ------------------------------------------------------------------------------
+
+# VSS strap on Metal5 along the bottom, to the trunk, the ring, CCAS and CT
+set strapY [expr {min($ntailY, $tby1) - 6.0}]
+rect m5 [expr {[dict get $trunk VSS] - 0.5}] $strapY [expr {$fx + 12.0}] [expr {$strapY + 4.0}]
+rect m5 [expr {$fx + 2.0}] $strapY [expr {$fx + 12.0}] [expr {$tby1 + 0.5}]
+rect m5 [expr {$ringLeft - 0.3}] $strapY [expr {$ringLeft + 0.7}] $ringBottom
+set vssX [dict get $trunk VSS]
+trunk VSS [expr {$strapY + 2.0}]
+
+# CCAS beside the trunks, top plate to the VCAS stack, bottom plate merged
+# with the VSS trunk
+set ccasSide [size CCAS w]
+set ccasX [expr {$vssX - 3.5 - $ccasSide - 1.2}]
+set ccas [mim CCAS $ccasX [expr {$ringBottom - $ccasSide - 1.2}]]
+lassign [dict get $ccas top] x1 y1 x2 y2
+rect m6 [expr {$x2 - 3.0}] [expr {$y2 - 1.0}] [expr {$vcasX + 0.82}] [expr {$vcasY + 0.82}]
+rect m5 [expr {$ccasX + $ccasSide + 1.0}] [expr {$y1 + 4.0}] [expr {$vssX + 0.15}] [expr {$y1 + 20.0}]
+
+# the bias generator's VCAS MIM beside it, plates joined
+set cvcasSide [size CVCAS w]
+set cvcasX [expr {$ccasX - 4.0 - $cvcasSide - 1.2}]
+mim CVCAS $cvcasX [expr {$ringBottom - $cvcasSide - 1.2}]
+rect m6 [expr {$cvcasX + $cvcasSide}] [expr {$y1 + 10.0}] [expr {$x1 + 1.0}] [expr {$y1 + 16.0}]
+rect m5 [expr {$cvcasX + $cvcasSide}] [expr {$y1 + 2.0}] [expr {$ccasX + 1.0}] [expr {$y1 + 8.0}]
+
+# VDD trunk to the strap
 set vddX [dict get $trunk VDD]
 via 5 [expr {$vddX - 0.5}] [expr {$vddY - 0.5}] [expr {$vddX + 0.5}] [expr {$vddY + 0.5}]
 rect m6 [expr {$vddPadX + 19.0}] [expr {$vddY - 1.0}] [expr {$vddX + 0.82}] [expr {$vddY + 1.0}]
 via 6 [expr {$vddPadX + 20.0}] [expr {$vddY - 1.0}] [expr {$vddPadX + 22.0}] [expr {$vddY + 1.0}]
 trunk VDD $vddY
 
-set vssX [dict get $trunk VSS]
-trunk VSS [expr {$strapY + 2.0}]
-set tieX [expr {$m1Left + 0.5}]
-stack $tieX [expr {$cascodeTie + 0.05}] [expr {$tieX + 1.0}] [expr {$cascodeTie + 0.35}] 1 5
-rect m5 $tieX $strapY [expr {$tieX + 1.0}] [expr {$cascodeTie + 0.4}]
-
-# ==============================================================================
-# Bypass and ladder capacitors, pads
-# ==============================================================================
-
-# CCAS beside the supply trunks, top plate to the VCAS stack, bottom plate
-# merged with the VSS trunk
-set ccasSide [size CCAS side]
-set ccasX [expr {$vssX - 3.5 - $ccasSide - 1.2}]
-set ccas [mim CCAS $ccasX [expr {-2.5 - $ccasSide - 1.2}] $ccasSide]
-lassign [dict get $ccas top] x1 y1 x2 y2
-rect m6 [expr {$x2 - 3.0}] [expr {$y2 - 1.0}] [expr {$vcasX + 0.82}] [expr {$vcasY + 0.82}]
-rect m5 [expr {$ccasX + $ccasSide + 1.0}] -30.0 [expr {$vssX + 0.15}] -10.0
-
-# VBG filter, four MIMs in a square with joined plates
-set filtSide [size CFILT side]
-set filtStep [expr {$filtSide + 1.2 + 3.0}]
-set filtX 100.0
-set filtY [expr {-2.5 - 2 * $filtStep + 3.0}]
-foreach {name i j} {CFILT1 0 0 CFILT2 1 0 CFILT3 0 1 CFILT4 1 1} {
-    mim $name [expr {$filtX + $i * $filtStep}] [expr {$filtY + $j * $filtStep}] $filtSide
-}
-set filtEnd [expr {$filtX + 2 * $filtStep - 3.0}]
-set filtMid [expr {$filtX + $filtStep - 3.0}]
-set filtMidY [expr {$filtY + $filtStep - 3.0}]
-foreach offset {20.0 40.0} {
-    rect m6 [expr {$filtMid - 1.0}] [expr {$filtY + $offset}] [expr {$filtMid + 4.0}] [expr {$filtY + $offset + 6.0}]
-    rect m6 [expr {$filtMid - 1.0}] [expr {$filtY + $filtStep + $offset}] [expr {$filtMid + 4.0}] [expr {$filtY + $filtStep + $offset + 6.0}]
-    rect m6 [expr {$filtX + $offset}] [expr {$filtMidY - 1.0}] [expr {$filtX + $offset + 6.0}] [expr {$filtMidY + 4.0}]
-    rect m6 [expr {$filtX + $filtStep + $offset}] [expr {$filtMidY - 1.0}] [expr {$filtX + $filtStep + $offset + 6.0}] [expr {$filtMidY + 4.0}]
-    rect m5 $filtMid [expr {$filtY + $offset + 8.0}] [expr {$filtMid + 3.0}] [expr {$filtY + $offset + 12.0}]
-    rect m5 $filtMid [expr {$filtY + $filtStep + $offset + 8.0}] [expr {$filtMid + 3.0}] [expr {$filtY + $filtStep + $offset + 12.0}]
-    rect m5 [expr {$filtX + $offset + 8.0}] $filtMidY [expr {$filtX + $offset + 12.0}] [expr {$filtMidY + 3.0}]
-    rect m5 [expr {$filtX + $filtStep + $offset + 8.0}] $filtMidY [expr {$filtX + $filtStep + $offset + 12.0}] [expr {$filtMidY + 3.0}]
-}
-rect m5 $filtX $strapY $filtEnd $filtY
-
-# VBG pad beside the filter, fed on Metal4 from its trunk
-set vbgPadX [expr {$filtX - 22.0}]
-pad $vbgPadX -27.0 VBG
-rect m6 [expr {$vbgPadX + 19.0}] -20.0 [expr {$filtX + 2.0}] -14.0
-set vbgX [dict get $trunk VBG]
-set vbgY -1.15
-rect m4 [expr {$vbgX - 0.4}] [expr {$vbgY - 0.35}] [expr {$vbgPadX + 11.0}] [expr {$vbgY + 0.35}]
-rect via4 [expr {$vbgX - 0.1}] [expr {$vbgY - 0.25}] [expr {$vbgX + 0.1}] [expr {$vbgY + 0.25}]
-trunk VBG $vbgY
-stack [expr {$vbgPadX + 9.0}] [expr {$vbgY - 0.5}] [expr {$vbgPadX + 10.5}] [expr {$vbgY + 0.5}] 4 6
-rect m6 [expr {$vbgPadX + 8.5}] [expr {$vbgY + 0.5}] [expr {$vbgPadX + 11.0}] -8.0
-
-# C1 between the RFIN and LN1 pads
-set c1Side [size C1 side]
-set c1 [mim C1 28.0 [expr {-3.5 - $c1Side - 1.2}] $c1Side]
-lassign [dict get $c1 top] x1 y1 x2 y2
-lassign [dict get $c1 bottom] bx1 by1 bx2 by2
-pad 5.0 -27.0 RFIN
-rect m5 23.5 [expr {$by1 + 4.0}] [expr {$bx1 + 1.0}] [expr {$by1 + 12.0}]
-via 5 23.8 [expr {$by1 + 4.3}] 25.3 [expr {$by1 + 11.7}]
-pad [expr {$bx2 + 4.0}] -27.0 LN1
-rect m6 [expr {$x2 - 1.0}] -20.0 [expr {$bx2 + 5.0}] -12.0
-
-# Cp and the three X2 pads
-set cpSide [size CP side]
-set cp [mim CP 28.0 [expr {-37.0 - $cpSide - 1.2}] $cpSide]
-lassign [dict get $cp top] x1 y1 x2 y2
-lassign [dict get $cp bottom] bx1 by1 bx2 by2
-pad 5.0 -57.0 X2
-pad [expr {$bx2 + 4.0}] -57.0
-pad 5.0 -87.0
-rect m6 24.0 -50.0 [expr {$x1 + 1.0}] -44.0
-rect m6 [expr {$x2 - 1.0}] -50.0 [expr {$bx2 + 5.0}] -44.0
-rect m6 10.0 -68.0 20.0 -56.0
-rect m5 [expr {$bx1 + 6.0}] $strapY [expr {$bx1 + 10.0}] [expr {$by1 + 1.0}]
-
-# PD and VSS pads
-pad 5.0 -117.0 PD
+# PD pad below the left end of the lower row
 set pdX [dict get $trunk PD]
-via 5 [expr {$pdX - 0.5}] -108.0 [expr {$pdX + 0.5}] -107.0
-rect m6 [expr {$pdX - 0.82}] -108.32 6.0 -106.68
-trunk PD -107.5
-set vssPadX 52.0
-pad $vssPadX -117.0 VSS
-via 5 [expr {$vssPadX + 2.0}] -115.0 [expr {$vssPadX + 18.0}] -99.0
-rect m5 [expr {$vssPadX + 2.0}] $strapY [expr {$vssPadX + 18.0}] -115.0
+set pdY [expr {$tieY - 30.0}]
+pad 5.0 $pdY PD
+via 5 [expr {$pdX - 0.5}] [expr {$pdY + 9.5}] [expr {$pdX + 0.5}] [expr {$pdY + 10.5}]
+rect m6 [expr {$pdX - 0.82}] [expr {$pdY + 9.18}] 6.0 [expr {$pdY + 10.82}]
+trunk PD [expr {$pdY + 10.0}]
 
-# VSS strap on Metal5 along the bottom
-rect m5 3.0 $strapY [expr {$fx + 12.0}] [expr {$strapY + 4.0}]
-
-channel $channelY $tracks
+# VBG rail's drop to its pad: Metal4 down from the rail, up to TopMetal1
+set rail [channel $channelY $tracks [dict create VBG $vbgX]]
+lassign [dict get $rail VBG] r1 r2
+rect m4 [expr {$vbgX - 0.4}] [expr {$rowA + 10.0}] [expr {$vbgX + 0.4}] $r2
+stack [expr {$vbgX - 0.5}] [expr {$rowA + 9.5}] [expr {$vbgX + 0.5}] [expr {$rowA + 10.5}] 4 6
 
 # ==============================================================================
 # Ports and output

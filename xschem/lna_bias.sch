@@ -139,7 +139,7 @@ C {lab_pin.sym} 800 0 0 1 {name=l36 lab=VDD}
 T {switch: VCAS at VDD while PD is low,
 for the most drain voltage on M1 at 1.08 V} 640 75 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CCAS model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1000 300 0 0 {name=CVCAS model=cap_cmim w=40u l=40u m=1 spiceprefix=X}
 N 1000 270 1000 250 {lab=VCAS}
 C {lab_pin.sym} 1000 250 0 1 {name=l43 lab=VCAS}
 N 1000 330 1000 350 {lab=VSS}
@@ -158,7 +158,7 @@ C {lab_pin.sym} 1400 0 0 1 {name=l48 lab=VDD}
 T {20 x 2u/0.5u, about 125 uA of the
 replica's 180 uA (7 mA in M1 x 4 / 155)} 1240 75 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPREPF l=1u w=50u ng=25 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 0 0 0 {name=MPREPF l=1u w=48u ng=24 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1580 -30 1580 -50 {lab=VDD}
 C {lab_pin.sym} 1580 -50 0 1 {name=l301 lab=VDD}
 C {lab_pin.sym} 1540 0 0 0 {name=l302 lab=FPGATE}
@@ -166,7 +166,7 @@ N 1580 30 1580 50 {lab=REPGATE}
 C {lab_pin.sym} 1580 50 0 1 {name=l303 lab=REPGATE}
 N 1580 0 1660 0 {lab=VDD}
 C {lab_pin.sym} 1660 0 0 1 {name=l304 lab=VDD}
-T {25 x 2u/1u from the PTAT loop, about 55 uA:
+T {24 x 2u/1u from the PTAT loop, about 53 uA:
 more cascode current when hot, less when cold,
 which holds M1's drain at ss with bcs at -40 C} 1500 75 0 0 0.2 0.2 {}
 

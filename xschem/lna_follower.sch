@@ -8,7 +8,7 @@ T {==========================================================================} -
 T {lna_follower.sch    Source follower driving 50 ohm} -400 -590 0 0 0.3 0.3 {}
 T {==========================================================================} -400 -560 0 0 0.3 0.3 {}
 T {1.4 pF: its bottom plate on FG, where it adds 10 fF instead of 19 fF at LD} -330 -220 0 0 0.2 0.2 {}
-T {rppd 1u x 40u, about 10 kohm: gate biased towards VDD} -330 -400 0 0 0.2 0.2 {}
+T {rppd 0.5u x 20u, about 10 kohm: gate biased towards VDD, small body on FG} -330 -400 0 0 0.2 0.2 {}
 T {W 70u in 10u fingers at 5 mA: gm kept low enough for S22 at ff_cold} 80 -160 0 0 0.2 0.2 {}
 T {W 108u in 54 fingers, L 0.26u: saturated at 0.32 V at ss_hot} 80 20 0 0 0.2 0.2 {}
 T {5 kohm and 1.9 pF keep the bias noise on NTAIL out of the output, which it reaches through MT} -330 170 0 0 0.2 0.2 {}
@@ -24,7 +24,7 @@ N -60 30 -20 30 {lab=TG}
 N 20 -60 200 -60 {lab=FS}
 C {sg13g2_pr/cap_cmim.sym} -200 -210 0 0 {name=CC model=cap_cmim w=30.5u l=30.5u m=1 spiceprefix=X}
 C {lab_pin.sym} -200 -260 0 0 {name=l1 lab=LD}
-C {sg13g2_pr/rppd.sym} -120 -330 0 0 {name=RB w=1u l=40u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -120 -330 0 0 {name=RB w=0.5u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -120 -360 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -120 -300 0 0 {name=l3 lab=FG}
 C {lab_pin.sym} -200 -130 0 0 {name=l4 lab=FG}
