@@ -37,6 +37,18 @@ proc synthetic {frequencies profile} {
     return $text
 }
 
+# Appends name and value pairs as columns, each with its one value in every row.
+proc add_columns {text columns} {
+    set lines [split [string trim $text \n] \n]
+    set header [lindex $lines 0]
+    set rows [lrange $lines 1 end]
+    foreach {name value} $columns {
+        append header " $name"
+        set rows [lmap row $rows {string cat $row " $value"}]
+    }
+    join [linsert $rows 0 $header] \n
+}
+
 proc drop_column {text name} {
     set lines [split [string trim $text \n] \n]
     set index [lsearch -exact [regexp -all -inline {\S+} [lindex $lines 0]] $name]
@@ -117,6 +129,42 @@ case noise_spaced_names {
     if {[llength [dict keys $result *body*]] > 0} {
         error "a part with a spaced name was counted"
     }
+}
+
+# Parts in the extracted core's form, one of them ahead of its device, and
+# names that share a start with a device without extending it by an
+# underscore. Each part carries 1 nV/sqrt(Hz), a share near 5, which would
+# show in the sum.
+case noise_part_names {
+    set text [add_columns [synthetic $frequencies $rising] {
+        onoise_n.xdut.xcore.x12.nsg13_lv_nmos_flicker 1e-9
+        onoise_n.xdut.xcore.x12.nsg13_lv_nmos         0.0
+        onoise_n.xdut.xcore.x12.nsg13_lv_nmos_idid    1e-9
+        onoise_m.xdut.xm1_id_edge                     1e-9
+        onoise_rl_thermal                             1e-9
+        onoise_rl2                                    0.0
+        onoise_r_bias                                 0.0
+    }]
+    set result [figures $script [place noise_part_names $text]]
+    expect $result share_10g6_sum [expr {10 ** 0.4 - 1}] 1e-4
+    set want {m_xdut_xm1 n_xdut_xcore_x12_nsg13_lv_nmos r_bias rl rl2 sum}
+    set got [lsort [lmap figure [dict keys $result share_3g1_*] {string range $figure 10 end}]]
+    if {$got ne $want} {
+        error "devices $got, expected $want"
+    }
+}
+
+# A value that overflows must be refused, and a large finite one in a part
+# must not change a figure.
+case noise_overflow {
+    refused {not a finite number} $script \
+        [place overflow [add_columns [synthetic $frequencies $rising] {onoise_rl_thermal 1.0e+999}]]
+}
+
+case noise_large_exponent {
+    set result [figures $script [place large_exponent [add_columns [synthetic $frequencies $rising] {onoise_rl_thermal 1.0e+200}]]]
+    expect $result nf_max_db 4.0 1e-4
+    expect $result share_10g6_sum [expr {10 ** 0.4 - 1}] 1e-4
 }
 
 case noise_signoff_dir {

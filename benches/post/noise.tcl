@@ -43,19 +43,22 @@ rf::main {
 
     # ngspice also writes parts such as onoise_m1_id or onoise_r1_thermal. A
     # column is taken as a part when its name extends another device's name
-    # by an underscore, so only the device totals are summed.
-    set devices {}
+    # by an underscore, so only the device totals are summed. The extracted
+    # core writes some 8000 columns, so each name's prefixes up to an
+    # underscore are looked up instead of comparing every pair of names.
+    set devices [dict create]
     foreach name [rf::names $data] {
         if {[string match onoise_* $name] && $name ne "onoise_spectrum"} {
-            lappend devices [string range $name 7 end]
+            dict set devices [string range $name 7 end] {}
         }
     }
     set totals {}
-    foreach device $devices {
+    foreach device [dict keys $devices] {
         set part 0
-        foreach other $devices {
-            if {$other ne $device && [string first ${other}_ $device] == 0} {
+        for {set at [string first _ $device]} {$at >= 0} {set at [string first _ $device $at+1]} {
+            if {[dict exists $devices [string range $device 0 $at-1]]} {
                 set part 1
+                break
             }
         }
         if {!$part} {
@@ -76,7 +79,7 @@ rf::main {
             continue
         }
         set label [regsub -all {[^A-Za-z0-9_]} $device _]
-        if {$label in $labels} {
+        if {[info exists column($label)]} {
             rf::fail "devices $device and another both read as $label"
         }
         lappend labels $label

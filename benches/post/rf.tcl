@@ -5,7 +5,9 @@
 namespace eval rf {
     variable boltzmann  1.380649e-23
     variable tolerance  1e-3
-    variable number     {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable numeral    {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
+    variable number     "^${numeral}\$"
+    variable row        "^\\s*${numeral}(?:\\s+${numeral})*\\s*\$"
     variable figures    {}
 }
 
@@ -78,6 +80,7 @@ proc rf::directory {arguments} {
 # twice in a row is a complex vector (real, then imaginary column).
 proc rf::load {path} {
     variable number
+    variable row
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read $path"
     }
@@ -101,6 +104,10 @@ proc rf::load {path} {
     }
 
     # rows
+    # Each row is matched whole, because a match a field took seconds on the
+    # extracted core's noise.dat. A row that fails, or whose exponent or run
+    # of digits is long enough to overflow, is checked field by field, so the
+    # message still names the field.
     set rows {}
     set line_number 1
     foreach line [lrange $lines 1 end] {
@@ -112,9 +119,11 @@ proc rf::load {path} {
         if {[llength $fields] != [llength $names]} {
             fail "$path line $line_number: [llength $fields] fields, the header has [llength $names]"
         }
-        foreach field $fields {
-            if {![regexp $number $field] || ![finite $field]} {
-                fail "$path line $line_number: '$field' is not a finite number"
+        if {![regexp $row $line] || [regexp {[eE]\+?[0-9]{3}|[0-9]{200}} $line]} {
+            foreach field $fields {
+                if {![regexp $number $field] || ![finite $field]} {
+                    fail "$path line $line_number: '$field' is not a finite number"
+                }
             }
         }
         lappend rows $fields
