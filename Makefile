@@ -17,7 +17,7 @@ LADDER_ARGS := -f1 3.0e9 -f2 11.0e9 -ripple 0.1 -order 3 -r0 50 -ls 0.28e-9
 
 .PHONY: all netlists ladder layout layout-image model benches plots rules test clean
 
-all: netlists model benches
+all: netlists layout model benches
 
 # ------------------------------------------------------------------------------
 # Netlists
@@ -86,16 +86,34 @@ build/model/lna.osdi: model/lna.va
 # ------------------------------------------------------------------------------
 # Benches at the typical corner
 # ------------------------------------------------------------------------------
+# Every bench runs on the extracted core, and each table that exists is
+# printed at the end. A missed row is signoff's verdict and does not stop
+# make, but a bench that printed no figure (a values.csv without rows, or
+# none at all) fails the build after the tables. signoff sim exits 1 in both
+# cases, so its status is not read.
 
-# A missed row does not stop the others, and the tables are printed at the end.
+SIM_DIR := build/signoff/$(basename $(notdir $(CONFIG))).sim
 
-benches: netlists model
+benches: netlists layout model
 	@for bench in $(BENCHES); do \
+	    rm -rf $(SIM_DIR).$$bench; \
 	    signoff sim $(CONFIG) $$bench --corner tt --samples 0; \
 	done; \
+	silent=; \
 	for bench in $(BENCHES); do \
-	    echo; echo "== $$bench"; cat build/signoff/lna.sim.$$bench/spec/table.md; \
-	done
+	    spec=$(SIM_DIR).$$bench/spec; \
+	    echo; echo "== $$bench"; \
+	    if [ -f $$spec/table.md ]; then cat $$spec/table.md; else echo "no table"; fi; \
+	    sed 1d $$spec/values.csv 2>/dev/null | grep -q . || silent="$$silent $$bench"; \
+	done; \
+	if [ -n "$$silent" ]; then \
+	    echo >&2; \
+	    echo "****************************************************************" >&2; \
+	    echo "benches: no figure at tt from:$$silent" >&2; \
+	    echo "the runs and their logs are in $(SIM_DIR).BENCH/spec" >&2; \
+	    echo "****************************************************************" >&2; \
+	    exit 1; \
+	fi
 
 # ------------------------------------------------------------------------------
 # Datasheet plots
@@ -147,28 +165,38 @@ rules:
 # ------------------------------------------------------------------------------
 # Sweeps outside CI
 # ------------------------------------------------------------------------------
-# Each writes a table into doc/records/, misses included, from its own folder
-# under build/sweeps/.
+# Each runs on the extracted core and writes a table into doc/records/,
+# misses included, from its own folder under build/sweeps/. Two simulations
+# run at a time.
 
-CROSSINGS := ss_cold_hv,ff_hot_lv,ff_hot_hv,ss_bcs_hot,ss_bcs_cold,ff_wcs_hot,ff_wcs_cold,ff_wcs_hot_lv,tt_lv,tt_hv,sf_hot_lv,fs_hot_lv,sf_cold_hv,fs_cold_hv
-SWEEP     := signoff sim -j 4
-RECORD    := tclsh scripts/record.tcl
+SWEEP  := signoff sim -j 2
+RECORD := tclsh scripts/record.tcl
 
 .PHONY: sweeps crossings mismatch ll-sweep inductor-sweep linearity settling
 
 sweeps: crossings mismatch ll-sweep inductor-sweep linearity settling
 
-crossings: netlists
+# The crossings are the corners that sweeps/crossings.toml adds to those of
+# signoff/lna.toml, read from its [[corner]] tables. CROSSINGS=tt_lv,tt_hv
+# on the command line runs some of them.
+
+CROSSINGS ?= $(shell awk '/^\[/ {corner = ($$1 == "[[corner]]")} \
+                        corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' sweeps/crossings.toml | paste -sd, -)
+
+crossings: netlists layout
+	@test -n "$(CROSSINGS)" || { echo "crossings: no [[corner]] in sweeps/crossings.toml" >&2; exit 1; }
 	-$(SWEEP) sweeps/crossings.toml sp noise power startup --corner $(CROSSINGS) --samples 0 --out build/sweeps/crossings
 	@mkdir -p doc/records
 	$(RECORD) build/sweeps/crossings "Crossings of the corner ranges" cascode_ma supply_ma pd_current_ua > doc/records/crossings.md
 
-mismatch: netlists
-	-$(SWEEP) $(CONFIG) sp noise power --corner ss_hot --samples 10 --out build/sweeps/mismatch
-	@mkdir -p doc/records
-	$(RECORD) build/sweeps/mismatch "Ten mismatch samples at ss_hot" > doc/records/mismatch_ss_hot.md
+MISMATCH_SAMPLES := 20
 
-ll-sweep: netlists
+mismatch: netlists layout
+	-$(SWEEP) $(CONFIG) sp noise power --corner ss_hot --samples $(MISMATCH_SAMPLES) --out build/sweeps/mismatch
+	@mkdir -p doc/records
+	$(RECORD) build/sweeps/mismatch "$(MISMATCH_SAMPLES) mismatch samples at ss_hot" > doc/records/mismatch_ss_hot.md
+
+ll-sweep: netlists layout
 	-$(SWEEP) $(CONFIG) sp noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ll=1.96n,2.45n,2.94n --out build/sweeps/ll
 	@mkdir -p doc/records
 	$(RECORD) build/sweeps/ll "LL at 0.8, 1.0 and 1.2 times 2.45 nH" > doc/records/ll_sweep.md
@@ -182,7 +210,7 @@ INDUCTORS := l1=0.9235n,0.9748n,1.0261n,1.0774n,1.1287n \
              ls=0.252n,0.266n,0.28n,0.294n,0.308n \
              ll=2.205n,2.3275n,2.45n,2.5725n,2.695n
 
-inductor-sweep: netlists
+inductor-sweep: netlists layout
 	@mkdir -p doc/records
 	@rm -f build/sweeps/inductors.md
 	@for setting in $(INDUCTORS); do \
@@ -193,10 +221,10 @@ inductor-sweep: netlists
 	done; \
 	mv build/sweeps/inductors.md doc/records/inductor_sweep.md
 
-# Bias settling after PD falls, with the supply already up. Two runs at a time.
+# Bias settling after PD falls, with the supply already up.
 
 settling: netlists layout
-	-signoff sim -j 2 sweeps/settling.toml settling --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sweeps/settling
+	-$(SWEEP) sweeps/settling.toml settling --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sweeps/settling
 	@mkdir -p doc/records
 	$(RECORD) build/sweeps/settling "Bias settling after PD falls" \
 	    cascode_settle_us supply_settle_us follower_settle_us cascode_ma supply_ma follower_ma > doc/records/settling.md
@@ -204,7 +232,7 @@ settling: netlists layout
 # Two signoff calls, because --at pin applies to every bench named and the
 # compression bench sweeps its own levels.
 
-LINEARITY := signoff sim -j 2 sweeps/linearity.toml
+LINEARITY := $(SWEEP) sweeps/linearity.toml
 
 linearity: netlists layout
 	-$(LINEARITY) twotone --corner tt --samples 0 --at pin=-40,-35 --out build/sweeps/linearity/twotone
