@@ -63,20 +63,27 @@ and every row that misses is listed in `signoff/pending`.
 ## Build and test
 
 ```
-make            # netlists, the compiled model, benches at tt, result tables
+make            # netlists, drawn core, compiled model, benches at tt, result tables
 make test       # the project's own tests, then signoff run on each configuration
 make layout     # the drawn core from layout/lna_core.tcl, and its LVS schematic
 make model      # model/lna.va compiled by OpenVAF into build/model/lna.osdi
 make rules      # LU.b and wide-line spaces on the drawn core (layout/rules)
 make sweeps     # every sweep below, into doc/records
-make crossings  # crossings of the corner ranges
-make mismatch   # ten mismatch samples at ss_hot
+make crossings  # crossings of the corner ranges, the corners of sweeps/crossings.toml
+make mismatch   # 20 mismatch samples at ss_hot
 make ll-sweep   # LL at 0.8, 1.0 and 1.2 times its value
 make inductor-sweep # each inductor at 0.9 to 1.1 times its value
 make settling   # bias settling after PD falls
 make linearity  # two-tone IIP3 and input P1dB of the transistors at tt
 make touchstone # S-parameter files of the extracted core, build/touchstone/lna_CORNER.s2p
 ```
+
+`make` builds the drawn core before the benches, and every bench and sweep
+simulates its extraction. It prints the table of each bench that ran and
+then fails, naming the benches, when one of them printed no figure at tt. A
+missed row does not stop it. The sweeps run two simulations at a time.
+`make crossings CROSSINGS=tt_lv,tt_hv` runs a few of the crossings, and its
+record then holds only those.
 
 `signoff sim signoff/lna.toml BENCH --schematic -D loads=estimated` runs a
 bench on the schematic with the estimated wiring, pads and MIM plates of
