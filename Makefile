@@ -180,8 +180,8 @@ sweeps: crossings mismatch ll-sweep inductor-sweep linearity settling
 # signoff/lna.toml, read from its [[corner]] tables. CROSSINGS=tt_lv,tt_hv
 # on the command line runs some of them.
 
-CROSSINGS ?= $(shell awk '/^\[/ {corner = ($$1 == "[[corner]]")} \
-                        corner && $$1 == "name" {gsub(/"/, "", $$3); print $$3}' sweeps/crossings.toml | paste -sd, -)
+CROSSINGS ?= $(shell awk '/^\[/ {corner = /^\[\[corner\]\]/} \
+                        corner && /^name *=/ {split($$0, quoted, "\""); print quoted[2]}' sweeps/crossings.toml | paste -sd, -)
 
 crossings: netlists layout
 	@test -n "$(CROSSINGS)" || { echo "crossings: no [[corner]] in sweeps/crossings.toml" >&2; exit 1; }
