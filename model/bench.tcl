@@ -6,6 +6,7 @@
 # bench model (SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set).
 
 source [file join [file dirname [info script]] fit.tcl]
+source [file join [file dirname [info script]] top.tcl]
 source [file join [file dirname [info script]] .. benches post twotone.tcl]
 
 set root        [pwd]
@@ -67,34 +68,14 @@ proc spice {folder deck outputs} {
     return $log
 }
 
-proc inductor_includes {} {
-    return ".include $::root/spice/inductor_q10.spice\n.include $::root/spice/ladder.spice\n"
-}
-
-# The amplifier's top level with the extracted core: lna_top without its
-# includes, after the inductor model and the ladder values.
+# Both runs take lna_top.spice itself, with the extracted core or with the
+# fitted model as lna_core.
 proc transistor_top {} {
-    set text [inductor_includes]
-    foreach line [split [read_file $::root/spice/lna_top.spice] \n] {
-        if {![regexp -nocase {^\s*\.include} $line]} {
-            append text $line\n
-        }
-    }
-    return $text
+    model::top_level $::root/spice/lna_top.spice $::env(SIGNOFF_NETLIST)
 }
 
-# The model's top level takes the ladder and the load inductor from the
-# design values, so a slip in lna_top shows as a difference from the model.
 proc model_top {card} {
-    set text [inductor_includes]
-    foreach line [split [read_file $::root/spice/lna_top.spice] \n] {
-        if {[regexp -nocase {^\s*\.param} $line]} {
-            append text $line\n
-        }
-    }
-    append text $card\n
-    append text [read_file $::root/model/lna_model.spice]
-    return $text
+    return "$card\n[model::top_level $::root/spice/lna_top.spice $::root/model/lna_model.spice]"
 }
 
 proc head {title} {
@@ -126,7 +107,7 @@ proc top_node {node} {
 
 proc operating_point {directory} {
     set deck [head "Operating point of the amplifier"]
-    append deck ".include $::env(SIGNOFF_NETLIST)\n[transistor_top]"
+    append deck [transistor_top]
     append deck "xdut   vdd 0 pd rfin rfout lna_top\n"
     append deck "vdd    vdd 0 dc {vdd}\nvpd    pdin 0 dc 0\nrpd    pdin pd 1k\n"
     append deck "rin    rfin 0 50\nrout   rfout 0 50\n"
@@ -307,8 +288,7 @@ rf::main {
 
     # S21 of the model and of the transistors
     lassign [sp_run [file join $directory sp_model] [model_top $card] "pre_osdi $osdi"] frequency model_db
-    set transistor_top ".include $env(SIGNOFF_NETLIST)\n[transistor_top]"
-    lassign [sp_run [file join $directory sp_transistors] $transistor_top] scale transistor_db
+    lassign [sp_run [file join $directory sp_transistors] [transistor_top]] scale transistor_db
     if {$scale ne $frequency} {
         error "the model's and the transistors' sp runs have other frequencies"
     }
