@@ -9,6 +9,7 @@ set datafile  y1.dat
 
 source [file join $root tests common.tcl]
 source [file join $root model fit.tcl]
+source [file join $root model top.tcl]
 
 # A failure raises an error here instead of ending the test.
 proc rf::fail {message} {
@@ -219,6 +220,138 @@ case twoport_missing_column {
     simulate [file join $cases model_twoport.cir] $folder
     fails "no column i(vp3)" {
         model::read_admittance $folder {a b c}
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Top level
+# ------------------------------------------------------------------------------
+
+# The fixture in a scratch folder of its own, so that a case can damage it
+proc fixture {name} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    foreach path [glob [file join $::cases model_top *]] {
+        file copy $path $folder
+    }
+    return $folder
+}
+
+proc rewrite {path from to} {
+    set text [slurp $path]
+    if {[string first $from $text] < 0} {
+        error "$path holds no '$from'"
+    }
+    set channel [open $path w]
+    puts -nonewline $channel [string map [list $from $to] $text]
+    close $channel
+}
+
+# 1 V through the core into rload. The stand-in's 50 ohm gives 0.5 V; the
+# core of lna_core.spice (150 ohm) would give 0.25 V, and a missing rload
+# stops ngspice.
+case top_level_divider {
+    set folder [fixture top_divider]
+    set deck "Top level with a stand-in core\n"
+    append deck [model::top_level [file join $folder lna_top.spice] [file join $folder stand_in.spice]]
+    append deck "v1     in 0 dc 1\nxdut   in out lna_top\n"
+    append deck ".control\nset num_threads=1\nop\nprint v(out)\n.endc\n.end\n"
+    set channel [open [file join $folder divider.cir] w]
+    puts -nonewline $channel $deck
+    close $channel
+    simulate [file join $folder divider.cir] [file join $folder run]
+    set log [slurp [file join $folder run ngspice.log]]
+    if {![regexp -line {^v\(out\) = (\S+)} $log -> out]} {
+        error "no v(out) in the log"
+    }
+    near v(out) $out 0.5 1e-6
+}
+
+# The real top level: every line of lna_top.spice but its includes, in order,
+# and the model in place of lna_core.spice
+case top_level_lna_top {
+    set top [file join $root spice lna_top.spice]
+    set text [model::top_level $top [file join $root model lna_model.spice]]
+    set want {}
+    foreach line [split [slurp $top] \n] {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            lappend want $line
+        }
+    }
+    set got {}
+    set included {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.include\s+(\S+)} $line -> path]} {
+            lappend included [file tail $path]
+        } else {
+            lappend got $line
+        }
+    }
+    if {[lrange $got 0 end-1] ne $want} {
+        error "the top level's own lines differ from lna_top.spice"
+    }
+    foreach name {inductor_q10.spice ladder.spice lna_model.spice} {
+        if {$name ni $included} {
+            error "no include of $name: $included"
+        }
+    }
+    if {"lna_core.spice" in $included} {
+        error "lna_core.spice is included"
+    }
+}
+
+case top_level_missing_top {
+    set folder [fixture top_missing]
+    fails "does not exist" {
+        model::top_level [file join $folder nothing.spice] [file join $folder stand_in.spice]
+    }
+}
+
+case top_level_missing_core {
+    set folder [fixture top_missing_core]
+    fails "does not exist" {
+        model::top_level [file join $folder lna_top.spice] [file join $folder nothing.spice]
+    }
+}
+
+case top_level_missing_values {
+    set folder [fixture top_missing_values]
+    file delete [file join $folder values.spice]
+    fails "values.spice, which does not exist" {
+        model::top_level [file join $folder lna_top.spice] [file join $folder stand_in.spice]
+    }
+}
+
+case top_level_no_core_include {
+    set folder [fixture top_no_include]
+    rewrite [file join $folder lna_top.spice] ".include lna_core.spice" "* no core"
+    fails "0 times" {
+        model::top_level [file join $folder lna_top.spice] [file join $folder stand_in.spice]
+    }
+}
+
+case top_level_garbled_subckt {
+    set folder [fixture top_garbled]
+    rewrite [file join $folder lna_top.spice] ".subckt lna_top IN OUT" ".subckt lna_tpo IN OUT"
+    fails "no .subckt lna_top" {
+        model::top_level [file join $folder lna_top.spice] [file join $folder stand_in.spice]
+    }
+}
+
+# A stand-in with its ports the other way round would turn the core.
+case top_level_ports_swapped {
+    set folder [fixture top_ports]
+    rewrite [file join $folder stand_in.spice] ".subckt lna_core A B" ".subckt lna_core B A"
+    fails "ports" {
+        model::top_level [file join $folder lna_top.spice] [file join $folder stand_in.spice]
+    }
+}
+
+case top_level_stand_in_without_core {
+    set folder [fixture top_no_subckt]
+    rewrite [file join $folder stand_in.spice] ".subckt lna_core A B" ".subckt other A B"
+    fails "no .subckt lna_core" {
+        model::top_level [file join $folder lna_top.spice] [file join $folder stand_in.spice]
     }
 }
 

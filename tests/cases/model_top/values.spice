@@ -1,0 +1,5 @@
+* ==============================================================================
+* values.spice    Load of the top-level tests
+* ==============================================================================
+
+.param rload = 50
