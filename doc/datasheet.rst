@@ -584,12 +584,15 @@ block runs of the extracted core at that corner:
 * the capacitance at 6.5 GHz at five bias points 20 mV apart at the same
   four nodes, fitted with a quadratic.
 
-The bench then runs the sp bench's deck with the model in place of the core
-(``model/lna_model.spice``) and with the extracted core, and prints the
-greatest difference of S21 over 3.1 to 10.6 GHz. The model's five inductors
-take their design values from the ladder synthesis and the top level, so a
-slip in the top netlist's inductors shows as a difference. The table gives
-the figures of ``signoff run signoff/lna.toml``.
+The bench then runs the sp bench's deck twice on ``spice/lna_top.spice``
+itself, once with the extracted core and once with the model as its
+``lna_core`` (``model/lna_model.spice``, a subcircuit with the core's ports
+around the fitted instance), and prints the greatest difference of S21 over
+3.1 to 10.6 GHz. Both runs share the top level, so a slip in it moves the
+model and the transistors alike and leaves the difference. The design's own
+row ``model_gain_6g5`` therefore holds the model's S21 at 6.5 GHz to the
+specification's gain of at least 8 dB. The table gives the figures of
+``signoff run signoff/lna.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -607,7 +610,7 @@ the figures of ``signoff run signoff/lna.toml``.
      - 0.12
      - 0.10
    * - S21 at 6.5 GHz, model (dB)
-     -
+     - at least 8 (design row)
      - 13.77
      - 11.68
      - 12.76
@@ -625,12 +628,20 @@ the figures of ``signoff run signoff/lna.toml``.
      - -9.77
      - -10.66
 
+The planted fault ``ls_takes_ll`` gives Ls the value of LL in
+``spice/lna_top.spice``. On a patched copy, ``signoff sim signoff/lna.toml
+model --corner tt,ss_hot,ss_cold,ff_cold --samples 0`` gave a model S21 at
+6.5 GHz of 6.40, 4.89, 5.38 and 7.43 dB at the four corners, so the row
+fails at every corner, while the difference from the transistors stayed at
+0.26 dB or less.
+
 After a sign-off run, each corner's fitted card is
 ``build/signoff/lna/spec/model/CORNER/model_card.spice``. A receiver
-simulation can include it with ``spice/inductor_q10.spice``,
-``spice/ladder.spice``, the ``.param`` lines of ``spice/lna_top.spice`` and
+simulation can include it with ``spice/lna_top.spice``, whose include of
+``lna_core.spice`` is then replaced by ``spice/ladder.spice`` and
 ``model/lna_model.spice``, and load the model with ``pre_osdi
-build/model/lna.osdi``. The model was compared with the transistors at -40
+build/model/lna.osdi``. The deck ``sp_model/run.sp`` in the same folder is
+built that way. The model was compared with the transistors at -40
 and -35 dBm a tone only. At higher levels the orders above the third, which
 the fit leaves out, matter, and the transistors compress 1 dB at -17.7 dBm.
 

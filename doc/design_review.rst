@@ -265,3 +265,21 @@ unless a row names another run.
        the changed plan).
      - power bench reads the supply current 6 us after PD rises: 0.089 uA at
        tt on the extracted core.
+   * - E3
+     - The planted fault ``ladder_swapped`` leaves every figure of the model
+       unchanged (S21 at 6.5 GHz 13.77 dB, IIP3 -8.95 dBm at tt), because
+       the model deck restated the five inductors of lna_top in a copy of
+       its own. The fault was caught only through that copy.
+     - high
+     - The model deck includes ``spice/lna_top.spice`` itself, with the
+       fitted model as its ``lna_core``. The model's fault is now the slip
+       ``ls_takes_ll`` (Ls takes the value of LL in lna_top), caught by the
+       design row ``model_gain_6g5`` on the model's S21 at 6.5 GHz.
+       ``ladder_swapped`` stays, caught by ``s21_band``.
+     - ``signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold
+       --samples 0`` on the extracted core: the model's S21 at 6.5 GHz is
+       13.77, 11.68, 12.76 and 15.06 dB, and with ``ls_takes_ll`` applied
+       6.40, 4.89, 5.38 and 7.43 dB, below 8 dB at every corner. With
+       ``ladder_swapped`` the model and the transistors fall together (the
+       model's S21 at 6.5 GHz 10.28 dB at tt, difference 0.10 dB), and the
+       sp bench gives a least S21 of 2.79 dB at ss_hot.

@@ -54,7 +54,10 @@ figure of 4.42 dB and at most 14.82 mW. The drawn core alone passes DRC, LVS
 and its noise row in `signoff run signoff/lna_core.toml` (SIGNOFF PASS).
 The model rows come from the Verilog-A model `model/lna.va`, fitted at each
 corner to block runs of the extracted core by the model bench
-(`model/bench.tcl`). On the transistors at tt (`make linearity`), IIP3 is
+(`model/bench.tcl`). The model and the transistors run in the same top
+level, `spice/lna_top.spice`, and the design's own row model_gain_6g5 holds
+the model's S21 at 6.5 GHz to at least 8 dB (11.68 dB at ss_hot, its least,
+in the same run). On the transistors at tt (`make linearity`), IIP3 is
 -9.22 dBm at -35 dBm a tone and input P1dB -17.74 dBm. Runs outside CI
 (crossings of the corner ranges, ten mismatch samples at ss_hot, the
 inductor sweeps, bias settling, linearity) are recorded in `doc/records/`,
