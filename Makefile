@@ -41,8 +41,9 @@ ladder:
 # ------------------------------------------------------------------------------
 # The LVS schematic of the core is one flat file: the ladder values and the
 # core with its leaves inlined by scripts/flatten.tcl, so that inner nets
-# carry the extraction's names (xcas_d1) in both views. Magic
-# writes rppd without EXTBlock, which layout/extblock.tcl adds to the GDS.
+# carry the extraction's names (xcas_d1) in both views. The layout script
+# reads its device sizes from the leaf netlists. Magic writes rppd without
+# EXTBlock, which layout/extblock.tcl adds to the GDS.
 # Magic exits 0 after an error in its script, so the old GDS is removed first
 # and a missing one stops the build.
 
@@ -50,7 +51,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: build/layout/lna_core.gds build/spice/lna_core.spice
 
-build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.tcl spice/ladder.spice
+build/layout/lna_core.gds: layout/lna_core.tcl layout/extblock.tcl spice/ladder.spice $(NETLISTS)
 	@mkdir -p build/layout
 	rm -f build/layout/lna_core_magic.gds $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lna_core.tcl < /dev/null
