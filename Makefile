@@ -13,7 +13,7 @@ CONFIG   := signoff/lna.toml
 # ------------------------------------------------------------------------------
 # Ls is a design value (50 ohm = 2 pi fT Ls), not a ladder element.
 
-LADDER_ARGS := -f1 3.0e9 -f2 11.0e9 -ripple 0.1 -order 3 -r0 50 -ls 0.28e-9
+LADDER_ARGS := -f1 2.8e9 -f2 11.0e9 -ripple 0.1 -order 3 -r0 50 -ls 0.26e-9
 
 .PHONY: all netlists ladder layout layout-image model benches plots rules test clean
 
@@ -197,26 +197,26 @@ mismatch: netlists layout
 	@mkdir -p doc/records
 	$(RECORD) build/sweeps/mismatch "$(MISMATCH_SAMPLES) mismatch samples at ss_hot" > doc/records/mismatch_ss_hot.md
 
+# The inductor settings are fractions of the design values in
+# spice/ladder.spice and lna_top, written out by scripts/steps.tcl.
+
+CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_bcs_hot
+STEPS   := tclsh scripts/steps.tcl
+
 ll-sweep: netlists layout
-	-$(SWEEP) $(CONFIG) sp noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at ll=1.96n,2.45n,2.94n --out build/sweeps/ll
+	-$(SWEEP) $(CONFIG) sp noise --corner $(CORNERS) --samples 0 --at $$($(STEPS) -factors 0.8,1,1.2 ll) --out build/sweeps/ll
 	@mkdir -p doc/records
-	$(RECORD) build/sweeps/ll "LL at 0.8, 1.0 and 1.2 times 2.45 nH" > doc/records/ll_sweep.md
+	$(RECORD) build/sweeps/ll "LL at 0.8, 1.0 and 1.2 times its design value" > doc/records/ll_sweep.md
 
-# Each inductor alone at 0.9, 0.95, 1.05 and 1.1 times its design value
-# (spice/ladder.spice and lna_top), the others at theirs.
-
-INDUCTORS := l1=0.9235n,0.9748n,1.0261n,1.0774n,1.1287n \
-             lp=1.5132n,1.5973n,1.6813n,1.7654n,1.8495n \
-             lg=0.6715n,0.7088n,0.7461n,0.7834n,0.8207n \
-             ls=0.252n,0.266n,0.28n,0.294n,0.308n \
-             ll=2.205n,2.3275n,2.45n,2.5725n,2.695n
+# Each inductor alone at 0.9, 0.95, 1.05 and 1.1 times its design value, the
+# others at theirs.
 
 inductor-sweep: netlists layout
 	@mkdir -p doc/records
 	@rm -f build/sweeps/inductors.md
-	@for setting in $(INDUCTORS); do \
+	@for setting in $$($(STEPS) -factors 0.9,0.95,1,1.05,1.1 l1 lp lg ls ll); do \
 	    name=$${setting%%=*}; \
-	    $(SWEEP) $(CONFIG) sp noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --at $$setting --out build/sweeps/inductors/$$name; \
+	    $(SWEEP) $(CONFIG) sp noise --corner $(CORNERS) --samples 0 --at $$setting --out build/sweeps/inductors/$$name; \
 	    $(RECORD) build/sweeps/inductors/$$name "$$name at 0.9 to 1.1 times its design value" | \
 	        { [ -s build/sweeps/inductors.md ] && sed 1d || cat; } >> build/sweeps/inductors.md; \
 	done; \
@@ -225,7 +225,7 @@ inductor-sweep: netlists layout
 # Bias settling after PD falls, with the supply already up.
 
 settling: netlists layout
-	-$(SWEEP) sweeps/settling.toml settling --corner tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sweeps/settling
+	-$(SWEEP) sweeps/settling.toml settling --corner $(CORNERS) --samples 0 --out build/sweeps/settling
 	@mkdir -p doc/records
 	$(RECORD) build/sweeps/settling "Bias settling after PD falls" \
 	    cascode_settle_us supply_settle_us follower_settle_us cascode_ma supply_ma follower_ma > doc/records/settling.md

@@ -670,7 +670,7 @@ stack [expr {$m1Left + 0.3}] [expr {$lowerY + 0.25}] [expr {$m1Right - 0.3}] [ex
 rect m2 $d1Left [expr {$d1Bottom + 0.1}] $d1Right [expr {$d1Top - 0.1}]
 rect via1 [expr {$d1Left + 0.2}] [expr {$d1Bottom + 0.2}] [expr {$d1Right - 0.2}] [expr {$d1Top - 0.2}]
 
-# M2: short contacts (30% of the strip), gates joined by a poly bar on top,
+# M2: short contacts (20% of the strip), gates joined by a poly bar on top,
 # which VCAS contacts above the LD strips. D1 rises on Metal2 over the bar,
 # LD drops on Metal1 to a Metal4 bus, so LD crosses neither VCAS nor D1.
 set nf2    [size M2 ng]
@@ -681,8 +681,8 @@ set x2     [expr {$center - $width2 / 2}]
 set y2     [expr {$d1Bottom - 1.15 - $w2 - 0.18}]
 place $x2 $y2
 magic::gencell sg13g2::sg13_lv_nmos M2 w $w2 l [size M2 l] nf $nf2 \
-    viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 diffcov 30
-set reach [expr {($w2 - 0.14) * 0.15}]
+    viasrc 0 viadrn 0 viagate 0 topc 0 botc 0 diffcov 20
+set reach [expr {($w2 - 0.14) * 0.10}]
 set contactLow  [expr {$y2 + 0.18 + $w2 / 2 - $reach}]
 set contactHigh [expr {$y2 + 0.18 + $w2 / 2 + $reach}]
 set polyLow [expr {$y2 + $w2 + 0.36}]
@@ -878,10 +878,11 @@ set mf [mos MF nmos $fx $fy [finger MF] [size MF l] [size MF ng] top [list $sour
 lassign [dict get $mf bus] bx1 by1 bx2 by2
 stack [expr {$bx1 + 0.2}] [expr {$by1 + 0.25}] [expr {$bx2 - 0.1}] [expr {$by2 - 0.25}] 1 6
 set mfRight [dict get $mf xe]
-stack [expr {$fx + 0.3}] [expr {$fy + 3.0}] [expr {$mfRight - 0.3}] [expr {$fy + 9.0}] 2 7
+stack [expr {$fx + 0.3}] [expr {$fy + 2.2}] [expr {$mfRight - 0.3}] [expr {$fy + 6.2}] 2 7
 lassign [dict get $mf gate] g1 g2
-stack [expr {$fx + 0.5}] [expr {$g1 + 0.1}] [expr {$mfRight - 0.5}] [expr {$g2 - 0.1}] 1 5
-rect m5 $cbx2 [expr {$g1 - 0.05}] [expr {$mfRight - 0.45}] [expr {$g2 + 1.2}]
+set mfMid [expr {($fx + $mfRight) / 2}]
+stack [expr {$mfMid - 0.5}] [expr {$g1 + 0.1}] [expr {$mfMid + 0.5}] [expr {$g2 - 0.1}] 1 5
+rect m5 $cbx2 [expr {$g2 - 0.1}] [expr {$mfMid + 0.55}] [expr {$g2 + 0.9}]
 
 set rbW [size RB w]
 set rbX [expr {$center + 17.5}]
@@ -890,7 +891,7 @@ lassign [dict get $rb top] h1 h2
 rect m1 [expr {$rbX + 0.02}] $h1 [expr {$rbX + $rbW - 0.02}] [expr {$h2 + 1.6}]
 rect m1 [expr {$rbX - 0.25}] [expr {$h2 + 0.7}] [expr {$rbX + 0.75}] [expr {$h2 + 1.6}]
 stack [expr {$rbX - 0.15}] [expr {$h2 + 0.8}] [expr {$rbX + 0.65}] [expr {$h2 + 1.5}] 1 5
-rect m5 $cbx2 [expr {$h2 + 0.75}] [expr {$rbX + 0.75}] [expr {$g2 + 1.2}]
+rect m5 [expr {$rbX - 0.2}] [expr {$h2 + 0.75}] [expr {$rbX + 0.7}] [expr {$g2 + 0.9}]
 lassign [dict get $rb bottom] h1 h2
 rect m1 [expr {$rbX - 0.75}] [expr {$h1 - 2.6}] [expr {$rbX + 1.25}] $h2
 stack [expr {$rbX - 0.75}] [expr {$h1 - 2.6}] [expr {$rbX + 1.25}] [expr {$h1 - 0.6}] 1 7
@@ -900,7 +901,7 @@ rect m7 [expr {$rbX - 0.75}] [expr {$vddY - 2.0}] [expr {$rbX + 1.25}] [expr {$h
 set vddPadX [expr {$lrPadX - 37.0}]
 pad $vddPadX [expr {$vddY - 10.0}] VDD
 rect m7 [expr {$vddPadX + 19.0}] [expr {$vddY - 2.0}] [expr {$fx + 4.4}] [expr {$vddY + 2.0}]
-rect m7 [expr {$fx - 0.6}] [expr {$vddY - 2.0}] [expr {$fx + 4.4}] [expr {$fy + 9.5}]
+rect m7 [expr {$fx - 0.6}] [expr {$vddY - 2.0}] [expr {$fx + 4.4}] [expr {$fy + 6.5}]
 
 # MT with its own tie, FS on TopMetal1 to Cout
 lassign [size MT pins] drain gate source
@@ -917,7 +918,7 @@ lassign [dict get $mf bus] - mfBus1
 rect m6 [expr {$fx + 0.5}] [expr {$t1}] [expr {$fx + 3.5}] [expr {$mfBus1 + 0.3}]
 
 set coutSide [size COUT w]
-set coutX [expr {$mtRight + 3.5}]
+set coutX [expr {max($mtRight, $fx + [size CT w] + 1.2) + 3.5}]
 set cout [mim COUT $coutX [expr {$ccTop - $coutSide - 1.2}]]
 lassign [dict get $cout top] otx1 oty1 otx2 oty2
 lassign [dict get $cout bottom] obx1 oby1 obx2 oby2

@@ -5,7 +5,7 @@
 .include inductor_q10.spice
 .include lna_core.spice
 
-.param ll = 2.45n
+.param ll = 2.55n
 
 .subckt lna_top VDD VSS PD RFIN RFOUT
 

@@ -192,12 +192,12 @@ C {lab_pin.sym} 1400 550 0 1 {name=l56 lab=VSS}
 T {M1 scaled by 4 / 155,
 same 2u fingers and L} 1240 625 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/rppd.sym} 1300 730 0 0 {name=RDEG w=11.8u l=1.93u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 730 0 0 {name=RDEG w=11.8u l=1.79u model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1300 700 1300 680 {lab=REPSRC}
 C {lab_pin.sym} 1300 680 0 1 {name=l111 lab=REPSRC}
 N 1300 760 1300 780 {lab=VSS}
 C {lab_pin.sym} 1300 780 0 1 {name=l112 lab=VSS}
-T {49 ohm copies about 1.2 ohm of Ls and its wiring
+T {46 ohm copies about 1.1 ohm of Ls and its wiring
 in the source of M1, scaled by 155 / 4} 1440 720 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/rppd.sym} 1600 300 0 0 {name=RFILT w=1u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}

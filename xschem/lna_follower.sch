@@ -10,7 +10,7 @@ T {==========================================================================} -
 T {1.4 pF: its bottom plate on FG, where it adds 10 fF instead of 19 fF at LD} -330 -220 0 0 0.2 0.2 {}
 T {rppd 0.5u x 20u, about 10 kohm: gate biased towards VDD, small body on FG} -330 -400 0 0 0.2 0.2 {}
 T {W 70u in 10u fingers at 5 mA: gm kept low enough for S22 at ff_cold} 80 -160 0 0 0.2 0.2 {}
-T {W 108u in 54 fingers, L 0.26u: saturated at 0.32 V at ss_hot} 80 20 0 0 0.2 0.2 {}
+T {W 96u in 48 fingers, L 0.26u: saturated at 0.3 V at ss_hot, gm held under S22 at ff, 85 C} 80 20 0 0 0.2 0.2 {}
 T {5 kohm and 1.9 pF keep the bias noise on NTAIL out of the output, which it reaches through MT} -330 170 0 0 0.2 0.2 {}
 T {5.4 pF: DC block, under 10 ohm at 3.1 GHz} 260 -100 0 0 0.2 0.2 {}
 N -200 -260 -200 -240 {lab=LD}
@@ -31,7 +31,7 @@ C {lab_pin.sym} -200 -130 0 0 {name=l4 lab=FG}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 -130 0 0 {name=MF l=0.13u w=70u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -190 0 0 {name=l5 lab=VDD}
 C {lab_pin.sym} 20 -130 2 0 {name=l6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 30 0 0 {name=MT l=0.26u w=108u ng=54 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 30 0 0 {name=MT l=0.26u w=96u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -60 30 0 0 {name=l7 lab=TG}
 C {sg13g2_pr/rppd.sym} -160 30 1 0 {name=RT w=1u l=20u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -190 30 0 0 {name=l20 lab=NTAIL}

@@ -1,0 +1,2 @@
+* steps.tcl test: a value that is no number
+.param la = twonano
