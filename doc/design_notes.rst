@@ -423,3 +423,84 @@ L1 at 1.1 times (7.95 dB), Lp at 0.9 times (7.92 dB) and Ls at 1.1 times
 values, and LL's peaking has a sharp optimum there. No fix was found: the
 tolerances (5%, 10% for Lg, under 5% for LL) are in the datasheet and the
 miss stands in the pending list.
+
+21. Shared diffusion of M1 and M2
+=================================
+
+A shared diffusion was expected to halve the junctions at D1. It cannot with
+the kit's devices. magic::gencell contacts every strip, and with contacted
+strips the number of D1 strips is half the fingers of M1 plus half those of
+M2 whatever their order, so sharing moves junction area but removes none.
+Only an uncontacted D1 between the two gates (a dual-gate device) is
+smaller, and that needs M2 as wide as M1, which would put 310 um of M2's
+gate-drain overlap and junction on LD instead of 84 um. The nearest drawable
+form gives every finger of M1 a D1 strip of its own against a narrow M2
+finger (a notched diffusion).
+
+Each form was measured by editing the extracted ss_hot deck of the earlier
+core (``signoff sim signoff/lna.toml sp --corner ss_hot --samples 0``, a
+copy run by hand, made once and not kept). S21 at 3.1 / 10.6 GHz was 8.22 /
+8.16 dB as drawn. M2 as 78 fingers of 1.08 um gave 8.06 / 8.10 dB, doubling
+M1's D1 junction 8.16 / 7.85 dB, and the notched form with all of D1's wiring
+gone 8.09 / 8.24 dB. Removing D1's wiring alone gave 8.33 / 8.73 dB, and
+the 14.3 fF from D1 to LD alone 8.17 / 8.51 dB. The junctions stay as they
+were, and the wiring is cut instead (note 22). M1 and M2 are still two
+devices, and the item stays in the pending list.
+
+22. The cascode drawn again
+===========================
+
+The first redraw put M2's gate bar under the device, contacted by a Metal2
+VCAS line between the LD strips, and gathered LD on a Metal1 bar below.
+D1 to LD fell from 14.3 to 4.6 fF, but LD gained 2.6 fF to VSS and 1.9 fF
+to VCAS, and S21 at 10.6 GHz at ss_hot went from 8.16 to 8.13 dB
+(``signoff sim signoff/lna.toml sp --corner ss_hot``, extracted). The bar
+now runs above M2, contacted above the LD strips, with D1 rising over it on
+Metal2 and LD falling on Metal1 to a Metal4 bus, and the strips carry
+contacts on a fifth of their length. LD then extracts to 16.9 fF (27.8 fF
+before), D1 to LD to 3.4 fF, and S21 at 10.6 GHz at ss_hot reads 8.56 dB
+with the earlier ladder and LL. A trial that gathered LD on a Metal2 track
+over the lower half of M2 raised D1 to LD to 6.7 fF and was dropped.
+
+Three shorts were met on the way, each caught by ``signoff run
+signoff/lna_core.toml --only drc,lvs,pex``: the VSS pad's via stack landed
+on the Metal5 trunks of VDD, VCAS and NTAIL; the bias MIM CVCAS dropped its
+VSS pin through C1's bottom plate (RFIN), and now sits beside CCAS; and with
+MT at 48 fingers the CT MIM reached into COUT, which is now placed clear of
+both.
+
+On the follower's side, the gate of MF is reached by one via stack in the
+middle of its gate bar instead of one along it, and the Metal5 from Cc's
+plate is narrower: FG to VDD fell from 1.91 to 1.44 fF and FG to VSS from
+13.05 to 12.80 fF, and S21 at ss_hot rose from 8.49 to 8.55 dB. RB is
+0.5 x 20 um (1 x 40 um before), which leaves about a third of its body on
+FG.
+
+23. S21 margin, first attempt
+=============================
+
+With LD and FG lighter, the gain at 10.6 GHz could be traded for the gain at
+3.1 GHz. The ladder is synthesised over 2.8 to 11.0 GHz (3.0 to 11.0 GHz
+before) with Ls of 0.26 nH (0.28 nH), and LL is 2.55 nH (2.45 nH). The
+lower band edge lifts S21, S11 and NF at 3.1 GHz where the bcs MIMs shift
+the ladder up, and the smaller Ls raises Gm at the cost of S11. MT is 48
+fingers (54 before), so the follower's gm at ff, 85 C no longer pulls S22
+above -8 dB. RDEG follows Ls (46 ohm). The choice came from edits of the
+extracted decks at eleven corners (ladder band and ripple, Ls, LL, RL, Cc,
+MF, M2, MT and the replica's width), made once and not kept. Levers that
+did not pay there: a narrower MF or Cc, more cascode current (the replica at
+three fingers), a bias whose current follows RL (S21 at 3.1 GHz at ss with
+bcs passives fell with more current, because M1 runs out of drain voltage
+there), a current fed into D1 from VDD, and a longer MT.
+
+Results (``signoff run signoff/lna.toml``, extracted layout; crossings from
+``make crossings``, doc/records/crossings.md): least S21 10.35 dB at tt,
+8.55 dB at ss_hot, 9.35 dB at ss_cold, 11.40 dB at ff_cold and 8.25 dB at
+ss with bcs passives at 85 C, which is now a corner of signoff/lna.toml;
+8.40 dB at worst over the other crossings (ss at 85 C with the resistor and
+capacitor corners apart). S22 is -8.07 dB at worst (ff, 1.32 V, 85 C), NF
+4.93 dB at worst (ss_rwcs_cbcs_hot), S11 -6.10 dB at worst (ss_bcs_hot),
+and the supply power 13.54 mW at tt. ``make mismatch`` gives 8.34 to
+8.69 dB over 20 samples at ss_hot, and ``make inductor-sweep`` 8.27 dB at
+worst at ss_hot with any one inductor at 0.95 or 1.05 times its value. M1's
+drain is 0.206 V at worst (ss with bcs passives at -40 C).

@@ -4,12 +4,12 @@
 
 Netlist: extracted layout (configured).
 
-| Figure | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| bias_settling (us) | 1.148 | 1.51 | 1.465 | 0.8751 |
-| cascode_settle_us | 1.148 | 1.51 | 1.465 | 0.8751 |
-| supply_settle_us | 1.066 | 1.409 | 1.389 | 0.8143 |
-| follower_settle_us | 0.5032 | 0.7164 | 0.727 | 0.3755 |
-| cascode_ma | 6.752 | 5.961 | 5.623 | 7.725 |
-| supply_ma | 11.86 | 10.59 | 8.749 | 12.99 |
-| follower_ma | 5.109 | 4.629 | 3.126 | 5.266 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_bcs_hot |
+|---|---|---|---|---|---|
+| bias_settling (us) | 1.15 | 1.512 | 1.467 | 0.8764 | 1.135 |
+| cascode_settle_us | 1.15 | 1.512 | 1.467 | 0.8764 | 1.135 |
+| supply_settle_us | 1.073 | 1.417 | 1.396 | 0.8199 | 1.07 |
+| follower_settle_us | 0.5001 | 0.7056 | 0.7224 | 0.3731 | 0.645 |
+| cascode_ma | 6.673 | 5.883 | 5.572 | 7.657 | 6.96 |
+| supply_ma | 11.28 | 10.08 | 8.401 | 12.4 | 12.04 |
+| follower_ma | 4.609 | 4.192 | 2.829 | 4.748 | 5.084 |
