@@ -175,4 +175,29 @@ case sp_coverage_tolerance {
     refused {do not cover} $script [place far_start $far]
 }
 
+# The reader keeps its row pattern across calls, so a script that reads
+# several wide files (scripts/plots.tcl, noise.dat of the extracted core)
+# gets the same columns from each.
+case rf_load_twice {
+    source [file join $::root benches post rf.tcl]
+    set names [list frequency]
+    for {set index 0} {$index < 4000} {incr index} {
+        lappend names onoise_device$index
+    }
+    set rows [list [join $names " "]]
+    foreach frequency {1e9 2e9} {
+        lappend rows [join [lrepeat 4001 $frequency] " "]
+    }
+    set folder [file join $::scratch wide]
+    file mkdir $folder
+    set channel [open [file join $folder wide.dat] w]
+    puts $channel [join $rows \n]
+    close $channel
+    set first [rf::load [file join $folder wide.dat]]
+    set second [rf::load [file join $folder wide.dat]]
+    if {[rf::column $first onoise_device3999] ne [rf::column $second onoise_device3999]} {
+        error "the second read differs from the first"
+    }
+}
+
 exit [expr {$failures > 0}]

@@ -133,7 +133,7 @@ proc rf::load {path} {
     }
 
     # scale
-    set scale [lmap row $rows {lindex $row 0}]
+    set scale [lmap fields $rows {lindex $fields 0}]
     foreach previous [lrange $scale 0 end-1] next [lrange $scale 1 end] {
         if {$next <= $previous} {
             fail "$path: [lindex $names 0] does not rise at $next"
@@ -151,10 +151,10 @@ proc rf::load {path} {
         if {[lindex $names $index+1] eq $name} {
             set real $index
             set imaginary [incr index]
-            dict set columns $name [lmap row $rows {list [lindex $row $real] [lindex $row $imaginary]}]
+            dict set columns $name [lmap fields $rows {list [lindex $fields $real] [lindex $fields $imaginary]}]
             dict set kinds $name complex
         } else {
-            dict set columns $name [lmap row $rows {lindex $row $index}]
+            dict set columns $name [lmap fields $rows {lindex $fields $index}]
             dict set kinds $name real
         }
     }
