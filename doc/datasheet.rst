@@ -43,20 +43,17 @@ series resistance of 2 pi 6.5 GHz L / 10.
 
 The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (ss,
 1.08 V, 85 C, passives wcs), ss_cold (ss, 1.08 V, -40 C, wcs) and ff_cold
-(ff, 1.32 V, -40 C, bcs). Every figure is from the extracted layout of the
-drawn core (``make layout``, capacitance extraction) with the five lumped
-inductors, unless it says otherwise. S-parameters and noise figure are the worst over 3.1 to
+(ff, 1.32 V, -40 C, bcs). The sign-off adds ss_bcs_hot (ss, 1.08 V, 85 C,
+passives bcs), where RL and the ladder MIMs are low, a crossing of the
+ranges that once missed S21 and is now held like the others. Every figure
+is from the extracted layout of the drawn core (``make layout``,
+capacitance extraction) with the five lumped inductors, unless it says
+otherwise. S-parameters and noise figure are the worst over 3.1 to
 10.6 GHz, and K and mu the least over 0.1 to 30 GHz. Noise figure is from
 .noise with the 50 ohm source referred to 290 K at every temperature.
 
 The table gives each row of the specification and the bias point at every
-corner. The sp and noise rows are from ``signoff sim signoff/lna.toml sp
-noise --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out
-build/plots/runs``, the power rows from ``signoff sim signoff/lna.toml power
-startup --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out
-build/datasheet/corners``, and the transient gain from the sign-off run
-``signoff run signoff/lna.toml``. The sim runs give the same figures as that
-sign-off run in every row that both hold.
+corner, from the sign-off run ``signoff run signoff/lna.toml``.
 
 .. list-table::
    :header-rows: 1
@@ -67,96 +64,112 @@ sign-off run in every row that both hold.
      - ss_hot
      - ss_cold
      - ff_cold
+     - ss_bcs_hot
    * - S21 (dB), least
      - at least 8
-     - 9.98
-     - 8.16
-     - 9.08
-     - 10.90
+     - 10.35
+     - 8.55
+     - 9.35
+     - 11.40
+     - 8.25
    * - S21 at 3.1 / 6.5 / 10.6 GHz (dB)
      -
-     - 9.98 / 13.8 / 10.3
-     - 8.22 / 11.8 / 8.16
-     - 9.08 / 12.8 / 9.12
-     - 10.9 / 15.1 / 11.5
+     - 10.35 / 14.0 / 10.6
+     - 8.55 / 11.9 / 8.55
+     - 9.35 / 12.9 / 9.40
+     - 11.4 / 15.3 / 11.8
+     - 8.25 / 12.6 / 9.49
    * - Noise figure (dB), greatest
      - at most 5.5
-     - 4.30
-     - 4.99
-     - 3.61
-     - 3.72
+     - 3.90
+     - 4.62
+     - 3.30
+     - 3.28
+     - 4.89
    * - Noise figure at 6.5 GHz (dB)
      - at most 3.5 at tt (stretch)
-     - 2.67
-     - 3.56
-     - 2.39
-     - 1.96
+     - 2.65
+     - 3.55
+     - 2.37
+     - 1.94
+     - 3.35
    * - S11 (dB), greatest
      - at most -6
-     - -7.06
-     - -6.98
-     - -7.19
-     - -6.94
+     - -6.71
+     - -6.65
+     - -6.84
+     - -6.62
+     - -6.10
    * - S22 (dB), greatest
      - at most -8
-     - -9.11
-     - -10.43
-     - -11.44
-     - -8.30
+     - -9.88
+     - -11.31
+     - -11.70
+     - -9.01
+     - -9.45
    * - Rollett K, least
      - above 1
-     - 13.2
-     - 18.1
-     - 17.1
-     - 10.3
+     - 12.8
+     - 17.4
+     - 16.7
+     - 10.0
+     - 13.9
    * - mu, least
      -
      - 1.03
      - 1.04
      - 1.05
-     - 1.02
+     - 1.03
+     - 1.03
    * - Gain at 6.5 GHz, transient (dB)
      - at least 8
-     - 13.77
-     - 11.70
-     - 12.75
-     - 15.04
+     - 13.90
+     - 11.87
+     - 12.84
+     - 15.19
+     - 12.60
    * - Supply power (mW)
      - at most 16 at tt
-     - 14.23
-     - 11.44
-     - 9.45
-     - 17.15
+     - 13.54
+     - 10.88
+     - 9.07
+     - 16.37
+     - 13.01
    * - Supply current (mA)
      -
-     - 11.86
-     - 10.59
-     - 8.75
-     - 12.99
+     - 11.28
+     - 10.08
+     - 8.40
+     - 12.40
+     - 12.04
    * - Cascode current (mA)
      -
-     - 6.75
-     - 5.96
-     - 5.62
-     - 7.73
+     - 6.67
+     - 5.88
+     - 5.57
+     - 7.66
+     - 6.96
    * - M1 drain (V)
      - at least 0.2
-     - 0.373
-     - 0.247
-     - 0.228
-     - 0.493
+     - 0.375
+     - 0.249
+     - 0.230
+     - 0.494
+     - 0.222
    * - Cascode drain LD (V)
      - at least 0.45
-     - 0.824
-     - 0.720
-     - 0.744
-     - 0.925
+     - 0.826
+     - 0.722
+     - 0.745
+     - 0.926
+     - 0.718
    * - Power-down current (uA)
      -
-     - 0.089
+     - 0.088
      - 0.23
      - 0.0056
      - 0.019
+     - 0.22
 
 The power limit applies at tt. The M1 drain and LD rows are the design's
 own, which keep M1 and M2 saturated. The transient gain is read 1.85 us
@@ -167,22 +180,24 @@ after PD falls, once the bias has settled (Section 4.4).
 .. image:: img/noise_figure.png
 
 The two plots are drawn by ``scripts/plots.tcl`` (``make plots
-PLOT_RUN=build/plots/runs``) from the sp and noise run named above, on the
-extracted layout.
+PLOT_RUN=build/plots/runs``) from ``signoff sim signoff/lna.toml sp noise
+--corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 7 --out build/plots/runs``
+on the extracted layout, which gives the same figures as the sign-off run at
+those corners.
 
-Ten mismatch samples at tt (``signoff sim signoff/lna.toml sp noise power
---corner tt --samples 10 -j 2 --out build/datasheet/mismatch``, extracted
-layout) give a least S21 of 9.38 to 10.19 dB, a greatest noise figure of
-4.27 to 4.42 dB and a supply power of 12.91 to 14.82 mW. Ten samples at
-ss_hot are given in Section 9.
+Ten mismatch samples at tt (the sign-off run's rows s21_mismatch,
+nf_mismatch and power_mismatch) give a least S21 of 10.01 to 10.74 dB, a
+greatest noise figure of 3.85 to 3.97 dB and a supply power of 12.77 to
+14.57 mW. Twenty samples at ss_hot are given in Section 9.
 
 2.1 Stability
 -------------
 
 The amplifier is unconditionally stable at every corner from 0.1 to 30 GHz,
-with K and mu above 1 at every point. K is least near 8.5 GHz and mu at 0.1 GHz, where both ports reflect almost
-fully. The plot below is drawn by ``make plots PLOT_RUN=build/plots/runs``
-from the sp run named above, on the extracted layout.
+with K and mu above 1 at every point. K is least near 8.5 GHz and mu at
+0.1 GHz, where both ports reflect almost fully. The plot below is drawn by
+``make plots PLOT_RUN=build/plots/runs`` from the sp run named above, on the
+extracted layout.
 
 .. image:: img/stability.png
 
@@ -201,10 +216,9 @@ the startup bench.
 The startup bench ramps the supply from 0 V to its corner value in 100 us
 with PD low, and compares each loop's current at the end of the ramp with the
 same circuit forced into its on-state. The table gives both errors and the
-start-up branch's current once the bias runs, from ``signoff sim
-signoff/lna.toml power startup --corner tt,ss_hot,ss_cold,ff_cold --samples
-0 -j 2 --out build/datasheet/corners`` on the extracted layout. The
-specification's limits are 5% for the error and 1% for the start-up branch.
+start-up branch's current once the bias runs, from the sign-off run on the
+extracted layout. The specification's limits are 5% for the error and 1% for
+the start-up branch.
 
 .. list-table::
    :header-rows: 1
@@ -215,7 +229,7 @@ specification's limits are 5% for the error and 1% for the start-up branch.
      - Start-up branch once running (% of reference)
    * - tt
      - 0.00011
-     - 0.00001
+     - 0.00000
      - 0.0004
    * - ss_hot
      - 0.00028
@@ -223,12 +237,16 @@ specification's limits are 5% for the error and 1% for the start-up branch.
      - 0.0010
    * - ss_cold
      - 0.00005
-     - 0.00002
+     - 0.00003
      - 0.0000004
    * - ff_cold
      - 0.00005
-     - 0.00005
      - 0.00004
+     - 0.00004
+   * - ss_bcs_hot
+     - 0.00012
+     - 0.00010
+     - 0.0008
 
 3.2 Power-down
 --------------
@@ -237,13 +255,13 @@ With PD high the inverter turns the start-up off, pulls the PMOS mirror
 gates of both loops to VDD, switches VCAS from VDD to VSS and pulls VBG,
 NTAIL and the follower loop's NMOS gate to VSS. The power bench reads the
 power-down current 6 to 8 us after PD rises, and Section 2 gives it at the
-four corners (0.0056 to 0.23 uA).
+corners (0.0056 to 0.23 uA).
 
 Leakage is worst at ff, 1.32 V, 85 C. There the crossings run
 (``make crossings``, record "Crossings of the corner ranges", extracted
-layout) reads 2.89 uA with bcs passives and 2.83 uA with wcs passives, so
-this datasheet gives 2.9 uA as the maximum power-down current. The four
-corners alone would understate it 13 to 500 times.
+layout) reads 2.80 uA with bcs passives and 2.73 uA with wcs passives, so
+this datasheet gives 2.8 uA as the maximum power-down current. The corners
+alone would understate it 12 to 500 times.
 
 4. Integration
 ==============
@@ -281,12 +299,51 @@ TopMetal2 pad of its own, and X2 has three.
    * - X2, GATE
      - pads
      - Lg between X2 and the gate of M1
-   * - SRC
-     - pad
+   * - SRC, VSS
+     - pads
      - Ls between the source of M1 and VSS
    * - LD, LR
      - pads
      - LL between the cascode drain and the lower end of RL
+
+Each inductor lands on a pair of neighbouring pads, so that no on-chip
+wiring of the core adds to it. The pads of the input sit in two rows above
+M1, and those of LL beside Cc under the cascode. The table gives the centre
+of each pad from the lower left corner of the core's bounding box, which
+lies at (0.18, -97.40) um in the GDS of ``make layout``, and the centre
+spacing of each pair.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Inductor
+     - First pad (x, y in um)
+     - Second pad (x, y in um)
+     - Centre spacing (um)
+   * - L1
+     - LN1 (350.5, 145.3)
+     - X2 (375.8, 145.3)
+     - 25.3
+   * - Lp
+     - X2 (375.8, 120.3)
+     - VBG (400.8, 120.3)
+     - 25.0
+   * - Lg
+     - GATE (325.8, 120.3)
+     - X2 (350.8, 120.3)
+     - 25.0
+   * - Ls
+     - SRC (300.8, 120.3)
+     - VSS (275.8, 120.3)
+     - 25.0
+   * - LL
+     - LD (322.5, 78.2)
+     - LR (292.6, 83.2)
+     - 30.3
+
+The three X2 pads are joined on TopMetal2, and any of them may take L1, Lp
+or Lg. RFIN is at (324.3, 145.3), RFOUT at (463.4, 63.4), VDD at
+(255.6, 35.4) and PD at (14.8, 80.8).
 
 4.2 Inductors
 -------------
@@ -300,47 +357,49 @@ lumped model. L1, Lp and Lg come from the ladder synthesis
    :header-rows: 1
 
    * - Inductor
-     - Pads
      - Value (nH)
      - Series resistance (ohm)
-     - Tolerance
+     - Tolerance at the four corners
+     - Tolerance with ss_bcs_hot
    * - L1
-     - LN1, X2
-     - 1.026
-     - 4.19
-     - 5%
-   * - Lp
-     - X2, VBG
-     - 1.681
-     - 6.87
-     - 5%
-   * - Lg
-     - X2, GATE
-     - 0.746
-     - 3.05
+     - 1.001
+     - 4.09
      - 10%
-   * - Ls
-     - SRC, VSS
-     - 0.280
-     - 1.14
+     - -0 / +10%
+   * - Lp
+     - 1.846
+     - 7.54
+     - -10 / +5%
+     - -10 / +0%
+   * - Lg
+     - 0.741
+     - 3.03
+     - 10%
      - 5%
+   * - Ls
+     - 0.260
+     - 1.06
+     - 10%
+     - -0 / +10%
    * - LL
-     - LD, LR
-     - 2.45
-     - 10.0
-     - under 5%, not found
+     - 2.55
+     - 10.41
+     - 5%
+     - -0 / +10%
 
 The tolerance is the largest change of one inductor, the others at their
-values, at which every row still holds at the four corners. Each inductor
-was set to 0.9, 0.95, 1.05 and 1.1 times its value (``make inductor-sweep``,
+values, at which every row still holds. Each inductor was set to 0.9, 0.95,
+1.05 and 1.1 times its value at the five corners (``make inductor-sweep``,
 record "l1 at 0.9 to 1.1 times its design value" and the four after it,
-extracted layout), and LL also to 0.8 and 1.2 times (``make ll-sweep``). S21
-at ss_hot, with 0.16 dB of margin, is the row that sets every tolerance. It
-falls below 8 dB with L1 at 1.1 times (7.95 dB), Lp at 0.9 times (7.92 dB)
-and Ls at 1.1 times (7.97 dB), and with LL at 0.95 and 1.05 times (7.94 and
-7.97 dB). LL therefore needs a tolerance under 5%, which no sweep has found,
-and it stands as an open item in the pending list with the others. The noise
-figure, S11, S22 and K stay met over every sweep.
+extracted layout), and LL also to 0.8 and 1.2 times (``make ll-sweep``). At
+the specification's four corners S21 at ss_hot sets LL's tolerance (7.98 dB
+with LL at 0.9 times) and S11 at ff_cold that of Lp (-5.89 dB with Lp at
+1.1 times). At ss_bcs_hot, where S11 is -6.10 dB at the design values, S11
+rises above -6 dB with L1, Lp or Ls 5% off in one direction (-5.93, -5.74
+and -5.95 dB) and S21 falls to 7.93 dB with LL at 0.95 times. The noise
+figure, S22 and K stay met over every sweep, and with any one inductor at
+0.95 or 1.05 times S21 at ss_hot is 8.27 dB or more. The tolerances at
+ss_bcs_hot stand as an open item of the pending list.
 
 4.3 Supply and power-down sequencing
 ------------------------------------
@@ -361,9 +420,10 @@ edge. The table gives the time from PD's fall through half the supply until
 each current stays within 1% of its final value. The follower's current is
 the supply current less the cascode current, so it carries the bias
 generator's 0.4 mA as well. The figures are from ``make settling``
-(``signoff sim -j 2 sweeps/settling.toml settling --corner
-tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sweeps/settling``, record
-"Bias settling after PD falls"), on the extracted layout.
+(``signoff sim -j 7 sweeps/settling.toml settling --corner
+tt,ss_hot,ss_cold,ff_cold,ss_bcs_hot --samples 0 --out
+build/sweeps/settling``, record "Bias settling after PD falls"), on the
+extracted layout.
 
 .. list-table::
    :header-rows: 1
@@ -377,22 +437,27 @@ tt,ss_hot,ss_cold,ff_cold --samples 0 --out build/sweeps/settling``, record
      - 1.15
      - 1.07
      - 0.50
-     - 6.75
+     - 6.67
    * - ss_hot
      - 1.51
-     - 1.41
-     - 0.72
-     - 5.96
+     - 1.42
+     - 0.71
+     - 5.88
    * - ss_cold
      - 1.47
-     - 1.39
-     - 0.73
-     - 5.62
+     - 1.40
+     - 0.72
+     - 5.57
    * - ff_cold
      - 0.88
-     - 0.81
-     - 0.38
-     - 7.72
+     - 0.82
+     - 0.37
+     - 7.66
+   * - ss_bcs_hot
+     - 1.14
+     - 1.07
+     - 0.65
+     - 6.96
 
 The amplifier is ready 1.5 us after PD falls at the slowest corner, and the
 cascode is the last current to settle. The record's own row holds every
@@ -403,40 +468,51 @@ notes, note 19).
 ---------------------
 
 ``make touchstone`` runs the sp bench on the extracted core at the four
-corners (``signoff sim signoff/lna.toml sp --corner
-tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/touchstone/runs``) and
-writes ``build/touchstone/lna_CORNER.s2p`` for each. The files are Touchstone
-1.1 (``# GHz S RI R 50``), with S11, S21, S12 and S22 from 0.1 to 30 GHz in
-0.1 GHz steps, and a comment line naming the corner, the netlist and the
-command. They hold the core with the five lumped inductors of Section 4.2,
-so other inductors need a run of their own.
+corners of the specification (``signoff sim signoff/lna.toml sp --corner
+tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/touchstone/runs``)
+and writes ``build/touchstone/lna_CORNER.s2p`` for each. The files are
+Touchstone 1.1 (``# GHz S RI R 50``), with S11, S21, S12 and S22 from 0.1 to
+30 GHz in 0.1 GHz steps, and a comment line naming the corner, the netlist
+and the command. They hold the core with the five lumped inductors of
+Section 4.2, so other inductors need a run of their own.
 
 5. Layout
 =========
 
 The drawn core (``layout/lna_core.tcl``, built by ``make layout``) is
-471 x 238 um, the bounding box of its GDS. It holds the cascode, the follower, the bias generator, their
-MIM capacitors, the ladder MIMs C1 and Cp, and a 20 um TopMetal2 pad for
-each inductor terminal (LN1, X2 three times, VBG, GATE, SRC, LD, LR) and for
-RFIN, RFOUT, VDD, VSS and PD.
+543 x 236 um, the bounding box of its GDS. It holds the cascode, the
+follower, the bias generator, their MIM capacitors, the ladder MIMs C1 and
+Cp, and a 20 um TopMetal2 pad for each inductor terminal (LN1, X2 three
+times, VBG, GATE, SRC, LD, LR) and for RFIN, RFOUT, VDD, VSS and PD. The
+script reads every device's size and nets from the leaf netlists, so the
+drawing follows the schematics.
 
 .. image:: img/layout.png
 
 The picture is drawn from the GDS of ``make layout`` by ``make
 layout-image``.
 
-M1 is one row of 155 fingers with its replica MREP at one end in the same
-finger geometry and orientation. M2 sits directly below M1's centre, and
-M1's drain strips and M2's source strips meet on one short Metal1 bar (D1).
-The two devices do not share diffusion, because the kit's generator draws
-each as a row of its own, and D1 carries both drain junctions (an open item
-of the pending list). The PMOS mirrors of each loop are one interdigitated
-device with dummies at both ends. The LD pad sits on Cc's top plate beside
-M2. Every bypass and shunt MIM has its bottom plate on VSS.
+The bias generator fills the left part: its NMOS and resistors in a lower
+row, its PMOS in an upper row, and a channel of Metal4 rails between them.
+The cascode sits at the right end of the lower row. M1 is one row of 155
+fingers of 2 um, and its replica MREP (4 fingers of the same width and
+length, a dummy finger on each side) stands at its left end in the same row.
+M2 lies under the middle of M1, with contacts on a fifth of each strip and
+its gates joined by a poly bar above it. D1 rises from M2 on Metal2 to the
+bar of M1's drains, and LD falls on Metal1 to a Metal4 bus under M2, so that
+D1, LD and VCAS do not cross. A closed substrate-tie ring holds MREP, M1 and
+M2, with a Metal5 VSS strap along its top joined to the VSS pad. Cc lies
+under the ring with the LD pad on its top plate, and the follower, its tail
+and Cout to its right. The input pads stand in two rows over the ring, with
+LN1 on the top plate of C1 and Cp over the X2 pads, and the VBG filter (four
+62 um MIMs) beside the VBG pad. The PMOS mirrors of each loop are one device
+in a common-centroid order, its right half mirroring its left, with a dummy
+pair at each end. Every bypass and shunt MIM has its bottom plate on VSS,
+except CPGATE, whose plate is on VDD.
 
 The extracted capacitance on the signal nodes is given below, summed from
-``signoff extract signoff/lna_core.toml lna_core -j 1 --out
-build/datasheet/extract --to build/datasheet/extracted`` (capacitance only).
+``signoff extract signoff/lna_core.toml lna_core`` (capacitance only). D1,
+FG and FS are the inner nets xcas_d1, xfol_fg and xfol_fs.
 
 .. list-table::
    :header-rows: 1
@@ -446,34 +522,39 @@ build/datasheet/extract --to build/datasheet/extracted`` (capacitance only).
      - To VSS (fF)
      - Largest coupling
    * - LD
-     - 28
-     - 5
-     - D1, 14 fF
-   * - GATE
-     - 48
-     - 25
-     - SRC, 15 fF
-   * - SRC
-     - 92
      - 16
-     - D1, 59 fF
+     - 6
+     - D1, 3 fF
+   * - FG
+     - 19
+     - 13
+     - LD, 3 fF
+   * - GATE
+     - 56
+     - 28
+     - SRC, 17 fF
+   * - SRC
+     - 99
+     - 19
+     - D1, 61 fF
    * - D1
-     - 91
-     - 7
-     - SRC, 59 fF
+     - 85
+     - 8
+     - SRC, 61 fF
    * - RFIN
-     - 18
-     - 14
-     - LN1, 3 fF
+     - 23
+     - 13
+     - VBG, 4 fF
    * - RFOUT
-     - 48
+     - 47
      - 42
      - FS, 6 fF
 
-Most of D1's capacitance couples to SRC through the source strap over M1's
-drain strips, which costs little gain (Design notes, note 15). The core
-passes the kit's DRC and LVS in ``signoff run signoff/lna_core.toml``, and
-the project's own LU.b and wide-line spacing scripts (``make rules``) find no
+FG's capacitance to VSS is mostly Cc's bottom plate (about 10 fF). Most of
+D1's capacitance couples to SRC through the source strap over M1's drain
+strips, which costs little gain (Design notes, note 15). The core passes the
+kit's DRC and LVS in ``signoff run signoff/lna_core.toml``, and the
+project's own LU.b and wide-line spacing scripts (``make rules``) find no
 violation.
 
 6. Linearity
@@ -502,58 +583,66 @@ tone has fallen 1 dB below its gain at -40 dBm. The table gives both sources.
      - ss_hot
      - ss_cold
      - ff_cold
+     - ss_bcs_hot
    * - IIP3 (dBm), -40 dBm a tone
      - transistors
-     - -9.13
+     - -9.63
+     -
      -
      -
      -
    * - IIP3 (dBm), -35 dBm a tone
      - transistors
-     - -9.22
+     - -9.71
+     -
      -
      -
      -
    * - IIP3 (dBm), -35 dBm a tone
      - model
-     - -8.95
-     - -7.31
-     - -9.77
-     - -10.66
+     - -9.53
+     - -7.89
+     - -10.57
+     - -11.25
+     - -7.89
    * - IM3 slope, -40 to -35 dBm (dB/dB)
      - transistors
-     - 3.03
+     - 3.02
+     -
      -
      -
      -
    * - IM3 slope, -40 to -35 dBm (dB/dB)
      - model
      - 3.00
-     - 3.00
-     - 3.03
+     - 3.01
+     - 3.04
      - 2.99
+     - 3.00
    * - Input P1dB (dBm)
      - transistors
-     - -17.74
+     - -18.32
+     -
      -
      -
      -
    * - Output P1dB (dBm)
      - transistors
-     - -4.92
+     - -5.36
+     -
      -
      -
      -
 
 The transistor figures are from ``make linearity``, which runs ``signoff sim
--j 2 sweeps/linearity.toml twotone --corner tt --samples 0 --at pin=-40,-35``
-and ``signoff sim -j 2 sweeps/linearity.toml compression --corner tt
---samples 0`` on the extracted layout. The model figures are from the model
-bench of ``signoff run signoff/lna.toml``. The model reads 0.27 dB above the
-transistors at tt. The specification's stretch row asks for at least
--12 dBm from the model, and the least is -10.66 dBm at ff_cold, where the
-gain is highest. The products rise 3.0 dB per dB at -40 and -35 dBm a tone,
-so both levels lie in the weakly nonlinear range.
+-j 7 sweeps/linearity.toml twotone --corner tt --samples 0 --at
+pin=-40,-35`` and ``signoff sim -j 7 sweeps/linearity.toml compression
+--corner tt --samples 0`` on the extracted layout. The model figures are from
+the model bench of ``signoff run signoff/lna.toml``. The model reads 0.18 dB
+above the transistors at tt. The specification's stretch row asks for at
+least -12 dBm from the model, and the least is -11.25 dBm at ff_cold, where
+the gain is highest. The products rise 3.0 dB per dB at -40 and -35 dBm a
+tone, so both levels lie in the weakly nonlinear range.
 
 7. Behavioural model
 ====================
@@ -603,37 +692,40 @@ specification's gain of at least 8 dB. The table gives the figures of
      - ss_hot
      - ss_cold
      - ff_cold
+     - ss_bcs_hot
    * - S21 of the model less the transistors, greatest (dB)
      - at most 1
-     - 0.10
      - 0.11
-     - 0.12
-     - 0.10
+     - 0.11
+     - 0.11
+     - 0.11
+     - 0.11
    * - S21 at 6.5 GHz, model (dB)
      - at least 8 (design row)
-     - 13.77
-     - 11.68
-     - 12.76
-     - 15.06
+     - 13.93
+     - 11.88
+     - 12.88
+     - 15.26
+     - 12.60
    * - S21 at 6.5 GHz, transistors (dB)
      -
-     - 13.82
-     - 11.75
-     - 12.82
-     - 15.11
+     - 13.97
+     - 11.92
+     - 12.93
+     - 15.28
+     - 12.63
    * - IIP3, model (dBm)
      - at least -12 (stretch)
-     - -8.95
-     - -7.31
-     - -9.77
-     - -10.66
+     - -9.53
+     - -7.89
+     - -10.57
+     - -11.25
+     - -7.89
 
 The planted fault ``ls_takes_ll`` gives Ls the value of LL in
-``spice/lna_top.spice``. On a patched copy, ``signoff sim signoff/lna.toml
-model --corner tt,ss_hot,ss_cold,ff_cold --samples 0`` gave a model S21 at
-6.5 GHz of 6.40, 4.89, 5.38 and 7.43 dB at the four corners, so the row
-fails at every corner, while the difference from the transistors stayed at
-0.26 dB or less.
+``spice/lna_top.spice``. In the fault run of ``signoff run
+signoff/lna.toml`` the model's S21 at 6.5 GHz fell to 4.84 to 7.39 dB over
+the five corners, so the row fails at every corner.
 
 After a sign-off run, each corner's fitted card is
 ``build/signoff/lna/spec/model/CORNER/model_card.spice``. A receiver
@@ -643,7 +735,7 @@ simulation can include it with ``spice/lna_top.spice``, whose include of
 build/model/lna.osdi``. The deck ``sp_model/run.sp`` in the same folder is
 built that way. The model was compared with the transistors at -40
 and -35 dBm a tone only. At higher levels the orders above the third, which
-the fit leaves out, matter, and the transistors compress 1 dB at -17.7 dBm.
+the fit leaves out, matter, and the transistors compress 1 dB at -18.3 dBm.
 
 8. Changes from the original design
 ===================================
@@ -668,32 +760,32 @@ compares it with this design and gives the reason for each change.
    * - Input match
      - two L sections of equal Q (Section III)
      - third-order Chebyshev band-pass ladder from its low-pass prototype,
-       3.0 to 11.0 GHz with 0.1 dB ripple
+       2.8 to 11.0 GHz with 0.1 dB ripple
      - a synthesised ladder covers the band by construction, and the design
        band is wider than 3.1 to 10.6 GHz so that the MIM spread and the
-       VBG bypass keep both edges matched (Design notes, note 6)
+       VBG bypass keep both edges matched (Design notes, notes 6 and 23)
    * - Input device
      - 120 um, Ls 0.8 nH for a bond-wire package (Sections II and III)
-     - M1 310 um (155 fingers of 2 um, L 0.13 um), Ls 0.28 nH on a pad
-     - Ls = 50 ohm / (2 pi fT) for M1's fT, and M1 sized from the gate
-       impedance that the extracted device presents (notes 1 and 15)
+     - M1 310 um (155 fingers of 2 um, L 0.13 um), Ls 0.26 nH on a pad
+     - Ls near 50 ohm / (2 pi fT) for M1's fT, and M1 sized from the gate
+       impedance that the extracted device presents (notes 1, 15 and 23)
    * - Cascode device and bias
      - cascode current 3.92 mA (Section IV)
      - M2 84 um (42 fingers of 2 um), VCAS switched to VDD by MPCAS,
-       6.75 mA at tt
+       6.67 mA at tt
      - M1's drain voltage at 1.08 V and its fT, which sets the noise at
        10.6 GHz at 85 C (notes 3 and 13)
    * - Load
      - RF choke of 3 nH (Section IV)
-     - RL (rppd 30 x 5 um, about 45 ohm) with LL 2.45 nH in series
+     - RL (rppd 30 x 5 um, about 45 ohm) with LL 2.55 nH in series
      - a resistive load holds the low band, the peaking inductor the high
        band
    * - Output
      - source follower sized from its gm (Section IV)
-     - MF 70 um (7 fingers, L 0.13 um) at 4.7 mA, tail MT 108 um
-       (L 0.26 um) from a PTAT loop, Cc 1.4 pF, Cout 5.4 pF
+     - MF 70 um (7 fingers, L 0.13 um), tail MT 96 um (48 fingers,
+       L 0.26 um) from a PTAT loop, Cc 1.4 pF, Cout 5.4 pF
      - the follower's gm must stay between the gain at ss_hot and S22 at
-       ff_cold (notes 13 and 14)
+       ff, 85 C (notes 13, 14 and 23)
    * - Inductors
      - no loss stated
      - Q = 10 at 6.5 GHz, fixed series resistance (Section 4.2)
@@ -707,7 +799,7 @@ compares it with this design and gives the reason for each change.
        receiver (notes 7, 13 and 14)
    * - Power
      - 8.846 mW (Section IV)
-     - 14.23 mW at tt
+     - 13.54 mW at tt
      - the inductor loss and the slow and hot corner
 
 The ladder's elements are compared below by kind. The published values are
@@ -724,24 +816,25 @@ effective gate capacitance that M1 is sized to present.
      - This design
    * - series inductors
      - L1 0.8 nH
-     - L1 1.026 nH, Lg 0.746 nH
+     - L1 1.001 nH, Lg 0.741 nH
    * - series capacitors
      - C2 0.641 pF
-     - C1 0.748 pF, and C3 0.748 pF presented by M1
+     - C1 0.822 pF, and C3 0.822 pF presented by M1
    * - shunt capacitor
      - C1 0.235 pF
-     - Cp 0.457 pF
+     - Cp 0.445 pF
    * - shunt inductor
      - L2 4 nH
-     - Lp 1.681 nH, to the bypassed VBG
+     - Lp 1.846 nH, to the bypassed VBG
    * - source inductor
      - Ls 0.8 nH
-     - Ls 0.28 nH
+     - Ls 0.26 nH
 
-The devices that set a figure are listed below with their currents at tt.
-The currents are the schematic's operating point, read from each device in
-a one-off ``signoff sim --schematic`` deck at tt that was not kept. The
-cascode current is the same 6.75 mA on the extracted layout (Section 2).
+The devices that set a figure are listed below. The currents at tt are
+those of the power bench in the sign-off run on the extracted layout: the
+cascode current, and the supply current less the cascode current for the
+follower with the bias generator. The bias currents are those of the
+startup bench.
 
 .. list-table::
    :header-rows: 1
@@ -752,65 +845,71 @@ cascode current is the same 6.75 mA on the extracted layout (Section 2).
      - Sets
    * - M1
      - 310 / 0.13 um, 155 fingers
-     - 6.75 mA
+     - 6.67 mA
      - input match, gain, noise
    * - M2
      - 84 / 0.13 um, 42 fingers
-     - 6.75 mA
+     - 6.67 mA
      - M1's drain, LD capacitance
    * - RL
      - rppd 30 x 5 um, about 45 ohm
-     - 6.75 mA
+     - 6.67 mA
      - gain at 3.1 GHz, LD voltage
    * - MF
      - 70 / 0.13 um, 7 fingers
-     - 4.70 mA
+     - 4.61 mA with the bias
      - S22, follower loss
    * - MT
-     - 108 / 0.26 um, 54 fingers
-     - 4.70 mA
-     - follower current, mirrored 54:1 from MTAIL
+     - 96 / 0.26 um, 48 fingers
+     - 4.61 mA with the bias
+     - follower current, mirrored 48:1 from MTAIL
    * - MREF1, MREF4
      - 4 / 0.13 um and 32 / 2 um
-     - 50 uA
+     - about 50 uA
      - main reference, with RREF 3.6 kohm
    * - MFREF1, MFREF8
      - 20 / 1 um and 160 / 1 um
-     - 19 and 17.5 uA
+     - about 17.5 uA in RFREF
      - PTAT loop, with RFREF 5.2 kohm
    * - MREP
      - 8 / 0.13 um, 4 fingers
-     - 179 uA
+     - M1's current scaled by 4 / 155
      - M1's bias through RFILT, VBG and Lp
 
 The changes made to meet the corners are described in the Design notes,
-notes 12 to 17, and summarised here. The MIM bottom plates went into the
-schematic's wire loads, with every bypass plate on VSS (note 12). The design
-was then changed, not retuned: VCAS tied to VDD, the current split anew
-between the cascode and the follower, RL 30 um wide, Cc 1.4 pF with its
-plate on the follower's gate, MF 70 um, and the follower's tail fed from the
-PTAT loop (note 13). A third of the replica's current now comes from the
-PTAT loop, which mended M1's drain at the cold crossing (note 14). On the
-extracted core M1 went from 320 to 310 um, M2 from 90 to 84 um and LL from
-2.3 to 2.45 nH (note 15). The benches changed for the extracted netlist and
-not the circuit (note 16). The LD pad was placed on Cc's top plate, where
-LD now extracts to 28 fF (note 17).
+notes 12 to 17 and 21 to 23, and summarised here. The MIM bottom plates went
+into the schematic's wire loads, with every bypass plate on VSS but
+CPGATE's (note 12). The design was then changed, not retuned: VCAS tied to
+VDD, the current split anew between the cascode and the follower, RL 30 um
+wide, Cc 1.4 pF with its plate on the follower's gate, MF 70 um, and the
+follower's tail fed from the PTAT loop (note 13). A third of the replica's
+current comes from the PTAT loop, which mended M1's drain at the cold
+crossing (note 14). On the first extracted core M1 went from 320 to 310 um,
+M2 from 90 to 84 um and LL from 2.3 to 2.45 nH (note 15). The benches changed
+for the extracted netlist and not the circuit (note 16), and the LD pad was
+placed on Cc's top plate (note 17). The cascode was then drawn again, with
+M2's contacts short and its gate bar above it, so that LD extracts to 16 fF
+instead of 28 fF (notes 21 and 22). The gain this freed at 10.6 GHz was
+traded for the low band: the ladder over 2.8 to 11.0 GHz, Ls 0.26 nH, LL
+2.55 nH, and MT 48 fingers for S22 at ff, 85 C (note 23).
 
 9. Runs outside CI
 ==================
 
 Six sweeps are made on the extracted core and recorded, misses included
 (``make sweeps``). The crossings (``make crossings``) run sp, noise, power
-and startup at 14 combinations of the specification's ranges that the four
-corners leave out: slow and cold at high supply, fast and hot at either
-supply, each process with the opposite passives at both temperatures, tt at
-both supply ends, and sf and fs. Ten mismatch samples are run at ss_hot
-(``make mismatch``). LL is swept by 20% each way (``make ll-sweep``) and each
-inductor by 5 and 10% each way (``make inductor-sweep``) at the four
-corners (Section 4.2). The bias settling after PD falls is run at the four
-corners (``make settling``, Section 4.4), and the transistor linearity at tt
-(``make linearity``, Section 6). The crossings are given below, from the
-record "Crossings of the corner ranges".
+and startup at 15 combinations of the specification's ranges that the
+sign-off corners leave out: slow and cold at high supply, fast and hot at
+either supply, each process with the opposite passives at both
+temperatures, ss at 85 C with the resistor and capacitor corners apart, tt
+at both supply ends, and sf and fs. Twenty mismatch samples are run at
+ss_hot (``make mismatch``). LL is swept by 20% each way (``make ll-sweep``)
+and each inductor by 5 and 10% each way (``make inductor-sweep``) at the
+five sign-off corners (Section 4.2). The bias settling after PD falls is run
+at the five corners (``make settling``, Section 4.4), and the transistor
+linearity at tt (``make linearity``, Section 6). The crossings are given
+below, from the record "Crossings of the corner ranges" (``make sweeps
+SWEEP="signoff sim -j 7"``).
 
 .. list-table::
    :header-rows: 1
@@ -824,136 +923,144 @@ record "Crossings of the corner ranges".
      - LD (V)
      - Power-down (uA)
    * - ss, 1.32 V, -40 C, wcs
-     - 10.20
-     - 3.43
-     - -7.57
-     - -11.03
-     - 0.429
-     - 0.944
-     - 0.00269
+     - 10.49
+     - 3.13
+     - -7.20
+     - -11.99
+     - 0.431
+     - 0.945
+     - 0.0027
    * - ff, 1.08 V, 85 C, bcs
-     - 9.01
-     - 5.17
-     - -6.42
-     - -7.77 (missed)
-     - 0.316
-     - 0.706
-     - 2.64
+     - 9.53
+     - 4.66
+     - -6.12
+     - -8.42
+     - 0.318
+     - 0.708
+     - 2.55
    * - ff, 1.32 V, 85 C, bcs
-     - 10.21
-     - 5.02
-     - -6.64
-     - -7.50 (missed)
-     - 0.507
-     - 0.893
-     - 2.89
-   * - ss, 1.08 V, 85 C, bcs
-     - 7.63 (missed)
-     - 5.42
-     - -6.36
-     - -8.72
-     - 0.220
-     - 0.716
-     - 0.227
+     - 10.44
+     - 4.50
+     - -6.32
+     - -8.07
+     - 0.509
+     - 0.895
+     - 2.80
    * - ss, 1.08 V, -40 C, bcs
-     - 8.87
-     - 3.96
-     - -6.61
-     - -10.08
-     - 0.204
+     - 9.37
+     - 3.52
+     - -6.33
+     - -10.93
+     - 0.206
      - 0.737
-     - 0.0071
-   * - ff, 1.32 V, 85 C, wcs
-     - 8.90
-     - 4.65
-     - -7.28
-     - -8.78
-     - 0.534
-     - 0.896
-     - 2.83
-   * - ff, 1.32 V, -40 C, wcs
-     - 10.10
-     - 3.40
-     - -7.46
-     - -9.86
-     - 0.518
-     - 0.934
-     - 0.0186
-   * - ff, 1.08 V, 85 C, wcs
-     - 8.27
-     - 4.82
-     - -7.03
-     - -9.23
-     - 0.342
-     - 0.711
-     - 2.58
-   * - tt, 1.08 V, 27 C
-     - 9.26
-     - 4.40
-     - -6.88
-     - -9.43
-     - 0.275
-     - 0.726
-     - 0.0862
-   * - tt, 1.32 V, 27 C
-     - 10.47
-     - 4.25
-     - -7.17
-     - -8.84
-     - 0.473
-     - 0.923
-     - 0.0918
-   * - sf, 1.08 V, 85 C
-     - 8.43
-     - 5.07
-     - -6.75
-     - -9.13
-     - 0.255
-     - 0.709
-     - 0.451
-   * - fs, 1.08 V, 85 C
-     - 8.84
-     - 5.00
-     - -6.76
-     - -8.86
-     - 0.310
+     - 0.0070
+   * - ss, 1.08 V, 85 C, res bcs, cap wcs
+     - 8.40
+     - 4.58
+     - -6.46
+     - -9.68
+     - 0.222
      - 0.718
-     - 1.46
+     - 0.227
+   * - ss, 1.08 V, 85 C, res wcs, cap bcs
+     - 8.40
+     - 4.93
+     - -6.29
+     - -10.95
+     - 0.249
+     - 0.722
+     - 0.223
+   * - ff, 1.32 V, 85 C, wcs
+     - 9.14
+     - 4.30
+     - -6.88
+     - -9.50
+     - 0.536
+     - 0.899
+     - 2.73
+   * - ff, 1.32 V, -40 C, wcs
+     - 10.33
+     - 3.10
+     - -7.07
+     - -10.75
+     - 0.520
+     - 0.936
+     - 0.0181
+   * - ff, 1.08 V, 85 C, wcs
+     - 8.53
+     - 4.47
+     - -6.66
+     - -10.02
+     - 0.344
+     - 0.714
+     - 2.50
+   * - tt, 1.08 V, 27 C
+     - 9.64
+     - 4.00
+     - -6.55
+     - -10.25
+     - 0.276
+     - 0.727
+     - 0.0851
+   * - tt, 1.32 V, 27 C
+     - 10.85
+     - 3.85
+     - -6.81
+     - -9.56
+     - 0.475
+     - 0.924
+     - 0.0904
+   * - sf, 1.08 V, 85 C
+     - 8.87
+     - 4.64
+     - -6.43
+     - -9.90
+     - 0.257
+     - 0.711
+     - 0.442
+   * - fs, 1.08 V, 85 C
+     - 9.22
+     - 4.58
+     - -6.43
+     - -9.61
+     - 0.312
+     - 0.720
+     - 1.42
    * - sf, 1.32 V, -40 C
-     - 10.66
-     - 3.54
-     - -7.37
-     - -9.75
-     - 0.434
-     - 0.930
-     - 0.00478
+     - 11.05
+     - 3.17
+     - -7.00
+     - -10.58
+     - 0.436
+     - 0.931
+     - 0.0047
    * - fs, 1.32 V, -40 C
-     - 10.66
-     - 3.54
-     - -7.25
-     - -9.45
-     - 0.485
-     - 0.938
-     - 0.0122
+     - 11.03
+     - 3.18
+     - -6.89
+     - -10.28
+     - 0.486
+     - 0.939
+     - 0.0118
 
-K is 10.7 or more at every crossing, the start-up error 0.0005% or less,
-and the start-up branch 0.027% or less once running. The three misses stand in the pending list, with their analysis in
-the Design notes, note 14. The ten mismatch samples at ss_hot (record "Ten
-mismatch samples at ss_hot") give a least S21 of 7.84 to 8.21 dB, one sample
-of ten below 8 dB, a greatest noise figure of 4.96 to 5.09 dB and a supply
-power of 10.47 to 11.89 mW. That sample stands in the pending list too,
-because the locked mismatch rows are held at tt.
+Every row is met at every crossing. K is 10.4 or more, the start-up error
+0.0005% or less, and the start-up branch 0.027% or less once running. The
+twenty mismatch samples at ss_hot (record "20 mismatch samples at ss_hot")
+give a least S21 of 8.34 to 8.69 dB, a greatest noise figure of 4.58 to
+4.68 dB and a supply power of 10.32 to 11.64 mW. With LL 20% off its value
+S21 falls to 7.41 dB at ss_hot and 6.96 dB at ss_bcs_hot (record "LL at
+0.8, 1.0 and 1.2 times its design value"), which Section 4.2 bounds.
 
 10. What was and was not run
 ============================
 
 The sign-off run covers every row of Section 2 and the model rows of
-Section 7 on the extracted core at the four corners, with ten mismatch
-samples at tt. The sp, noise, power and startup benches and the tt mismatch
-samples were run again for this datasheet with ``signoff sim``. The sweeps
-of Section 9 were run once each. The bias settling was run at the four
-corners only, not at the crossings, and the transistor linearity at tt
-only. The power-down current at ff, 1.32 V, 85 C is from the crossings run,
-not a corner of the sign-off. The model is compared with the transistors on
-S21 over the band and on IIP3 at tt. Its S11, S22 and K are not compared,
-and it holds no noise.
+Section 7 on the extracted core at the five corners, with ten mismatch
+samples at tt. The plots were drawn from a separate sp and noise run at the
+four corners of the specification. The sweeps of Section 9 were run once
+each. The bias settling was run at the five corners only, not at the
+crossings, and the transistor linearity at tt only. The power-down current
+at ff, 1.32 V, 85 C is from the crossings run, not a corner of the
+sign-off. The model is compared with the transistors on S21 over the band
+and on IIP3 at tt. Its S11, S22 and K are not compared, and it holds no
+noise.

@@ -12,9 +12,10 @@ A second review read the plan and the specification again and added case S1.
 The first circuit was then measured by a review of its own (cases C1 to C8),
 and the change of design that followed (design note 13) was read by one more
 reviewer, given only the specification and the changed plan, whose cases are
-D1 to D7. The table below gives each finding, its severity, the fix and the
+D1 to D7. The drawn core was then reviewed as a layout, an extraction and a
+model (cases E1 to E9). The table below gives each finding, its severity, the fix and the
 test or run that covers it, with what that run showed. Figures are from the
-schematic with estimated wire loads, from ``signoff run signoff/lna.toml``
+extracted layout of the drawn core, from ``signoff run signoff/lna.toml``
 unless a row names another run.
 
 .. list-table::
@@ -32,22 +33,23 @@ unless a row names another run.
        bypass.
      - high
      - Ladder synthesised over a design band wider than the specification's
-       (``scripts/ladder.tcl``), now 3.0 to 11.0 GHz with 0.1 dB ripple and
-       Ls of 0.28 nH, which matched this M1 better than 2.8 to 11.0 GHz with
-       0.5 dB (design note 6). M1 sized from the gate impedance that it
-       presents, not from Cgs alone (design notes 1 and 15).
-     - sp bench, row s11_band at every corner: -7.06 dB at tt, -6.98 dB at
-       ss_hot, -7.19 dB at ss_cold and -6.94 dB at ff_cold, met. At the
-       crossings (``make crossings``) S11 is -6.37 dB at worst (ss with bcs
-       passives at 85 C), met.
+       (``scripts/ladder.tcl``), now 2.8 to 11.0 GHz with 0.1 dB ripple and
+       Ls of 0.26 nH (design notes 6 and 23). M1 sized from the gate
+       impedance that it presents, not from Cgs alone (design notes 1 and
+       15).
+     - sp bench, row s11_band at every corner: -6.71 dB at tt, -6.65 dB at
+       ss_hot, -6.84 dB at ss_cold, -6.62 dB at ff_cold and -6.10 dB at
+       ss_bcs_hot, met. At the crossings (``make crossings``) S11 is
+       -6.12 dB at worst (ff, 1.08 V, 85 C), met.
    * - R2
      - NF of 5.6 to 5.9 dB at 3.1 GHz at tt and ss_hot, from the loss of Lp.
      - high
-     - The wider design band raises Lp to 1.93 nH. NF budgeted at both band
+     - The wider design band raises Lp to 1.85 nH. NF budgeted at both band
        edges.
-     - noise bench, row nf_band: 4.30 dB at tt and 4.99 dB at ss_hot, met;
-       5.42 dB at worst over the crossings. Each element's share of F - 1 at 3.1 GHz is
-       printed, Lp's being the largest.
+     - noise bench, row nf_band: 3.90 dB at tt and 4.62 dB at ss_hot, met;
+       4.89 dB at ss_bcs_hot and 4.93 dB at worst over the crossings. Each
+       element's share of F - 1 at 3.1 GHz is printed, Lp's being the
+       largest.
    * - R3
      - NF of 5.7 to 6.4 dB at 10.6 GHz at ss_hot, from internal noise at
        85 C and the back end growing as 1/Gm^2.
@@ -55,7 +57,7 @@ unless a row names another run.
      - Cascode at 9 mA in the plan, 6.75 mA after the change of design
        (design note 13), M2 narrower than M1, shares budgeted at ss_hot.
      - noise bench at ss_hot prints each device's share at 10.6 GHz; nf_band
-       is 4.99 dB at ss_hot, met. The cascode runs 6.75 mA at tt and 5.96 mA
+       is 4.62 dB at ss_hot, met. The cascode runs 6.67 mA at tt and 5.88 mA
        at ss_hot.
    * - R4
      - S21 of 7.5 to 7.9 dB at 10.6 GHz at ss_hot with 180 to 230 fF at LD,
@@ -64,10 +66,12 @@ unless a row names another run.
      - C_LD budgeted from device sizes, LL chosen with the follower's gm
        against S22.
      - sp bench, rows s21_band and s22_band, met at every corner after the
-       change of design (design notes 13 and 15): S21 8.16 dB and S22
-       -8.30 dB at worst. ``make ll-sweep`` (doc/records/ll_sweep.md) moves
-       LL by 20% each way; S21 at ss_hot then falls below 8 dB, so the
-       inductor's tolerance stands in ``signoff/pending``.
+       change of design and the redrawn cascode (design notes 13, 15 and 22
+       to 23): S21 8.25 dB and S22 -9.01 dB at worst. ``make ll-sweep``
+       (doc/records/ll_sweep.md) moves LL by 20% each way, and S21 at ss_hot
+       then falls to 7.41 dB; ``make inductor-sweep`` bounds LL at 5% at the
+       specification's corners. The tolerances at ss_bcs_hot stand in
+       ``signoff/pending``.
    * - R5
      - The model misses the LD capacitance and the follower's rising output
        impedance, 2 to 6 dB off the transistors.
@@ -77,10 +81,10 @@ unless a row names another run.
      - Model bench, row model_s21 of ``signoff run signoff/lna.toml`` on the
        extracted core: the model holds the admittance matrix of the core's
        pins with D1 and the follower's gate and source as nodes, fitted at
-       each corner, and its S21 is within 0.10 to 0.12 dB of the
-       transistors at tt, ss_hot, ss_cold and ff_cold. The planted fault
-       ladder_swapped (Lp and Lg swapped in the top level) is caught by
-       model_s21 at every corner (5.3 to 6.4 dB).
+       each corner, and its S21 is within 0.11 dB of the transistors at
+       every corner. The planted fault ``ls_takes_ll`` (Ls given LL's value
+       in the top level) is caught through the model's S21 at 6.5 GHz, row
+       model_gain_6g5, at every corner (4.84 to 7.39 dB), case E3.
    * - R6
      - A missing start-up, or one stuck on, and a dead mismatch sample, all
        read as passes.
@@ -92,7 +96,9 @@ unless a row names another run.
      - Planted faults ``startup_kick_on_pd`` and ``startup_held_on`` in
        ``signoff/lna.toml``, patched into schematic and layout alike and
        caught on the extracted core by the rows startup (99.9997% at
-       ss_cold) and startup_release (86 to 142%). In the first circuit the
+       ss_cold) and startup_release (78 to 142%). The layout script reads
+       its nets from the schematic, so the patches touch the schematic
+       alone. In the first circuit the
        power bench was run once on each patched copy: with the start-up
        removed it withheld
        power_mw at tt, ss_cold and ff_cold (cascode current under 1 uA), and
@@ -107,11 +113,12 @@ unless a row names another run.
        models.
      - power bench prints the cascode current, V(LD) and M1's drain at every
        corner, held by the design's own rows m1_drain (at least 0.2 V) and
-       ld_headroom (at least 0.45 V). The cascode carries 6.75 mA at tt,
-       5.96 mA at ss_hot, 5.62 mA at ss_cold and 7.73 mA at ff_cold, and
-       8.28 mA at most over the crossings. M1's drain is 0.228 V and LD
-       0.72 V at worst over the corners, and 0.204 V and 0.706 V over the
-       crossings (``make crossings``), all met.
+       ld_headroom (at least 0.45 V). The cascode carries 6.67 mA at tt,
+       5.88 mA at ss_hot, 5.57 mA at ss_cold, 7.66 mA at ff_cold and
+       6.96 mA at ss_bcs_hot, and 8.17 mA at most over the crossings. M1's
+       drain is 0.222 V and LD 0.718 V at worst over the corners, and
+       0.206 V and 0.708 V over the crossings (``make crossings``), all
+       met.
    * - R8
      - A tone through the 100 us ramp needs about 26 million time steps.
      - medium
@@ -119,7 +126,7 @@ unless a row names another run.
        the tone at 3 us, once the bias has settled (design note 19). The
        slow ramp is the startup bench's alone.
      - tran bench prints its analysis time: 20 s a corner on the schematic
-       with a 100 ps step limit (design note 11), 260 s at tt on the
+       with a 100 ps step limit (design note 11), about 260 s at tt on the
        extracted core with a 1 ns limit (design note 19). The CI time is
        given in the README.
    * - R9
@@ -129,7 +136,7 @@ unless a row names another run.
      - lna_core gets its layout key and a kind analog configuration once
        drawn.
      - ``signoff run signoff/lna_core.toml``: DRC, LVS and extraction pass
-       and nf_band_drawn is met (4.99 dB at worst). ``signoff/lna.toml``
+       and nf_band_drawn is met (4.62 dB at worst). ``signoff/lna.toml``
        lists lna_core with its layout, so every row there runs on the
        extracted core.
    * - S1
@@ -152,9 +159,10 @@ unless a row names another run.
      - A change of design (design notes 13 and 15): VCAS tied to VDD, the
        current split 6.75 mA / 4.7 mA, M2 at 84 um, Cc at 1.4 pF, a follower
        bias of its own, a compact LD in the layout.
-     - sp bench on the extracted core, row s21_band: 9.98 dB at tt, 8.16 dB
-       at ss_hot, 9.08 dB at ss_cold, 10.90 dB at ff_cold, met. power bench,
-       row m1_drain: 0.247 V at ss_hot and 0.228 V at ss_cold, met.
+     - sp bench on the extracted core, row s21_band: 10.35 dB at tt,
+       8.55 dB at ss_hot, 9.35 dB at ss_cold, 11.40 dB at ff_cold, met.
+       power bench, row m1_drain: 0.249 V at ss_hot and 0.230 V at ss_cold,
+       met.
    * - C2
      - MIM bottom plates that cap_cmim leaves out: about 20 fF at LD from Cc.
      - high
@@ -168,18 +176,19 @@ unless a row names another run.
    * - C3
      - Rows missed at crossings of the specification's ranges.
      - high
-     - Crossings run with ``make crossings`` (``sweeps/crossings.toml``,
-       14 crossings); misses listed in ``signoff/pending``.
-     - ``doc/records/crossings.md``, extracted core: S21 7.63 dB at ss with
-       bcs passives and 85 C, S22 -7.50 dB at ff, 1.32 V, 85 C and -7.77 dB
-       at 1.08 V, listed in ``signoff/pending``. M1's drain, 0.195 V at ss
-       with bcs passives and -40 C in the first crossing run, was mended
-       (design note 14) and is 0.204 V.
+     - Crossings run with ``make crossings`` (``sweeps/crossings.toml``);
+       the worst crossing mended is kept as the corner ss_bcs_hot of
+       ``signoff/lna.toml``.
+     - ``doc/records/crossings.md``, extracted core: every row met at the
+       fifteen crossings (S21 8.40 dB, S22 -8.07 dB, NF 4.93 dB at worst),
+       and at ss_bcs_hot S21 is 8.25 dB (7.63 dB before, design note 23).
+       M1's drain, 0.195 V at ss with bcs passives and -40 C in the first
+       crossing run, was mended (design note 14) and is 0.206 V.
    * - C4
      - Power-down current understated at the CI corners.
      - medium
      - The datasheet gives the current at ff, 1.32 V, 85 C.
-     - ``make crossings``, power bench at ff_hot_hv: 2.89 uA (0.089 uA at tt,
+     - ``make crossings``, power bench at ff_hot_hv: 2.80 uA (0.088 uA at tt,
        0.23 uA at ss_hot, 0.0056 uA at ss_cold, 0.019 uA at ff_cold in the
        sign-off run), extracted core.
    * - C5
@@ -192,20 +201,20 @@ unless a row names another run.
      - IIP3 and P1dB of the transistors for the model's comparison.
      - information
      - The model's two-tone run uses -35 dBm a tone or less.
-     - Model bench, tones of -40 and -35 dBm: IIP3 -8.95 dBm at tt (-7.31 to
-       -10.66 dBm over the corners), IM3 slope 3.00. ``make linearity`` on
+     - Model bench, tones of -40 and -35 dBm: IIP3 -9.53 dBm at tt (-7.89 to
+       -11.25 dBm over the corners), IM3 slope 3.00. ``make linearity`` on
        the extracted core at tt, with the tones after the bias has settled:
-       IIP3 -9.13 and -9.22 dBm at -40 and -35 dBm a tone, IM3 slope 3.03,
-       input P1dB -17.74 dBm. A copy of that run with the tones at 2 us,
-       before the bias settles, made once and not kept, read -10.2 dBm,
-       close to the review's -10.4 dBm.
+       IIP3 -9.63 and -9.71 dBm at -40 and -35 dBm a tone, IM3 slope 3.02,
+       input P1dB -18.32 dBm. On the first drawn core, a copy of that run
+       with the tones at 2 us, before the bias settles, made once and not
+       kept, read -10.2 dBm, close to the review's -10.4 dBm.
    * - C7
      - The follower's bias followed M1's threshold; constant gm needs 22%
        more current at ss_hot.
      - high
      - The tail comes from a PTAT loop (MFREF1, MFREF8, RFREF). At a fixed
        current the follower's gm moves only 8% over the corners.
-     - sp bench at every corner: S22 -8.30 dB at ff_cold, met. The PTAT law
+     - sp bench at every corner: S22 -9.01 dB at ff_cold, met. The PTAT law
        overshoots at fast and hot crossings (case D1).
    * - C8
      - The last half decibel needs a compact LD and the extraction fed back.
@@ -213,35 +222,38 @@ unless a row names another run.
      - Pads at 5 fF and LD wiring at 10 fF in the estimate; the drawn core
        keeps M2's drain, Cc and the LD pad side by side.
      - ``signoff run signoff/lna.toml`` on the extracted core: the first
-       drawn version gave 7.99 dB at ss_hot; LD extracts to 29 fF, D1 to
-       94 fF. Retuned on the extraction to 8.16 dB (design note 15).
+       drawn version gave 7.99 dB at ss_hot; LD extracted to 29 fF, D1 to
+       94 fF. Retuned on the extraction to 8.16 dB (design note 15), then
+       drawn again with LD at 16 fF and retuned to 8.55 dB (design notes 22
+       and 23).
    * - D1
      - S22 at fast corners: the PTAT loop gives the follower 7.1 mA at ff,
        1.32 V, 85 C, bcs (-6.9 dB in the reviewer's deck); a flat current
        fails ff_cold instead.
      - high
-     - Not mended. A series rppd at the output cured S22 but cost 0.6 dB of
-       S21 at every corner (``signoff sim``, sp at seven corners, 5 ohm:
-       7.46 dB at ss_hot).
-     - ``make crossings``: S22 -7.50 dB at ff_hot_hv, listed in
-       ``signoff/pending``.
+     - A series rppd at the output cured S22 but cost 0.6 dB of S21 at every
+       corner (``signoff sim``, sp at seven corners, 5 ohm: 7.46 dB at
+       ss_hot), and was not kept. Once LD and FG were lighter, MT went from
+       54 to 48 fingers, 11% less current everywhere (design note 23).
+     - ``make crossings``: S22 -8.07 dB at ff_hot_hv and -8.42 dB at
+       ff_hot_lv, met.
    * - D2
      - The follower current falls to 2.8 mA at ss, -40 C, costing 0.7 dB.
      - medium
      - Accepted: ss_cold keeps its margin.
-     - sp bench at ss_cold: 9.08 dB, met.
+     - sp bench at ss_cold: 9.35 dB, met.
    * - D3
      - RL, 30 um wide, is 45.7 ohm, not the plan's 38 ohm.
      - medium
      - The plan's figure was wrong; 45 ohm is the value chosen (design note
        13), and LD stays at 0.70 V or more.
-     - power bench, row ld_headroom: 0.72 V at worst (ss_hot), met.
+     - power bench, row ld_headroom: 0.718 V at worst (ss_bcs_hot), met.
    * - D4
      - M2 close to triode at ff, 85 C, wcs passives (13 mV of margin in the
        reviewer's deck).
      - medium
      - Not changed. S21 is met at that crossing.
-     - ``make crossings`` at ff_wcs_hot: S21 8.90 dB, LD 0.90 V, met. No row
+     - ``make crossings`` at ff_wcs_hot: S21 9.14 dB, LD 0.90 V, met. No row
        reads M2's margin, because device values are not probed on the
        extracted netlist.
    * - D5
@@ -249,22 +261,39 @@ unless a row names another run.
      - medium
      - M2 at 84 um with a third of the replica current from the PTAT loop
        (design note 14).
-     - Row m1_drain: 0.228 V at ss_cold, met; 0.204 V at ss with bcs
+     - Row m1_drain: 0.230 V at ss_cold, met; 0.206 V at ss with bcs
        passives at -40 C (``make crossings``), met.
    * - D6
      - The single-finger tail diode MTAIL gives 3.2% sigma of tail current.
      - low
      - Not changed.
-     - Ten mismatch samples at tt on the extracted core: S21 9.38 dB least,
-       power 14.82 mW at most, met. At ss_hot (``make mismatch``) one sample
-       of ten gives 7.84 dB, listed in ``signoff/pending``.
+     - Ten mismatch samples at tt on the extracted core: S21 10.01 dB least,
+       power 14.57 mW at most, met. Twenty samples at ss_hot (``make
+       mismatch``): S21 8.34 dB least, met.
    * - D7
      - Power-down current decays slowly without a pull-down on NTAIL.
      - low
      - MOFFT pulls NTAIL to VSS in power-down (present in the design, not in
        the changed plan).
-     - power bench reads the supply current 6 us after PD rises: 0.089 uA at
+     - power bench reads the supply current 6 us after PD rises: 0.088 uA at
        tt on the extracted core.
+   * - E1
+     - At ss, 1.08 V, 85 C with the resistor and capacitor corners apart,
+       S21 7.93 dB (res bcs, cap wcs) and 7.92 dB with NF 5.45 dB (res
+       wcs, cap bcs); neither case was in the crossing record.
+     - high
+     - Both cases join ``sweeps/crossings.toml``, and the margin of E8 lifts
+       them.
+     - ``make crossings``, extracted core: S21 8.40 dB in both cases, NF
+       4.58 and 4.93 dB, S11 -6.46 and -6.29 dB, met.
+   * - E2
+     - Mismatch at ss_hot: 4 of 70 samples under 8 dB over three seeds,
+       standard deviation 0.08 dB, against 1 of 10 in the record.
+     - high
+     - Margin (E8); ``make mismatch`` runs 20 samples at ss_hot.
+     - ``make mismatch`` (doc/records/mismatch_ss_hot.md): S21 8.34 to
+       8.69 dB over 20 samples at ss_hot, NF 4.58 to 4.68 dB, met. Other
+       seeds were not run.
    * - E3
      - The planted fault ``ladder_swapped`` leaves every figure of the model
        unchanged (S21 at 6.5 GHz 13.77 dB, IIP3 -8.95 dBm at tt), because
@@ -276,10 +305,71 @@ unless a row names another run.
        ``ls_takes_ll`` (Ls takes the value of LL in lna_top), caught by the
        design row ``model_gain_6g5`` on the model's S21 at 6.5 GHz.
        ``ladder_swapped`` stays, caught by ``s21_band``.
-     - ``signoff sim signoff/lna.toml model --corner tt,ss_hot,ss_cold,ff_cold
-       --samples 0`` on the extracted core: the model's S21 at 6.5 GHz is
-       13.77, 11.68, 12.76 and 15.06 dB, and with ``ls_takes_ll`` applied
-       6.40, 4.89, 5.38 and 7.43 dB, below 8 dB at every corner. With
-       ``ladder_swapped`` the model and the transistors fall together (the
-       model's S21 at 6.5 GHz 10.28 dB at tt, difference 0.10 dB), and the
-       sp bench gives a least S21 of 2.79 dB at ss_hot.
+     - Sign-off run on the extracted core: the model's S21 at 6.5 GHz is
+       13.93, 11.88, 12.88, 15.26 and 12.60 dB at tt, ss_hot, ss_cold,
+       ff_cold and ss_bcs_hot, and in the fault run of ``ls_takes_ll``
+       4.84 to 7.39 dB, below 8 dB at every corner. With ``ladder_swapped``
+       the model and the transistors fall together, and s21_band reads 1.98
+       to 5.35 dB.
+   * - E4
+     - Floorplan: SRC 279 um from the only VSS pad and X2 281 um from GATE,
+       so the wiring to Ls and Lg would be as large as Ls itself.
+     - high
+     - The pads of each inductor are neighbours: VSS beside SRC, X2 beside
+       GATE, VBG and LN1 beside X2, and LR beside LD (datasheet, Section
+       4.1), the VBG filter beside its pad.
+     - Drawn core (``make layout``): every pair 25.0 to 25.3 um apart
+       centre to centre, LD to LR 30.3 um; DRC, LVS and extraction pass in
+       ``signoff run signoff/lna_core.toml``.
+   * - E5
+     - No tie ring around M1 and M2; MREP without dummies, 8.75 um from
+       M1's row; PMOS mirrors interdigitated with centroids 1.76 and 4.8 um
+       apart; MPREPF's odd finger drawn apart.
+     - medium
+     - A closed substrate-tie ring around MREP, M1 and M2; MREP in M1's row
+       with a dummy finger each side; each mirror's right half mirrors its
+       left, so every device's centroid is the middle; MPREPF 24 fingers.
+     - DRC and LVS of the drawn core pass, ``make rules`` finds no LU.b
+       violation, and the mismatch runs of Section 9 of the datasheet pass.
+       Matching was not measured apart from those runs.
+   * - E6
+     - The datasheet said every bypass MIM has its plate on VSS (CPGATE's
+       is on VDD) and called the 79 um D1 bar short.
+     - low
+     - Both sentences corrected (datasheet, Section 5).
+     - reading
+   * - E7
+     - ``make`` on a clean clone printed no figure and exited 0, because
+       the benches target did not build the layout; the sweeps had the same
+       gap.
+     - high
+     - The benches and every sweep build the drawn core, and ``make`` fails,
+       naming the bench, when a bench prints no figure at tt.
+     - ``make`` on a clean clone printed the six tables at tt; with a bench
+       pointed at the made-up subcircuit ``lna_nokit`` it printed the others
+       and exited 2.
+   * - E8
+     - S21 at ss_hot had 0.16 dB of margin (8.22 / 8.16 dB at 3.1 /
+       10.6 GHz, peak 12.31 dB at 7.7 GHz), and more cascode current or
+       series peaking bought little.
+     - high
+     - LD and FG made lighter in the drawing (E9), then the ladder over 2.8
+       to 11.0 GHz with Ls 0.26 nH, LL 2.55 nH and MT 48 fingers (design
+       note 23).
+     - Sign-off run: S21 8.55 dB at ss_hot (8.55 / 8.55 dB at 3.1 /
+       10.6 GHz), 8.25 dB at ss_bcs_hot, 8.40 dB at worst over the
+       crossings; at ss_hot 8.27 dB at worst with one inductor 5% off
+       (``make inductor-sweep``).
+   * - E9
+     - D1's extracted wiring of 91 fF, 14.3 fF of it to LD, and the
+       junctions at D1: removing the D1 to LD coupling alone raised S21 at
+       10.6 GHz at ss_hot from 8.16 to 8.51 dB.
+     - high
+     - M2 drawn with short contacts and its gate bar above it, D1 rising on
+       Metal2 and LD falling to a Metal4 bus, so the nets do not cross. A
+       shared diffusion was measured and not built, because contacted
+       strips leave D1's junctions as they are (design notes 21 and 22).
+     - ``signoff extract signoff/lna_core.toml lna_core``: D1 to LD
+       3.4 fF, LD 16 fF in all (28 fF before), D1 85 fF. S21 at 10.6 GHz at
+       ss_hot 8.56 dB with the earlier ladder and LL (``signoff sim``).
+       Shared diffusion stays in ``signoff/pending``.

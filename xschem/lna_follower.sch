@@ -9,7 +9,7 @@ T {lna_follower.sch    Source follower driving 50 ohm} -400 -590 0 0 0.3 0.3 {}
 T {==========================================================================} -400 -560 0 0 0.3 0.3 {}
 T {1.4 pF: its bottom plate on FG, where it adds 10 fF instead of 19 fF at LD} -330 -220 0 0 0.2 0.2 {}
 T {rppd 0.5u x 20u, about 10 kohm: gate biased towards VDD, small body on FG} -330 -400 0 0 0.2 0.2 {}
-T {W 70u in 10u fingers at 5 mA: gm kept low enough for S22 at ff_cold} 80 -160 0 0 0.2 0.2 {}
+T {W 70u in 10u fingers at 4.2 mA: gm kept low enough for S22 at ff, 85 C} 80 -160 0 0 0.2 0.2 {}
 T {W 96u in 48 fingers, L 0.26u: saturated at 0.3 V at ss_hot, gm held under S22 at ff, 85 C} 80 20 0 0 0.2 0.2 {}
 T {5 kohm and 1.9 pF keep the bias noise on NTAIL out of the output, which it reaches through MT} -330 170 0 0 0.2 0.2 {}
 T {5.4 pF: DC block, under 10 ohm at 3.1 GHz} 260 -100 0 0 0.2 0.2 {}

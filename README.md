@@ -32,36 +32,39 @@ from the extracted layout of the drawn core (`make layout`, Magic's
 capacitance extraction), with the five inductors as lumped models. The
 corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
 -40 C) and ff_cold (1.32 V, -40 C), with the passives at their matching
-corners.
+corners, and ss_bcs_hot (ss, 1.08 V, 85 C, passives bcs), a crossing of the
+ranges that the sign-off holds as well.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|---|
-| S21, least over the band (dB) | at least 8 | 9.98 | 8.16 | 9.08 | 10.90 |
-| Noise figure, greatest over the band (dB) | at most 5.5 | 4.30 | 4.99 | 3.61 | 3.72 |
-| S11, greatest over the band (dB) | at most -6 | -7.06 | -6.98 | -7.19 | -6.94 |
-| S22, greatest over the band (dB) | at most -8 | -9.11 | -10.43 | -11.44 | -8.30 |
-| Rollett K, least over 0.1 to 30 GHz | above 1 | 13.2 | 18.1 | 17.1 | 10.3 |
-| Gain at 6.5 GHz, transient of the whole circuit (dB) | at least 8 | 13.77 | 11.70 | 12.75 | 15.04 |
-| Supply power (mW) | at most 16 at tt | 14.23 | | | |
-| Start-up error after a 100 us ramp (%) | at most 5 | 0.0001 | 0.0003 | 0.00005 | 0.00005 |
-| Start-up branch once running (%) | at most 1 | 0.0004 | 0.0010 | 0.0000004 | 0.00004 |
-| Noise figure at 6.5 GHz (dB), stretch | at most 3.5 at tt | 2.67 | | | |
-| S21 of the Verilog-A model less the transistors, greatest (dB) | at most 1 | 0.10 | 0.11 | 0.12 | 0.10 |
-| IIP3 at 6.5 GHz, model (dBm), stretch | at least -12 | -8.95 | -7.31 | -9.77 | -10.66 |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_bcs_hot |
+|---|---|---|---|---|---|---|
+| S21, least over the band (dB) | at least 8 | 10.35 | 8.55 | 9.35 | 11.40 | 8.25 |
+| Noise figure, greatest over the band (dB) | at most 5.5 | 3.90 | 4.62 | 3.30 | 3.28 | 4.89 |
+| S11, greatest over the band (dB) | at most -6 | -6.71 | -6.65 | -6.84 | -6.62 | -6.10 |
+| S22, greatest over the band (dB) | at most -8 | -9.88 | -11.31 | -11.70 | -9.01 | -9.45 |
+| Rollett K, least over 0.1 to 30 GHz | above 1 | 12.8 | 17.4 | 16.7 | 10.0 | 13.9 |
+| Gain at 6.5 GHz, transient of the whole circuit (dB) | at least 8 | 13.90 | 11.87 | 12.84 | 15.19 | 12.60 |
+| Supply power (mW) | at most 16 at tt | 13.54 | | | | |
+| Start-up error after a 100 us ramp (%) | at most 5 | 0.0001 | 0.0003 | 0.00005 | 0.00005 | 0.0001 |
+| Start-up branch once running (%) | at most 1 | 0.0004 | 0.0010 | 0.0000004 | 0.00004 | 0.0008 |
+| Noise figure at 6.5 GHz (dB), stretch | at most 3.5 at tt | 2.65 | | | | |
+| S21 of the Verilog-A model less the transistors, greatest (dB) | at most 1 | 0.11 | 0.11 | 0.11 | 0.11 | 0.11 |
+| IIP3 at 6.5 GHz, model (dBm), stretch | at least -12 | -9.53 | -7.89 | -10.57 | -11.25 | -7.89 |
 
-The ten mismatch samples at tt give a least S21 of 9.38 dB, a greatest noise
-figure of 4.42 dB and at most 14.82 mW. The drawn core alone passes DRC, LVS
-and its noise row in `signoff run signoff/lna_core.toml` (SIGNOFF PASS).
-The model rows come from the Verilog-A model `model/lna.va`, fitted at each
-corner to block runs of the extracted core by the model bench
+The ten mismatch samples at tt give a least S21 of 10.01 dB, a greatest
+noise figure of 3.97 dB and at most 14.57 mW. The drawn core alone passes
+DRC, LVS and its noise row in `signoff run signoff/lna_core.toml` (SIGNOFF
+PASS). The model rows come from the Verilog-A model `model/lna.va`, fitted
+at each corner to block runs of the extracted core by the model bench
 (`model/bench.tcl`). The model and the transistors run in the same top
 level, `spice/lna_top.spice`, and the design's own row model_gain_6g5 holds
-the model's S21 at 6.5 GHz to at least 8 dB (11.68 dB at ss_hot, its least,
+the model's S21 at 6.5 GHz to at least 8 dB (11.88 dB at ss_hot, its least,
 in the same run). On the transistors at tt (`make linearity`), IIP3 is
--9.22 dBm at -35 dBm a tone and input P1dB -17.74 dBm. Runs outside CI
-(crossings of the corner ranges, ten mismatch samples at ss_hot, the
-inductor sweeps, bias settling, linearity) are recorded in `doc/records/`,
-and every row that misses is listed in `signoff/pending`.
+-9.71 dBm at -35 dBm a tone and input P1dB -18.32 dBm. Runs outside CI
+(fifteen crossings of the corner ranges, twenty mismatch samples at ss_hot,
+the inductor sweeps, bias settling, linearity) are recorded in
+`doc/records/`; every row is met at every crossing and in every sample, and
+the open items, the inductors' tolerance at ss_bcs_hot among them, are
+listed in `signoff/pending`.
 
 ## Build and test
 
@@ -76,6 +79,7 @@ make crossings  # crossings of the corner ranges, the corners of sweeps/crossing
 make mismatch   # 20 mismatch samples at ss_hot
 make ll-sweep   # LL at 0.8, 1.0 and 1.2 times its value
 make inductor-sweep # each inductor at 0.9 to 1.1 times its value
+make plots      # the datasheet plots, from the folder named by PLOT_RUN
 make settling   # bias settling after PD falls
 make linearity  # two-tone IIP3 and input P1dB of the transistors at tt
 make touchstone # S-parameter files of the extracted core, build/touchstone/lna_CORNER.s2p
@@ -84,7 +88,10 @@ make touchstone # S-parameter files of the extracted core, build/touchstone/lna_
 `make` builds the drawn core before the benches, and every bench and sweep
 simulates its extraction. It prints the table of each bench that ran and
 then fails, naming the benches, when one of them printed no figure at tt. A
-missed row does not stop it. The sweeps run two simulations at a time.
+missed row does not stop it. The sweeps run two simulations at a time
+(`make sweeps SWEEP="signoff sim -j 7"` runs seven), at the sign-off's
+five corners where they run at corners, and take their inductor settings
+from the design values through `scripts/steps.tcl`.
 `make crossings CROSSINGS=tt_lv,tt_hv` runs a few of the crossings, and its
 record then holds only those.
 
