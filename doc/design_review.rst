@@ -345,9 +345,11 @@ unless a row names another run.
      - high
      - The benches and every sweep build the drawn core, and ``make`` fails,
        naming the bench, when a bench prints no figure at tt.
-     - ``make`` on a clean clone printed the six tables at tt; with a bench
-       pointed at the made-up subcircuit ``lna_nokit`` it printed the others
-       and exited 2.
+     - ``make`` on a clean clone with an empty HOME printed the six tables
+       at tt (S21 10.35 dB, NF 3.90 dB, 13.54 mW, transient gain 13.90 dB).
+       With the sp bench pointed at the made-up subcircuit ``lna_nokit``,
+       ``make benches BENCHES="sp power"`` printed the power table, named
+       sp and exited 2.
    * - E8
      - S21 at ss_hot had 0.16 dB of margin (8.22 / 8.16 dB at 3.1 /
        10.6 GHz, peak 12.31 dB at 7.7 GHz), and more cascode current or

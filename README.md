@@ -116,7 +116,7 @@ sample and holds each figure to the locked limits in
 CI (`.ci/run`) installs its packages, builds everything from source (the
 leaf netlists, the drawn core and its flat schematic, the compiled model),
 runs `make test` and
-prints `signoff/pending`. A whole run on a clean clone took 9 min 27 s on an
-8-core machine (57 minutes of CPU time), most of it in the benches on the
-extracted core. Both configurations ended in `SIGNOFF PASS`, with the open
+prints `signoff/pending`. A whole run on a clean clone, with an empty HOME,
+took 7 min 27 s on an 8-core machine (37 minutes of CPU time), most of it in
+the benches on the extracted core at the five corners. Both configurations ended in `SIGNOFF PASS`, with the open
 items of `signoff/pending` outside the rows they judge.
