@@ -632,7 +632,6 @@ set ringLeft [expr {$trunkX + 1.0}]
 # replica with a dummy finger each side, wired by hand so that its pins
 # rise inside its own width
 set x [expr {$ringLeft + 2.0}]
-set dummyWidth [expr {[size MREP l] + 0.68}]
 set dummies {}
 foreach side {left replica right} {
     if {$side eq "replica"} {
@@ -831,7 +830,6 @@ rect m5 [expr {$cpx2 - 1.0}] [expr {$cpy1 + 4.0}] [expr {$filtX + 1.0}] [expr {$
 # VBG leaves the channel on its own rail, carried right over the second row
 # and dropped on Metal4 beside the Cp plate to the pad
 set vbgX [expr {$vbgPadX + 4.0}]
-set vbgRail $vbgX
 
 # VSS of the filter and Cp: Metal5 from the ring's right end
 rect m5 [expr {$ringRight - 0.7}] [expr {$ringTop - 1.2}] [expr {$filtX + 1.0}] [expr {$ringTop + 0.3}]
