@@ -173,9 +173,9 @@ rules:
 SWEEP  := signoff sim -j 2
 RECORD := tclsh scripts/record.tcl
 
-.PHONY: sweeps crossings mismatch ll-sweep inductor-sweep linearity settling
+.PHONY: sweeps crossings mismatch mismatch-all ll-sweep inductor-sweep linearity settling
 
-sweeps: crossings mismatch ll-sweep inductor-sweep linearity settling
+sweeps: crossings mismatch-all ll-sweep inductor-sweep linearity settling
 
 # The crossings are the corners that sweeps/crossings.toml adds to those of
 # signoff/lna.toml, read from its [[corner]] tables. CROSSINGS=tt_lv,tt_hv
@@ -190,12 +190,39 @@ crossings: netlists layout
 	@mkdir -p doc/records
 	$(RECORD) build/sweeps/crossings "Crossings of the corner ranges" cascode_ma supply_ma pd_current_ua > doc/records/crossings.md
 
+# Mismatch samples at one corner of signoff/lna.toml, MISMATCH_CORNER=ss_bcs_hot
+# on the command line. signoff sim exits 1 on a missed row, which the record
+# still tabulates, and 2 on a corner that the configuration does not have,
+# which stops make. The record is written beside the run and moved into
+# doc/records only once it is whole.
+
 MISMATCH_SAMPLES := 20
+MISMATCH_CORNER  ?= ss_hot
+MISMATCH_CORNERS := ss_hot ss_bcs_hot ff_hot_lv
+MISMATCH_DIR      = build/sweeps/mismatch_$(MISMATCH_CORNER)
+MISMATCH_WORST   := s21_mismatch=least,nf_mismatch=greatest,s11_max_db=greatest,s22_max_db=greatest,power_mismatch=greatest
 
 mismatch: netlists layout
-	-$(SWEEP) $(CONFIG) sp noise power --corner ss_hot --samples $(MISMATCH_SAMPLES) --out build/sweeps/mismatch
+	@case "$(MISMATCH_CORNER)" in \
+	    ""|*,*|*" "*) echo "mismatch: MISMATCH_CORNER must name one corner of $(CONFIG), not '$(MISMATCH_CORNER)'" >&2; exit 1;; \
+	esac
+	rm -rf $(MISMATCH_DIR)
+	$(SWEEP) $(CONFIG) sp noise power --corner $(MISMATCH_CORNER) --samples $(MISMATCH_SAMPLES) \
+	    --out $(MISMATCH_DIR) || [ $$? -eq 1 ]
 	@mkdir -p doc/records
-	$(RECORD) build/sweeps/mismatch "$(MISMATCH_SAMPLES) mismatch samples at ss_hot" > doc/records/mismatch_ss_hot.md
+	$(RECORD) -worst $(MISMATCH_WORST) -samples $(MISMATCH_SAMPLES) $(MISMATCH_DIR) \
+	    "$(MISMATCH_SAMPLES) mismatch samples at $(MISMATCH_CORNER)" > $(MISMATCH_DIR)/record.md
+	mv $(MISMATCH_DIR)/record.md doc/records/mismatch_$(MISMATCH_CORNER).md
+
+# One corner after another, to keep to two simulations at a time, and every
+# corner runs even after a failed one.
+
+mismatch-all:
+	@status=0; \
+	for corner in $(MISMATCH_CORNERS); do \
+	    $(MAKE) --no-print-directory mismatch MISMATCH_CORNER=$$corner || status=1; \
+	done; \
+	exit $$status
 
 # The inductor settings are fractions of the design values in
 # spice/ladder.spice and lna_top, written out by scripts/steps.tcl.

@@ -76,7 +76,8 @@ make model      # model/lna.va compiled by OpenVAF into build/model/lna.osdi
 make rules      # LU.b and wide-line spaces on the drawn core (layout/rules)
 make sweeps     # every sweep below, into doc/records
 make crossings  # crossings of the corner ranges, the corners of sweeps/crossings.toml
-make mismatch   # 20 mismatch samples at ss_hot
+make mismatch   # 20 mismatch samples and the worst of each figure at MISMATCH_CORNER=NAME (ss_hot), doc/records/mismatch_NAME.md
+make mismatch-all # the same at ss_hot, ss_bcs_hot and ff_hot_lv, one corner after another
 make ll-sweep   # LL at 0.8, 1.0 and 1.2 times its value
 make inductor-sweep # each inductor at 0.9 to 1.1 times its value
 make plots      # the datasheet plots, from the folder named by PLOT_RUN
