@@ -227,7 +227,7 @@ mismatch-all:
 # The inductor settings are fractions of the design values in
 # spice/ladder.spice and lna_top, written out by scripts/steps.tcl.
 
-CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_bcs_hot
+CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_bcs_hot,ff_hot_lv
 STEPS   := tclsh scripts/steps.tcl
 
 ll-sweep: netlists layout
