@@ -627,7 +627,19 @@ proc trunk {net y} {
 # strips upwards: the two nets meet only at the short contacts of M2's strips.
 # A closed substrate-tie ring holds the replica, M1 and M2.
 
-set ringLeft [expr {$trunkX + 1.0}]
+# The VSS link from the pad to the follower runs down between the trunks and
+# the LR pad, 10 um wide on Metal5 and TopMetal1, so the ring is moved right
+# until the LR pad clears it. The LR pad sits 24 um left of Cc, which hangs
+# under the middle of M1.
+proc span {nf l} {
+    return [expr {$nf * ($l + 0.38) + 0.3}]
+}
+set linkWidth 10.0
+set linkLeft  [expr {$trunkX - 0.2}]
+set replicaSpan [expr {2.0 + 2 * [span 1 [size MREP l]] + [span [size MREP ng] [size MREP l]] + 3 * 0.6 + 0.4}]
+set lrPadLeft [expr {$trunkX + 1.0 + $replicaSpan + [span [size M1 ng] [size M1 l]] / 2 \
+    - ([size CC w] + 1.2) / 2 - 24.0}]
+set ringLeft [expr {$trunkX + 1.0 + max(0.0, $linkLeft + $linkWidth + 1.64 - $lrPadLeft)}]
 
 # replica with a dummy finger each side, wired by hand so that its pins
 # rise inside its own width
@@ -866,6 +878,7 @@ rect m6 [expr {$lrPadX + 2.0}] [expr {$h2 + 0.6}] [expr {$lrPadX + 18.0}] [expr 
 lassign [dict get $rl bottom] h1 h2
 rect m1 [expr {$lrPadX + 0.02}] [expr {$h1 - 2.8}] [expr {$lrPadX + $rlW - 0.02}] $h2
 stack [expr {$lrPadX + 4.0}] [expr {$h1 - 2.6}] [expr {$lrPadX + 20.0}] [expr {$h1 - 0.6}] 1 7
+set rlStackBottom [expr {$h1 - 2.6}]
 rect m7 [expr {$lrPadX + 4.0}] [expr {$vddY - 2.0}] [expr {$lrPadX + 20.0}] [expr {$h1 - 0.6}]
 
 # MF, its gate on the Cc bottom plate and RB, its drain on the VDD strap
@@ -893,6 +906,7 @@ rect m5 [expr {$rbX - 0.2}] [expr {$h2 + 0.75}] [expr {$rbX + 0.7}] [expr {$g2 +
 lassign [dict get $rb bottom] h1 h2
 rect m1 [expr {$rbX - 0.75}] [expr {$h1 - 2.6}] [expr {$rbX + 1.25}] $h2
 stack [expr {$rbX - 0.75}] [expr {$h1 - 2.6}] [expr {$rbX + 1.25}] [expr {$h1 - 0.6}] 1 7
+set rbStackBottom [expr {$h1 - 2.6}]
 rect m7 [expr {$rbX - 0.75}] [expr {$vddY - 2.0}] [expr {$rbX + 1.25}] [expr {$h1 - 0.6}]
 
 # VDD strap on TopMetal2 from the pad to RL, RB and MF
@@ -939,8 +953,9 @@ stack $tgX [expr {$g1 + 0.1}] [expr {$tgX + 1.8}] [expr {$g2 - 0.1}] 1 5
 rect m5 $tgX [expr {$g1 + 0.1}] [expr {$tgX + 1.8}] [expr {$tby2 + 1.0}]
 via 5 $tgX [expr {$tby2 + 0.7}] [expr {$tgX + 1.8}] [expr {$tby2 + 1.7}]
 rect m6 [expr {$tgX - 0.32}] [expr {$tty2 - 1.0}] [expr {$tgX + 2.12}] [expr {$tby2 + 2.02}]
-rect m5 [expr {$fx + 1.95}] [expr {$mtTie + 0.2}] [expr {$fx + 12.05}] [expr {$tby2 - 0.5}]
-stack [expr {$fx + 2.0}] [expr {$mtTie + 0.0}] [expr {$fx + 12.0}] [expr {$mtTie + 0.4}] 1 5
+# MT's source current leaves along the whole tie, not through the bus
+rect m5 [expr {$fx + 0.55}] [expr {$mtTie + 0.2}] [expr {$tgX - 0.75}] [expr {$tby2 - 0.5}]
+stack [expr {$fx + 0.6}] [expr {$mtTie + 0.0}] [expr {$tgX - 0.8}] [expr {$mtTie + 0.4}] 1 5
 
 # RT beside CT, NTAIL on Metal4 from its trunk
 set rtX [expr {$tbx2 + 3.0}]
@@ -963,13 +978,30 @@ trunk NTAIL [expr {$ntailY + 0.1}]
 # Supplies
 # ------------------------------------------------------------------------------
 
-# VSS strap on Metal5 along the bottom, to the trunk, the ring, CCAS and CT
-set strapY [expr {min($ntailY, $tby1) - 6.0}]
-rect m5 [expr {[dict get $trunk VSS] - 0.5}] $strapY [expr {$fx + 12.0}] [expr {$strapY + 4.0}]
-rect m5 [expr {$fx + 2.0}] $strapY [expr {$fx + 12.0}] [expr {$tby1 + 0.5}]
-rect m5 [expr {$ringLeft - 0.3}] $strapY [expr {$ringLeft + 0.7}] $ringBottom
+# The bias generator's ground returns at the VSS pad, where Ls meets ground,
+# so that the follower's current does not lift the replica above M1's source.
 set vssX [dict get $trunk VSS]
-trunk VSS [expr {$strapY + 2.0}]
+via 5 [expr {$vssX - 0.5}] [expr {$rowA + 2.5}] [expr {$vssX + 0.5}] [expr {$rowA + 3.5}]
+rect m6 [expr {$vssX - 0.82}] [expr {$rowA + 2.18}] [expr {$vssPadX + 2.0}] [expr {$rowA + 3.82}]
+trunk VSS [expr {$rowA + 3.0}]
+
+# VSS link from the pad to the follower: down beside the trunks, then along
+# under RL and RB into CT's bottom plate, which MT's tie joins
+set linkRight [expr {$linkLeft + $linkWidth}]
+if {$linkRight + 1.64 > $lrPadX + 1e-6} {
+    error "the VSS link at x $linkRight meets the LR pad at x $lrPadX"
+}
+set bandTop    [expr {min($rlStackBottom, $rbStackBottom) - 2.5}]
+set bandBottom [expr {$bandTop - $linkWidth - 1.0}]
+if {$bandBottom < $vddY + 1.0 + 1.64} {
+    error "the VSS link's run at y $bandBottom meets the VDD strap"
+}
+rect m5 $linkLeft $bandBottom $linkRight [expr {$rowA + 4.0}]
+rect m6 $linkLeft $bandBottom $linkRight [expr {$rowA + 4.0}]
+rect m5 $linkLeft $bandBottom [expr {$tbx1 + 1.0}] $bandTop
+rect m6 $linkLeft $bandBottom [expr {$tbx1 - 0.9}] $bandTop
+via 5 [expr {$linkLeft + 0.5}] [expr {$bandBottom + 0.5}] [expr {$linkRight - 0.5}] [expr {$rowA - 1.0}]
+via 5 [expr {$linkRight + 0.5}] [expr {$bandBottom + 0.5}] [expr {$tbx1 - 1.5}] [expr {$bandTop - 0.5}]
 
 # CCAS beside the trunks, top plate to the VCAS stack, bottom plate merged
 # with the VSS trunk
@@ -979,6 +1011,8 @@ set ccas [mim CCAS $ccasX [expr {$ringBottom - $ccasSide - 1.2}]]
 lassign [dict get $ccas top] x1 y1 x2 y2
 rect m6 [expr {$x2 - 3.0}] [expr {$y2 - 1.0}] [expr {$vcasX + 0.82}] [expr {$vcasY + 0.82}]
 rect m5 [expr {$ccasX + $ccasSide + 1.0}] [expr {$y1 + 4.0}] [expr {$vssX + 0.15}] [expr {$y1 + 20.0}]
+via 5 [expr {$x2 + 2.0}] [expr {$y1 + 5.0}] [expr {$vssX}] [expr {$y1 + 19.0}]
+rect m6 [expr {$x2 + 1.7}] [expr {$y1 + 4.7}] [expr {$linkLeft + 1.0}] [expr {$y1 + 19.3}]
 
 # the bias generator's VCAS MIM beside it, plates joined
 set cvcasSide [size CVCAS w]
