@@ -599,6 +599,7 @@ foreach name {CNGATE CPGATE} {
     mimpins $plates [net $name 0] [net $name 1]
     set x [expr {$x + [size $name w] + 4.0}]
 }
+set biasMimRight [lindex [dict get $plates bottom] 2]
 
 # ------------------------------------------------------------------------------
 # Trunks
@@ -813,6 +814,23 @@ set cp [mim CP [expr {$x2bPadX + ($padSize - $cpSide - 1.2) / 2}] [expr {$rowB +
 lassign [dict get $cp top] tx1 ty1 tx2 ty2
 lassign [dict get $cp bottom] cpx1 cpy1 cpx2 cpy2
 rect m6 [expr {$x2bPadX + 4.0}] [expr {$rowB + $padSize - 1.0}] [expr {$x2bPadX + 16.0}] [expr {$ty1 + 2.0}]
+
+# Cp's ground: its bottom plate straight to the VSS pad on TopMetal1, over C1,
+# down beside the bias MIMs and along the top of the VSS pad
+set strapLow  [expr {[lindex [dict get $c1 bottom] 3] + 3.0}]
+set strapHigh [expr {$strapLow + 8.0}]
+set downLeft  [expr {$biasMimRight + 0.9}]
+set downRight [expr {$rfinPadX - 4.0}]
+set runLow    [expr {$rowA + $padSize + 1.64}]
+if {$downRight - $downLeft < 4.0} {
+    error "Cp's ground strap has no room between the bias MIMs and the RFIN pad"
+}
+rect m5 [expr {$cpx1 - 6.0}] $cpy1 [expr {$cpx1 + 1.0}] $strapHigh
+via 5 [expr {$cpx1 - 5.5}] [expr {$cpy1 + 0.5}] [expr {$cpx1 - 1.5}] [expr {$strapHigh - 0.5}]
+rect m6 $downLeft $strapLow [expr {$cpx1 - 0.9}] $strapHigh
+rect m6 $downLeft $runLow $downRight $strapHigh
+rect m6 $vssPadX $runLow $downRight [expr {$runLow + 8.0}]
+rect m6 $vssPadX [expr {$rowA + $padSize - 1.0}] [expr {$vssPadX + $padSize}] $runLow
 
 # VBG filter: four MIMs in a square with joined plates, the pad at its
 # lower left corner
