@@ -460,8 +460,8 @@ set channelY 35.0
 
 set tracks {
     VSS 1.0  NSRC 0.5  KICKSRC 0.5  FSRC 0.5  REPSRC 0.5  REPMID 0.5
-    NGATE 0.5  KICKGATE 0.5  FNGATE 0.5  REPGATE 0.5  VBG 0.5  VCAS 0.5
-    NTAIL 0.5  PD 0.5  PDB 0.5  PGATE 0.5  FPGATE 0.5  VDD 1.0
+    NGATE 0.5  KICKGATE 0.5  FNGATE 0.5  REPGATE 0.5  VCAS 0.5  NTAIL 0.5
+    PD 0.5  PDB 0.5  PGATE 0.5  FPGATE 0.5  VBG 0.5  VDD 1.0
 }
 set channelTop $channelY
 foreach {net height} $tracks {
@@ -599,7 +599,7 @@ foreach name {CNGATE CPGATE} {
     mimpins $plates [net $name 0] [net $name 1]
     set x [expr {$x + [size $name w] + 4.0}]
 }
-set biasMimRight [lindex [dict get $plates bottom] 2]
+lassign [dict get $plates bottom] - - biasMimRight biasMimTop
 
 # ------------------------------------------------------------------------------
 # Trunks
@@ -857,9 +857,14 @@ pad $vbgPadX $rowA VBG
 rect m6 [expr {$vbgPadX + $padSize - 1.0}] [expr {$rowA + 4.0}] [expr {$filtX + 4.0}] [expr {$rowA + 16.0}]
 rect m5 [expr {$cpx2 - 1.0}] [expr {$cpy1 + 4.0}] [expr {$filtX + 1.0}] [expr {$cpy1 + 10.0}]
 
-# VBG leaves the channel on its own rail, carried right over the second row
-# and dropped on Metal4 beside the Cp plate to the pad
-set vbgX [expr {$vbgPadX + 4.0}]
+# VBG leaves the channel at its right end under Cp's ground strap and runs
+# over the top of the input pads to the filter, away from RFIN and X2
+set vbgX   [expr {$downLeft + 2.0}]
+set vbgTop [expr {max($biasMimTop, $cpy2) + 3.0}]
+rect m5 [expr {$vbgX - 0.2}] [expr {$vbgTop - 0.4}] [expr {$filtX - 1.5}] $vbgTop
+rect m5 [expr {$filtX - 4.0}] [expr {$vbgTop - 1.0}] [expr {$filtX - 1.5}] [expr {$vbgTop + 0.6}]
+via 5 [expr {$filtX - 3.8}] [expr {$vbgTop - 0.8}] [expr {$filtX - 1.7}] [expr {$vbgTop + 0.4}]
+rect m6 [expr {$filtX - 4.12}] [expr {$vbgTop - 1.12}] [expr {$filtX + 3.0}] [expr {$vbgTop + 0.72}]
 
 # VSS of the filter and Cp: Metal5 from the ring's right end
 rect m5 [expr {$ringRight - 0.7}] [expr {$ringTop - 1.2}] [expr {$filtX + 1.0}] [expr {$ringTop + 0.3}]
@@ -1054,11 +1059,11 @@ via 5 [expr {$pdX - 0.5}] [expr {$pdY + 9.5}] [expr {$pdX + 0.5}] [expr {$pdY + 
 rect m6 [expr {$pdX - 0.82}] [expr {$pdY + 9.18}] 6.0 [expr {$pdY + 10.82}]
 trunk PD [expr {$pdY + 10.0}]
 
-# VBG rail's drop to its pad: Metal4 down from the rail, up to TopMetal1
+# VBG rail's rise to its run over the pads
 set rail [channel $channelY $tracks [dict create VBG $vbgX]]
 lassign [dict get $rail VBG] r1 r2
-rect m4 [expr {$vbgX - 0.4}] [expr {$rowA + 10.0}] [expr {$vbgX + 0.4}] $r2
-stack [expr {$vbgX - 0.5}] [expr {$rowA + 9.5}] [expr {$vbgX + 0.5}] [expr {$rowA + 10.5}] 4 6
+rect via4 [expr {$vbgX - 0.1}] [expr {$r1 + 0.1}] [expr {$vbgX + 0.1}] [expr {$r2 - 0.1}]
+rect m5 [expr {$vbgX - 0.2}] $r1 [expr {$vbgX + 0.2}] $vbgTop
 
 # ==============================================================================
 # Ports and output
