@@ -781,14 +781,21 @@ set vssLeft [expr {max($vssPadX + 2.0, $ringLeft + 1.0)}]
 stack $vssLeft [expr {$ringTop - 2.0}] [expr {$vssPadX + 18.0}] $ringTop 5 6
 rect m6 $vssLeft [expr {$ringTop - 2.0}] [expr {$vssPadX + 18.0}] [expr {$rowA + 1.0}]
 
+# SRC is tapped under its pad and at the middle of M1, joined on TopMetal1
+# under the GATE pad; the gate stack sits just right of the middle tap.
 pad $srcPadX $rowA SRC
 stack [expr {$srcPadX + 4.0}] [expr {$lowerY + 0.7}] [expr {$srcPadX + 16.0}] [expr {$lowerY + 1.6}] 4 6
 rect m6 [expr {$srcPadX + 4.0}] [expr {$lowerY + 0.4}] [expr {$srcPadX + 16.0}] [expr {$rowA + 1.0}]
+stack [expr {$center - 4.0}] [expr {$lowerY + 0.7}] [expr {$center + 4.0}] [expr {$lowerY + 1.6}] 4 6
+rect m6 [expr {$srcPadX + 4.0}] [expr {$lowerY + 0.4}] [expr {$center + 4.32}] [expr {$rowA - 1.64}]
 
 pad $gatePadX $rowA GATE
-set gateStub [expr {$gatePadX + 16.0}]
-stack [expr {$gateStub - 12.0}] [expr {$gateBottom + 0.2}] $gateStub [expr {$gateTop - 0.2}] 1 6
-rect m6 [expr {$gateStub - 12.0}] $gateBottom $gateStub [expr {$rowA + 1.0}]
+set gateStub [expr {$center + 14.3}]
+if {$gateStub - 6.0 > $gatePadX + $padSize} {
+    error "the gate stack at x $gateStub misses the GATE pad"
+}
+stack [expr {$gateStub - 8.0}] [expr {$gateBottom + 0.2}] $gateStub [expr {$gateTop - 0.2}] 1 6
+rect m6 [expr {$gateStub - 8.0}] $gateBottom [expr {min($gateStub, $gatePadX + $padSize)}] [expr {$rowA + 1.0}]
 
 pad $x2cPadX $rowA X2
 pad $x2bPadX $rowA
