@@ -161,6 +161,8 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
     set gateheight 0.6
     set busext     1.0
     set stubs      1
+    set tieleft    0.02
+    set tieright   0.02
     dict with opts {}
 
     set pitch [expr {$l + 0.38}]
@@ -270,7 +272,7 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
         set t2 [expr {$ya + 0.12}]
     }
     if {$gate eq ""} {
-        rect m1 [expr {$xa + 0.02}] $t1 [expr {$xe - 0.02}] $t2
+        rect m1 [expr {$xa + $tieleft}] $t1 [expr {$xe - $tieright}] $t2
     } else {
         set half [expr {max(0.13, $l / 2 - 0.02)}]
         set first [expr {$xa + 0.34 + $l / 2 - $half}]
@@ -632,44 +634,46 @@ proc trunk {net y} {
 # the LR pad, 10 um wide on Metal5 and TopMetal1, so the ring is moved right
 # until the LR pad clears it. The LR pad sits 24 um left of Cc, which hangs
 # under the middle of M1.
-proc span {nf l} {
+proc activeLength {nf l} {
     return [expr {$nf * ($l + 0.38) + 0.3}]
 }
 set linkWidth 10.0
 set linkLeft  [expr {$trunkX - 0.2}]
-set replicaSpan [expr {2.0 + 2 * [span 1 [size MREP l]] + [span [size MREP ng] [size MREP l]] + 3 * 0.6 + 0.4}]
-set lrPadLeft [expr {$trunkX + 1.0 + $replicaSpan + [span [size M1 ng] [size M1 l]] / 2 \
+set replicaSpan [expr {2.0 + 2 * ([size MREP l] + 0.38) + [activeLength [size MREP ng] [size MREP l]] + 0.21}]
+set lrPadLeft [expr {$trunkX + 1.0 + $replicaSpan + [activeLength [size M1 ng] [size M1 l]] / 2 \
     - ([size CC w] + 1.2) / 2 - 24.0}]
 set ringLeft [expr {$trunkX + 1.0 + max(0.0, $linkLeft + $linkWidth + 1.64 - $lrPadLeft)}]
 
-# replica with a dummy finger each side, wired by hand so that its pins
-# rise inside its own width
-set x [expr {$ringLeft + 2.0}]
-set dummies {}
-foreach side {left replica right} {
-    if {$side eq "replica"} {
-        lassign [size MREP pins] drain gate source
-        set mrep [mos MREP nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] [size MREP ng] top \
-            [list $source $drain] $source $gate "" {busext 0 stubs 0}]
-        lassign [dict get $mrep bus] bx1 by1 bx2 by2
-        lassign [dict get $mrep tracks] - track
-        lassign $track t1 t2
-        lassign [dict get $mrep gate] g1 g2
-        set span [expr {$bx2 - $bx1}]
-        pin $source 1 [expr {$bx1 + 0.15 * $span}] [expr {($by1 + $by2) / 2}] lower
-        pin $drain 2 [expr {$bx1 + 0.5 * $span}] [expr {($t1 + $t2) / 2}] lower
-        pin $gate 1 [expr {$bx1 + 0.8 * $span}] [expr {$g1 + 0.36}] lower
-        set x [expr {[dict get $mrep xe] + 0.6}]
-    } else {
-        set item [mos MREPD$side nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] 1 top \
-            {VSS VSS} VSS "" "" {busext 0 stubs 0}]
-        lappend dummies [dict get $item bus]
-        set x [expr {[dict get $item xe] + 0.6}]
-    }
-}
+# Replica with a dummy finger each side. The dummies share MREP's end strips,
+# so the three are one active area, and their gates are tied to those
+# strips. M1 follows at the least active space (0.21 um), which keeps its
+# gates on MREP's pitch with one place left out. Separate kit devices can
+# share diffusion only where their facing strips are one net, and MREP and M1
+# have none in common. MREP's pins rise inside its own width.
+lassign [size MREP pins] drain gate source
+set pitchRep [expr {[size MREP l] + 0.38}]
+set x [expr {$ringLeft + 2.0 + $pitchRep}]
+set mrep [mos MREP nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] [size MREP ng] top \
+    [list $source $drain] $source $gate "" {busext 0 stubs 0}]
+set repStrips [expr {[size MREP ng] % 2 ? [list $source $drain] : [list $source $source]}]
+lassign $repStrips leftNet rightNet
+mos MREPDL nmos [expr {$x - $pitchRep}] [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] 1 top \
+    [list $leftNet $leftNet] $leftNet "" "" {busext 0 stubs 0 tieright 0.46}
+set x [expr {[dict get $mrep xe] - 0.3}]
+set item [mos MREPDR nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] 1 top \
+    [list $rightNet $rightNet] $rightNet "" "" {busext 0 stubs 0 tieleft 0.46}]
+lassign [dict get $mrep bus] bx1 by1 bx2 by2
+lassign [dict get $mrep tracks] - track
+lassign $track t1 t2
+lassign [dict get $mrep gate] g1 g2
+set span [expr {$bx2 - $bx1}]
+pin $source 1 [expr {$bx1 + 0.15 * $span}] [expr {($by1 + $by2) / 2}] lower
+pin $drain 2 [expr {$bx1 + 0.5 * $span}] [expr {($t1 + $t2) / 2}] lower
+pin $gate 1 [expr {$bx1 + 0.8 * $span}] [expr {$g1 + 0.36}] lower
+set x [expr {[dict get $item xe] + 0.21}]
 
 # M1, its source strap doubled on Metal3 and Metal4
-set m1 [mos M1 nmos [expr {$x + 0.4}] [expr {$lowerY - 0.18}] [finger M1] [size M1 l] [size M1 ng] top \
+set m1 [mos M1 nmos $x [expr {$lowerY - 0.18}] [finger M1] [size M1 l] [size M1 ng] top \
     [list [net M1 2] [net M1 0]] [net M1 0] [net M1 1] "" {busheight 0.8 busext 0 gateheight 1.2}]
 set m1Left  [dict get $m1 xa]
 set m1Right [dict get $m1 xe]
@@ -744,11 +748,6 @@ rect m1 [expr {$ringLeft - 0.3}] [expr {$ringBottom - 0.3}] [expr {$ringRight + 
 rect m1 [expr {$ringLeft - 0.3}] [expr {$ringTop - 0.7}] [expr {$ringRight + 0.3}] [expr {$ringTop + 0.3}]
 rect m1 [expr {$ringLeft - 0.3}] [expr {$ringBottom - 0.3}] [expr {$ringLeft + 0.7}] [expr {$ringTop + 0.3}]
 rect m1 [expr {$ringRight - 0.7}] [expr {$ringBottom - 0.3}] [expr {$ringRight + 0.3}] [expr {$ringTop + 0.3}]
-foreach bus $dummies {
-    lassign $bus x1 y1 x2 y2
-    ptap $x1 [expr {$y1 - 1.0}] $x2 [expr {$y1 - 0.6}]
-    rect m1 $x1 [expr {$y1 - 0.8}] $x2 $y2
-}
 
 # wide VSS strap on Metal5 over the top of the ring, joined at both corners
 rect m5 [expr {$ringLeft - 0.3}] [expr {$ringTop - 1.2}] [expr {$ringRight + 0.3}] [expr {$ringTop + 0.3}]
