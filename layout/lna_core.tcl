@@ -161,8 +161,7 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
     set gateheight 0.6
     set busext     1.0
     set stubs      1
-    set tieleft    0.02
-    set tieright   0.02
+    set tie        both
     dict with opts {}
 
     set pitch [expr {$l + 0.38}]
@@ -271,10 +270,24 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
         set t1 [expr {$ya - 0.30}]
         set t2 [expr {$ya + 0.12}]
     }
-    if {$gate eq ""} {
-        rect m1 [expr {$xa + $tieleft}] $t1 [expr {$xe - $tieright}] $t2
+    set half [expr {max(0.13, $l / 2 - 0.02)}]
+    if {$gate eq "" && $tie eq "both"} {
+        rect m1 [expr {$xa + 0.02}] $t1 [expr {$xe - 0.02}] $t2
+    } elseif {$gate eq ""} {
+        # A dummy that shares its other end strip with a neighbour ties its
+        # gate pads to its own outer strip only, clear of the shared one.
+        set p1 [expr {$side eq "top" ? $ye + 0.14 : $ya - 0.30}]
+        set p2 [expr {$p1 + 0.16}]
+        set firstPad [expr {$xa + 0.34 + $l / 2 - $half}]
+        set lastPad  [expr {$xa + 0.34 + $l / 2 + ($nf - 1) * $pitch + $half}]
+        if {$tie eq "left"} {
+            rect m1 [expr {$xa + 0.02}] $p1 $lastPad $p2
+            rect m1 [expr {$xa + 0.02}] $t1 [expr {$xa + 0.28}] $t2
+        } else {
+            rect m1 $firstPad $p1 [expr {$xe - 0.02}] $p2
+            rect m1 [expr {$xe - 0.28}] $t1 [expr {$xe - 0.02}] $t2
+        }
     } else {
-        set half [expr {max(0.13, $l / 2 - 0.02)}]
         set first [expr {$xa + 0.34 + $l / 2 - $half}]
         set last [expr {$xa + 0.34 + $l / 2 + ($nf - 1) * $pitch + $half}]
         rect m1 $first $g1 $last $g2
@@ -563,13 +576,20 @@ foreach {name devices} {
         lappend drains [net $member 0] $member
     }
     set strips [centroid VDD $drains]
-    foreach {part nf partGate partStrips} [list ${name}DL 2 "" {VDD VDD} \
-            $name [expr {[llength $strips] - 1}] $gate $strips ${name}DR 2 "" {VDD VDD}] {
-        set x [expr {$x + 0.7}]
-        set item [mos $part pmos $x [expr {$upperY - 0.37}] $w $l $nf bot $partStrips VDD $partGate upper]
-        lappend vddBuses [dict get $item bus]
-        set x [expr {[dict get $item right] + $gap}]
-    }
+    # The dummy pairs share the group's end strips (VDD), one finger pitch
+    # from its end gates, and tie their gates to their outer strips.
+    set pitch [expr {$l + 0.38}]
+    set x [expr {$x + 0.7}]
+    set item [mos ${name}DL pmos $x [expr {$upperY - 0.37}] $w $l 2 bot {VDD VDD} VDD "" upper {tie left}]
+    lappend vddBuses [dict get $item bus]
+    set item [mos $name pmos [expr {$x + 2 * $pitch}] [expr {$upperY - 0.37}] $w $l [expr {[llength $strips] - 1}] bot \
+        $strips VDD $gate upper]
+    lappend vddBuses [dict get $item bus]
+    set right [dict get $item right]
+    set x [expr {[dict get $item xe] - 0.3 - 0.31}]
+    set item [mos ${name}DR pmos $x [expr {$upperY - 0.37}] $w $l 2 bot {VDD VDD} VDD "" upper {tie right}]
+    lappend vddBuses [dict get $item bus]
+    set x [expr {max($right, [dict get $item right]) + $gap}]
 }
 set wellEnd [expr {$x - $gap + 0.5}]
 
@@ -658,10 +678,10 @@ set mrep [mos MREP nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] [
 set repStrips [expr {[size MREP ng] % 2 ? [list $source $drain] : [list $source $source]}]
 lassign $repStrips leftNet rightNet
 mos MREPDL nmos [expr {$x - $pitchRep}] [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] 1 top \
-    [list $leftNet $leftNet] $leftNet "" "" {busext 0 stubs 0 tieright 0.46}
+    [list $leftNet $leftNet] $leftNet "" "" {busext 0 stubs 0 tie left}
 set x [expr {[dict get $mrep xe] - 0.3}]
 set item [mos MREPDR nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] 1 top \
-    [list $rightNet $rightNet] $rightNet "" "" {busext 0 stubs 0 tieleft 0.46}]
+    [list $rightNet $rightNet] $rightNet "" "" {busext 0 stubs 0 tie right}]
 lassign [dict get $mrep bus] bx1 by1 bx2 by2
 lassign [dict get $mrep tracks] - track
 lassign $track t1 t2
