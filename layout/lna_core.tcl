@@ -983,13 +983,25 @@ set coutX [expr {max($mtRight, $fx + [size CT w] + 1.2) + 3.5}]
 set cout [mim COUT $coutX [expr {$ccTop - $coutSide - 1.2}]]
 lassign [dict get $cout top] otx1 oty1 otx2 oty2
 lassign [dict get $cout bottom] obx1 oby1 obx2 oby2
-rect m6 [expr {$mtRight - 6.0}] [expr {$t1 - 0.2}] [expr {$otx1 + 1.5}] [expr {$t2 + 2.5}]
+# FS and RFOUT take the plates in the netlist's order (top plate first)
+set fsOnTop [expr {[net COUT 0] eq [net MT 0]}]
+if {$fsOnTop} {
+    rect m6 [expr {$mtRight - 6.0}] [expr {$t1 - 0.2}] [expr {$otx1 + 1.5}] [expr {$t2 + 2.5}]
+} else {
+    rect m6 [expr {$mtRight - 6.0}] [expr {$t1 - 0.2}] [expr {$obx1 - 1.0}] [expr {$t2 + 2.5}]
+    rect m5 [expr {$obx1 - 3.5}] [expr {$t1 - 0.1}] [expr {$obx1 + 1.0}] [expr {$t2 + 2.4}]
+    via 5 [expr {$obx1 - 3.2}] [expr {$t1 + 0.2}] [expr {$obx1 - 1.3}] [expr {$t2 + 2.1}]
+}
 
-# RFOUT pad off the Cout bottom plate
+# RFOUT pad beside Cout, off its other plate
 set rfoutY [expr {($oby1 + $oby2) / 2 - 10.0}]
-rect m5 [expr {$obx2 - 1.0}] [expr {$rfoutY + 2.0}] [expr {$obx2 + 5.0}] [expr {$rfoutY + 10.0}]
-via 5 [expr {$obx2 + 1.5}] [expr {$rfoutY + 2.5}] [expr {$obx2 + 4.5}] [expr {$rfoutY + 9.5}]
-rect m6 [expr {$obx2 + 1.2}] [expr {$rfoutY + 2.2}] [expr {$obx2 + 8.0}] [expr {$rfoutY + 9.8}]
+if {$fsOnTop} {
+    rect m5 [expr {$obx2 - 1.0}] [expr {$rfoutY + 2.0}] [expr {$obx2 + 5.0}] [expr {$rfoutY + 10.0}]
+    via 5 [expr {$obx2 + 1.5}] [expr {$rfoutY + 2.5}] [expr {$obx2 + 4.5}] [expr {$rfoutY + 9.5}]
+    rect m6 [expr {$obx2 + 1.2}] [expr {$rfoutY + 2.2}] [expr {$obx2 + 8.0}] [expr {$rfoutY + 9.8}]
+} else {
+    rect m6 [expr {$otx2 - 1.0}] [expr {$rfoutY + 2.2}] [expr {$obx2 + 8.0}] [expr {$rfoutY + 9.8}]
+}
 pad [expr {$obx2 + 7.0}] $rfoutY RFOUT
 
 # CT under MT, its top plate reached from the gate bar's end on Metal5

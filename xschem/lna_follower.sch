@@ -41,7 +41,7 @@ C {lab_pin.sym} -100 80 0 0 {name=l22 lab=TG}
 C {lab_pin.sym} -100 140 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 30 2 0 {name=l8 lab=VSS}
 C {lab_pin.sym} 20 90 0 0 {name=l9 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 -30 0 0 {name=COUT model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -30 2 0 {name=COUT model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -60 0 0 {name=l10 lab=FS}
 C {lab_pin.sym} 200 0 0 0 {name=l11 lab=RFOUT}
 C {iopin.sym} -380 -480 0 0 {name=p1 lab=LD}
