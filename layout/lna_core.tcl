@@ -161,6 +161,7 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
     set gateheight 0.6
     set busext     1.0
     set stubs      1
+    set tie        both
     dict with opts {}
 
     set pitch [expr {$l + 0.38}]
@@ -269,10 +270,24 @@ proc mos {name kind x y w l nf side strips {bus ""} {gate ""} {row ""} {opts {}}
         set t1 [expr {$ya - 0.30}]
         set t2 [expr {$ya + 0.12}]
     }
-    if {$gate eq ""} {
+    set half [expr {max(0.13, $l / 2 - 0.02)}]
+    if {$gate eq "" && $tie eq "both"} {
         rect m1 [expr {$xa + 0.02}] $t1 [expr {$xe - 0.02}] $t2
+    } elseif {$gate eq ""} {
+        # A dummy that shares its other end strip with a neighbour ties its
+        # gate pads to its own outer strip only, clear of the shared one.
+        set p1 [expr {$side eq "top" ? $ye + 0.14 : $ya - 0.30}]
+        set p2 [expr {$p1 + 0.16}]
+        set firstPad [expr {$xa + 0.34 + $l / 2 - $half}]
+        set lastPad  [expr {$xa + 0.34 + $l / 2 + ($nf - 1) * $pitch + $half}]
+        if {$tie eq "left"} {
+            rect m1 [expr {$xa + 0.02}] $p1 $lastPad $p2
+            rect m1 [expr {$xa + 0.02}] $t1 [expr {$xa + 0.28}] $t2
+        } else {
+            rect m1 $firstPad $p1 [expr {$xe - 0.02}] $p2
+            rect m1 [expr {$xe - 0.28}] $t1 [expr {$xe - 0.02}] $t2
+        }
     } else {
-        set half [expr {max(0.13, $l / 2 - 0.02)}]
         set first [expr {$xa + 0.34 + $l / 2 - $half}]
         set last [expr {$xa + 0.34 + $l / 2 + ($nf - 1) * $pitch + $half}]
         rect m1 $first $g1 $last $g2
@@ -460,8 +475,8 @@ set channelY 35.0
 
 set tracks {
     VSS 1.0  NSRC 0.5  KICKSRC 0.5  FSRC 0.5  REPSRC 0.5  REPMID 0.5
-    NGATE 0.5  KICKGATE 0.5  FNGATE 0.5  REPGATE 0.5  VBG 0.5  VCAS 0.5
-    NTAIL 0.5  PD 0.5  PDB 0.5  PGATE 0.5  FPGATE 0.5  VDD 1.0
+    NGATE 0.5  KICKGATE 0.5  FNGATE 0.5  REPGATE 0.5  VCAS 0.5  NTAIL 0.5
+    PD 0.5  PDB 0.5  PGATE 0.5  FPGATE 0.5  VBG 0.5  VDD 1.0
 }
 set channelTop $channelY
 foreach {net height} $tracks {
@@ -561,13 +576,20 @@ foreach {name devices} {
         lappend drains [net $member 0] $member
     }
     set strips [centroid VDD $drains]
-    foreach {part nf partGate partStrips} [list ${name}DL 2 "" {VDD VDD} \
-            $name [expr {[llength $strips] - 1}] $gate $strips ${name}DR 2 "" {VDD VDD}] {
-        set x [expr {$x + 0.7}]
-        set item [mos $part pmos $x [expr {$upperY - 0.37}] $w $l $nf bot $partStrips VDD $partGate upper]
-        lappend vddBuses [dict get $item bus]
-        set x [expr {[dict get $item right] + $gap}]
-    }
+    # The dummy pairs share the group's end strips (VDD), one finger pitch
+    # from its end gates, and tie their gates to their outer strips.
+    set pitch [expr {$l + 0.38}]
+    set x [expr {$x + 0.7}]
+    set item [mos ${name}DL pmos $x [expr {$upperY - 0.37}] $w $l 2 bot {VDD VDD} VDD "" upper {tie left}]
+    lappend vddBuses [dict get $item bus]
+    set item [mos $name pmos [expr {$x + 2 * $pitch}] [expr {$upperY - 0.37}] $w $l [expr {[llength $strips] - 1}] bot \
+        $strips VDD $gate upper]
+    lappend vddBuses [dict get $item bus]
+    set right [dict get $item right]
+    set x [expr {[dict get $item xe] - 0.3 - 0.31}]
+    set item [mos ${name}DR pmos $x [expr {$upperY - 0.37}] $w $l 2 bot {VDD VDD} VDD "" upper {tie right}]
+    lappend vddBuses [dict get $item bus]
+    set x [expr {max($right, [dict get $item right]) + $gap}]
 }
 set wellEnd [expr {$x - $gap + 0.5}]
 
@@ -599,6 +621,7 @@ foreach name {CNGATE CPGATE} {
     mimpins $plates [net $name 0] [net $name 1]
     set x [expr {$x + [size $name w] + 4.0}]
 }
+lassign [dict get $plates bottom] - - biasMimRight biasMimTop
 
 # ------------------------------------------------------------------------------
 # Trunks
@@ -627,36 +650,50 @@ proc trunk {net y} {
 # strips upwards: the two nets meet only at the short contacts of M2's strips.
 # A closed substrate-tie ring holds the replica, M1 and M2.
 
-set ringLeft [expr {$trunkX + 1.0}]
-
-# replica with a dummy finger each side, wired by hand so that its pins
-# rise inside its own width
-set x [expr {$ringLeft + 2.0}]
-set dummies {}
-foreach side {left replica right} {
-    if {$side eq "replica"} {
-        lassign [size MREP pins] drain gate source
-        set mrep [mos MREP nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] [size MREP ng] top \
-            [list $source $drain] $source $gate "" {busext 0 stubs 0}]
-        lassign [dict get $mrep bus] bx1 by1 bx2 by2
-        lassign [dict get $mrep tracks] - track
-        lassign $track t1 t2
-        lassign [dict get $mrep gate] g1 g2
-        set span [expr {$bx2 - $bx1}]
-        pin $source 1 [expr {$bx1 + 0.15 * $span}] [expr {($by1 + $by2) / 2}] lower
-        pin $drain 2 [expr {$bx1 + 0.5 * $span}] [expr {($t1 + $t2) / 2}] lower
-        pin $gate 1 [expr {$bx1 + 0.8 * $span}] [expr {$g1 + 0.36}] lower
-        set x [expr {[dict get $mrep xe] + 0.6}]
-    } else {
-        set item [mos MREPD$side nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] 1 top \
-            {VSS VSS} VSS "" "" {busext 0 stubs 0}]
-        lappend dummies [dict get $item bus]
-        set x [expr {[dict get $item xe] + 0.6}]
-    }
+# The VSS link from the pad to the follower runs down between the trunks and
+# the LR pad, 10 um wide on Metal5 and TopMetal1, so the ring is moved right
+# until the LR pad clears it. The LR pad sits 24 um left of Cc, which hangs
+# under the middle of M1.
+proc activeLength {nf l} {
+    return [expr {$nf * ($l + 0.38) + 0.3}]
 }
+set linkWidth 10.0
+set linkLeft  [expr {$trunkX - 0.2}]
+set replicaSpan [expr {2.0 + 2 * ([size MREP l] + 0.38) + [activeLength [size MREP ng] [size MREP l]] + 0.21}]
+set lrPadLeft [expr {$trunkX + 1.0 + $replicaSpan + [activeLength [size M1 ng] [size M1 l]] / 2 \
+    - ([size CC w] + 1.2) / 2 - 24.0}]
+set ringLeft [expr {$trunkX + 1.0 + max(0.0, $linkLeft + $linkWidth + 1.64 - $lrPadLeft)}]
+
+# Replica with a dummy finger each side. The dummies share MREP's end strips,
+# so the three are one active area, and their gates are tied to those
+# strips. M1 follows at the least active space (0.21 um), which keeps its
+# gates on MREP's pitch with one place left out. Separate kit devices can
+# share diffusion only where their facing strips are one net, and MREP and M1
+# have none in common. MREP's pins rise inside its own width.
+lassign [size MREP pins] drain gate source
+set pitchRep [expr {[size MREP l] + 0.38}]
+set x [expr {$ringLeft + 2.0 + $pitchRep}]
+set mrep [mos MREP nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] [size MREP ng] top \
+    [list $source $drain] $source $gate "" {busext 0 stubs 0}]
+set repStrips [expr {[size MREP ng] % 2 ? [list $source $drain] : [list $source $source]}]
+lassign $repStrips leftNet rightNet
+mos MREPDL nmos [expr {$x - $pitchRep}] [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] 1 top \
+    [list $leftNet $leftNet] $leftNet "" "" {busext 0 stubs 0 tie left}
+set x [expr {[dict get $mrep xe] - 0.3}]
+set item [mos MREPDR nmos $x [expr {$lowerY - 0.18}] [finger MREP] [size MREP l] 1 top \
+    [list $rightNet $rightNet] $rightNet "" "" {busext 0 stubs 0 tie right}]
+lassign [dict get $mrep bus] bx1 by1 bx2 by2
+lassign [dict get $mrep tracks] - track
+lassign $track t1 t2
+lassign [dict get $mrep gate] g1 g2
+set span [expr {$bx2 - $bx1}]
+pin $source 1 [expr {$bx1 + 0.15 * $span}] [expr {($by1 + $by2) / 2}] lower
+pin $drain 2 [expr {$bx1 + 0.5 * $span}] [expr {($t1 + $t2) / 2}] lower
+pin $gate 1 [expr {$bx1 + 0.8 * $span}] [expr {$g1 + 0.36}] lower
+set x [expr {[dict get $item xe] + 0.21}]
 
 # M1, its source strap doubled on Metal3 and Metal4
-set m1 [mos M1 nmos [expr {$x + 0.4}] [expr {$lowerY - 0.18}] [finger M1] [size M1 l] [size M1 ng] top \
+set m1 [mos M1 nmos $x [expr {$lowerY - 0.18}] [finger M1] [size M1 l] [size M1 ng] top \
     [list [net M1 2] [net M1 0]] [net M1 0] [net M1 1] "" {busheight 0.8 busext 0 gateheight 1.2}]
 set m1Left  [dict get $m1 xa]
 set m1Right [dict get $m1 xe]
@@ -731,11 +768,6 @@ rect m1 [expr {$ringLeft - 0.3}] [expr {$ringBottom - 0.3}] [expr {$ringRight + 
 rect m1 [expr {$ringLeft - 0.3}] [expr {$ringTop - 0.7}] [expr {$ringRight + 0.3}] [expr {$ringTop + 0.3}]
 rect m1 [expr {$ringLeft - 0.3}] [expr {$ringBottom - 0.3}] [expr {$ringLeft + 0.7}] [expr {$ringTop + 0.3}]
 rect m1 [expr {$ringRight - 0.7}] [expr {$ringBottom - 0.3}] [expr {$ringRight + 0.3}] [expr {$ringTop + 0.3}]
-foreach bus $dummies {
-    lassign $bus x1 y1 x2 y2
-    ptap $x1 [expr {$y1 - 1.0}] $x2 [expr {$y1 - 0.6}]
-    rect m1 $x1 [expr {$y1 - 0.8}] $x2 $y2
-}
 
 # wide VSS strap on Metal5 over the top of the ring, joined at both corners
 rect m5 [expr {$ringLeft - 0.3}] [expr {$ringTop - 1.2}] [expr {$ringRight + 0.3}] [expr {$ringTop + 0.3}]
@@ -768,14 +800,21 @@ set vssLeft [expr {max($vssPadX + 2.0, $ringLeft + 1.0)}]
 stack $vssLeft [expr {$ringTop - 2.0}] [expr {$vssPadX + 18.0}] $ringTop 5 6
 rect m6 $vssLeft [expr {$ringTop - 2.0}] [expr {$vssPadX + 18.0}] [expr {$rowA + 1.0}]
 
+# SRC is tapped under its pad and at the middle of M1, joined on TopMetal1
+# under the GATE pad; the gate stack sits just right of the middle tap.
 pad $srcPadX $rowA SRC
 stack [expr {$srcPadX + 4.0}] [expr {$lowerY + 0.7}] [expr {$srcPadX + 16.0}] [expr {$lowerY + 1.6}] 4 6
 rect m6 [expr {$srcPadX + 4.0}] [expr {$lowerY + 0.4}] [expr {$srcPadX + 16.0}] [expr {$rowA + 1.0}]
+stack [expr {$center - 4.0}] [expr {$lowerY + 0.7}] [expr {$center + 4.0}] [expr {$lowerY + 1.6}] 4 6
+rect m6 [expr {$srcPadX + 4.0}] [expr {$lowerY + 0.4}] [expr {$center + 4.32}] [expr {$rowA - 1.64}]
 
 pad $gatePadX $rowA GATE
-set gateStub [expr {$gatePadX + 16.0}]
-stack [expr {$gateStub - 12.0}] [expr {$gateBottom + 0.2}] $gateStub [expr {$gateTop - 0.2}] 1 6
-rect m6 [expr {$gateStub - 12.0}] $gateBottom $gateStub [expr {$rowA + 1.0}]
+set gateStub [expr {$center + 14.3}]
+if {$gateStub - 6.0 > $gatePadX + $padSize} {
+    error "the gate stack at x $gateStub misses the GATE pad"
+}
+stack [expr {$gateStub - 8.0}] [expr {$gateBottom + 0.2}] $gateStub [expr {$gateTop - 0.2}] 1 6
+rect m6 [expr {$gateStub - 8.0}] $gateBottom [expr {min($gateStub, $gatePadX + $padSize)}] [expr {$rowA + 1.0}]
 
 pad $x2cPadX $rowA X2
 pad $x2bPadX $rowA
@@ -802,6 +841,23 @@ lassign [dict get $cp top] tx1 ty1 tx2 ty2
 lassign [dict get $cp bottom] cpx1 cpy1 cpx2 cpy2
 rect m6 [expr {$x2bPadX + 4.0}] [expr {$rowB + $padSize - 1.0}] [expr {$x2bPadX + 16.0}] [expr {$ty1 + 2.0}]
 
+# Cp's ground: its bottom plate straight to the VSS pad on TopMetal1, over C1,
+# down beside the bias MIMs and along the top of the VSS pad
+set strapLow  [expr {[lindex [dict get $c1 bottom] 3] + 3.0}]
+set strapHigh [expr {$strapLow + 8.0}]
+set downLeft  [expr {$biasMimRight + 0.9}]
+set downRight [expr {$rfinPadX - 4.0}]
+set runLow    [expr {$rowA + $padSize + 1.64}]
+if {$downRight - $downLeft < 4.0} {
+    error "Cp's ground strap has no room between the bias MIMs and the RFIN pad"
+}
+rect m5 [expr {$cpx1 - 6.0}] $cpy1 [expr {$cpx1 + 1.0}] $strapHigh
+via 5 [expr {$cpx1 - 5.5}] [expr {$cpy1 + 0.5}] [expr {$cpx1 - 1.5}] [expr {$strapHigh - 0.5}]
+rect m6 $downLeft $strapLow [expr {$cpx1 - 0.9}] $strapHigh
+rect m6 $downLeft $runLow $downRight $strapHigh
+rect m6 $vssPadX $runLow $downRight [expr {$runLow + 8.0}]
+rect m6 $vssPadX [expr {$rowA + $padSize - 1.0}] [expr {$vssPadX + $padSize}] $runLow
+
 # VBG filter: four MIMs in a square with joined plates, the pad at its
 # lower left corner
 set filtSide [size CFILT1 w]
@@ -827,9 +883,14 @@ pad $vbgPadX $rowA VBG
 rect m6 [expr {$vbgPadX + $padSize - 1.0}] [expr {$rowA + 4.0}] [expr {$filtX + 4.0}] [expr {$rowA + 16.0}]
 rect m5 [expr {$cpx2 - 1.0}] [expr {$cpy1 + 4.0}] [expr {$filtX + 1.0}] [expr {$cpy1 + 10.0}]
 
-# VBG leaves the channel on its own rail, carried right over the second row
-# and dropped on Metal4 beside the Cp plate to the pad
-set vbgX [expr {$vbgPadX + 4.0}]
+# VBG leaves the channel at its right end under Cp's ground strap and runs
+# over the top of the input pads to the filter, away from RFIN and X2
+set vbgX   [expr {$downLeft + 2.0}]
+set vbgTop [expr {max($biasMimTop, $cpy2) + 3.0}]
+rect m5 [expr {$vbgX - 0.2}] [expr {$vbgTop - 0.4}] [expr {$filtX - 1.5}] $vbgTop
+rect m5 [expr {$filtX - 4.0}] [expr {$vbgTop - 1.0}] [expr {$filtX - 1.5}] [expr {$vbgTop + 0.6}]
+via 5 [expr {$filtX - 3.8}] [expr {$vbgTop - 0.8}] [expr {$filtX - 1.7}] [expr {$vbgTop + 0.4}]
+rect m6 [expr {$filtX - 4.12}] [expr {$vbgTop - 1.12}] [expr {$filtX + 3.0}] [expr {$vbgTop + 0.72}]
 
 # VSS of the filter and Cp: Metal5 from the ring's right end
 rect m5 [expr {$ringRight - 0.7}] [expr {$ringTop - 1.2}] [expr {$filtX + 1.0}] [expr {$ringTop + 0.3}]
@@ -866,6 +927,7 @@ rect m6 [expr {$lrPadX + 2.0}] [expr {$h2 + 0.6}] [expr {$lrPadX + 18.0}] [expr 
 lassign [dict get $rl bottom] h1 h2
 rect m1 [expr {$lrPadX + 0.02}] [expr {$h1 - 2.8}] [expr {$lrPadX + $rlW - 0.02}] $h2
 stack [expr {$lrPadX + 4.0}] [expr {$h1 - 2.6}] [expr {$lrPadX + 20.0}] [expr {$h1 - 0.6}] 1 7
+set rlStackBottom [expr {$h1 - 2.6}]
 rect m7 [expr {$lrPadX + 4.0}] [expr {$vddY - 2.0}] [expr {$lrPadX + 20.0}] [expr {$h1 - 0.6}]
 
 # MF, its gate on the Cc bottom plate and RB, its drain on the VDD strap
@@ -893,6 +955,7 @@ rect m5 [expr {$rbX - 0.2}] [expr {$h2 + 0.75}] [expr {$rbX + 0.7}] [expr {$g2 +
 lassign [dict get $rb bottom] h1 h2
 rect m1 [expr {$rbX - 0.75}] [expr {$h1 - 2.6}] [expr {$rbX + 1.25}] $h2
 stack [expr {$rbX - 0.75}] [expr {$h1 - 2.6}] [expr {$rbX + 1.25}] [expr {$h1 - 0.6}] 1 7
+set rbStackBottom [expr {$h1 - 2.6}]
 rect m7 [expr {$rbX - 0.75}] [expr {$vddY - 2.0}] [expr {$rbX + 1.25}] [expr {$h1 - 0.6}]
 
 # VDD strap on TopMetal2 from the pad to RL, RB and MF
@@ -920,13 +983,25 @@ set coutX [expr {max($mtRight, $fx + [size CT w] + 1.2) + 3.5}]
 set cout [mim COUT $coutX [expr {$ccTop - $coutSide - 1.2}]]
 lassign [dict get $cout top] otx1 oty1 otx2 oty2
 lassign [dict get $cout bottom] obx1 oby1 obx2 oby2
-rect m6 [expr {$mtRight - 6.0}] [expr {$t1 - 0.2}] [expr {$otx1 + 1.5}] [expr {$t2 + 2.5}]
+# FS and RFOUT take the plates in the netlist's order (top plate first)
+set fsOnTop [expr {[net COUT 0] eq [net MT 0]}]
+if {$fsOnTop} {
+    rect m6 [expr {$mtRight - 6.0}] [expr {$t1 - 0.2}] [expr {$otx1 + 1.5}] [expr {$t2 + 2.5}]
+} else {
+    rect m6 [expr {$mtRight - 6.0}] [expr {$t1 - 0.2}] [expr {$obx1 - 1.0}] [expr {$t2 + 2.5}]
+    rect m5 [expr {$obx1 - 3.5}] [expr {$t1 - 0.1}] [expr {$obx1 + 1.0}] [expr {$t2 + 2.4}]
+    via 5 [expr {$obx1 - 3.2}] [expr {$t1 + 0.2}] [expr {$obx1 - 1.3}] [expr {$t2 + 2.1}]
+}
 
-# RFOUT pad off the Cout bottom plate
+# RFOUT pad beside Cout, off its other plate
 set rfoutY [expr {($oby1 + $oby2) / 2 - 10.0}]
-rect m5 [expr {$obx2 - 1.0}] [expr {$rfoutY + 2.0}] [expr {$obx2 + 5.0}] [expr {$rfoutY + 10.0}]
-via 5 [expr {$obx2 + 1.5}] [expr {$rfoutY + 2.5}] [expr {$obx2 + 4.5}] [expr {$rfoutY + 9.5}]
-rect m6 [expr {$obx2 + 1.2}] [expr {$rfoutY + 2.2}] [expr {$obx2 + 8.0}] [expr {$rfoutY + 9.8}]
+if {$fsOnTop} {
+    rect m5 [expr {$obx2 - 1.0}] [expr {$rfoutY + 2.0}] [expr {$obx2 + 5.0}] [expr {$rfoutY + 10.0}]
+    via 5 [expr {$obx2 + 1.5}] [expr {$rfoutY + 2.5}] [expr {$obx2 + 4.5}] [expr {$rfoutY + 9.5}]
+    rect m6 [expr {$obx2 + 1.2}] [expr {$rfoutY + 2.2}] [expr {$obx2 + 8.0}] [expr {$rfoutY + 9.8}]
+} else {
+    rect m6 [expr {$otx2 - 1.0}] [expr {$rfoutY + 2.2}] [expr {$obx2 + 8.0}] [expr {$rfoutY + 9.8}]
+}
 pad [expr {$obx2 + 7.0}] $rfoutY RFOUT
 
 # CT under MT, its top plate reached from the gate bar's end on Metal5
@@ -939,8 +1014,9 @@ stack $tgX [expr {$g1 + 0.1}] [expr {$tgX + 1.8}] [expr {$g2 - 0.1}] 1 5
 rect m5 $tgX [expr {$g1 + 0.1}] [expr {$tgX + 1.8}] [expr {$tby2 + 1.0}]
 via 5 $tgX [expr {$tby2 + 0.7}] [expr {$tgX + 1.8}] [expr {$tby2 + 1.7}]
 rect m6 [expr {$tgX - 0.32}] [expr {$tty2 - 1.0}] [expr {$tgX + 2.12}] [expr {$tby2 + 2.02}]
-rect m5 [expr {$fx + 1.95}] [expr {$mtTie + 0.2}] [expr {$fx + 12.05}] [expr {$tby2 - 0.5}]
-stack [expr {$fx + 2.0}] [expr {$mtTie + 0.0}] [expr {$fx + 12.0}] [expr {$mtTie + 0.4}] 1 5
+# MT's source current leaves along the whole tie, not through the bus
+rect m5 [expr {$fx + 0.55}] [expr {$mtTie + 0.2}] [expr {$tgX - 0.75}] [expr {$tby2 - 0.5}]
+stack [expr {$fx + 0.6}] [expr {$mtTie + 0.0}] [expr {$tgX - 0.8}] [expr {$mtTie + 0.4}] 1 5
 
 # RT beside CT, NTAIL on Metal4 from its trunk
 set rtX [expr {$tbx2 + 3.0}]
@@ -963,13 +1039,30 @@ trunk NTAIL [expr {$ntailY + 0.1}]
 # Supplies
 # ------------------------------------------------------------------------------
 
-# VSS strap on Metal5 along the bottom, to the trunk, the ring, CCAS and CT
-set strapY [expr {min($ntailY, $tby1) - 6.0}]
-rect m5 [expr {[dict get $trunk VSS] - 0.5}] $strapY [expr {$fx + 12.0}] [expr {$strapY + 4.0}]
-rect m5 [expr {$fx + 2.0}] $strapY [expr {$fx + 12.0}] [expr {$tby1 + 0.5}]
-rect m5 [expr {$ringLeft - 0.3}] $strapY [expr {$ringLeft + 0.7}] $ringBottom
+# The bias generator's ground returns at the VSS pad, where Ls meets ground,
+# so that the follower's current does not lift the replica above M1's source.
 set vssX [dict get $trunk VSS]
-trunk VSS [expr {$strapY + 2.0}]
+via 5 [expr {$vssX - 0.5}] [expr {$rowA + 2.5}] [expr {$vssX + 0.5}] [expr {$rowA + 3.5}]
+rect m6 [expr {$vssX - 0.82}] [expr {$rowA + 2.18}] [expr {$vssPadX + 2.0}] [expr {$rowA + 3.82}]
+trunk VSS [expr {$rowA + 3.0}]
+
+# VSS link from the pad to the follower: down beside the trunks, then along
+# under RL and RB into CT's bottom plate, which MT's tie joins
+set linkRight [expr {$linkLeft + $linkWidth}]
+if {$linkRight + 1.64 > $lrPadX + 1e-6} {
+    error "the VSS link at x $linkRight meets the LR pad at x $lrPadX"
+}
+set bandTop    [expr {min($rlStackBottom, $rbStackBottom) - 2.5}]
+set bandBottom [expr {$bandTop - $linkWidth - 1.0}]
+if {$bandBottom < $vddY + 1.0 + 1.64} {
+    error "the VSS link's run at y $bandBottom meets the VDD strap"
+}
+rect m5 $linkLeft $bandBottom $linkRight [expr {$rowA + 4.0}]
+rect m6 $linkLeft $bandBottom $linkRight [expr {$rowA + 4.0}]
+rect m5 $linkLeft $bandBottom [expr {$tbx1 + 1.0}] $bandTop
+rect m6 $linkLeft $bandBottom [expr {$tbx1 - 0.9}] $bandTop
+via 5 [expr {$linkLeft + 0.5}] [expr {$bandBottom + 0.5}] [expr {$linkRight - 0.5}] [expr {$rowA - 1.0}]
+via 5 [expr {$linkRight + 0.5}] [expr {$bandBottom + 0.5}] [expr {$tbx1 - 1.5}] [expr {$bandTop - 0.5}]
 
 # CCAS beside the trunks, top plate to the VCAS stack, bottom plate merged
 # with the VSS trunk
@@ -979,6 +1072,8 @@ set ccas [mim CCAS $ccasX [expr {$ringBottom - $ccasSide - 1.2}]]
 lassign [dict get $ccas top] x1 y1 x2 y2
 rect m6 [expr {$x2 - 3.0}] [expr {$y2 - 1.0}] [expr {$vcasX + 0.82}] [expr {$vcasY + 0.82}]
 rect m5 [expr {$ccasX + $ccasSide + 1.0}] [expr {$y1 + 4.0}] [expr {$vssX + 0.15}] [expr {$y1 + 20.0}]
+via 5 [expr {$x2 + 2.0}] [expr {$y1 + 5.0}] [expr {$vssX}] [expr {$y1 + 19.0}]
+rect m6 [expr {$x2 + 1.7}] [expr {$y1 + 4.7}] [expr {$linkLeft + 1.0}] [expr {$y1 + 19.3}]
 
 # the bias generator's VCAS MIM beside it, plates joined
 set cvcasSide [size CVCAS w]
@@ -1002,11 +1097,11 @@ via 5 [expr {$pdX - 0.5}] [expr {$pdY + 9.5}] [expr {$pdX + 0.5}] [expr {$pdY + 
 rect m6 [expr {$pdX - 0.82}] [expr {$pdY + 9.18}] 6.0 [expr {$pdY + 10.82}]
 trunk PD [expr {$pdY + 10.0}]
 
-# VBG rail's drop to its pad: Metal4 down from the rail, up to TopMetal1
+# VBG rail's rise to its run over the pads
 set rail [channel $channelY $tracks [dict create VBG $vbgX]]
 lassign [dict get $rail VBG] r1 r2
-rect m4 [expr {$vbgX - 0.4}] [expr {$rowA + 10.0}] [expr {$vbgX + 0.4}] $r2
-stack [expr {$vbgX - 0.5}] [expr {$rowA + 9.5}] [expr {$vbgX + 0.5}] [expr {$rowA + 10.5}] 4 6
+rect via4 [expr {$vbgX - 0.1}] [expr {$r1 + 0.1}] [expr {$vbgX + 0.1}] [expr {$r2 - 0.1}]
+rect m5 [expr {$vbgX - 0.2}] $r1 [expr {$vbgX + 0.2}] $vbgTop
 
 # ==============================================================================
 # Ports and output
