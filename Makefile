@@ -13,7 +13,7 @@ CONFIG   := signoff/lna.toml
 # ------------------------------------------------------------------------------
 # Ls is a design value (50 ohm = 2 pi fT Ls), not a ladder element.
 
-LADDER_ARGS := -f1 2.8e9 -f2 11.0e9 -ripple 0.1 -order 3 -r0 50 -ls 0.26e-9
+LADDER_ARGS := -f1 2.8e9 -f2 11.0e9 -ripple 0.02 -order 3 -r0 50 -ls 0.26e-9 -cgate 0.62e-12
 
 .PHONY: all netlists ladder layout layout-image model benches plots rules test clean
 

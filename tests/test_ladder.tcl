@@ -96,6 +96,19 @@ case ladder_specification_band {
     near lg+ls [expr {[dict get $values lg] + [dict get $values ls]}] 1.694e-9
 }
 
+# A 0.62 pF gate resonates at f0 = 5.5498 GHz with 1.3265 nH, so Lg is that
+# less Ls. The first two resonators keep their prototype values.
+case ladder_gate_capacitance {
+    set plain [synthesise plain {*}$design]
+    set gate [synthesise gate {*}$design -cgate 0.62e-12]
+    near lg+ls [expr {[dict get $gate lg] + [dict get $gate ls]}] 1.3265e-9
+    near lg [dict get $gate lg] 1.0265e-9
+    near c3 [dict get $gate c3] 0.62e-12
+    foreach name {l1 c1 lp cp ls} {
+        near $name [dict get $gate $name] [dict get $plain $name]
+    }
+}
+
 # ------------------------------------------------------------------------------
 # Refusals
 # ------------------------------------------------------------------------------
@@ -109,7 +122,10 @@ foreach {name pattern arguments} [list \
     ladder_refuses_negative_r0   {-r0 must}       [dict merge $design {-r0 -50}] \
     ladder_refuses_zero_ls       {-ls must}       [dict merge $design {-ls 0}] \
     ladder_refuses_negative_f1   {-f1 must}       [dict merge $design {-f1 -2.8e9}] \
-    ladder_refuses_missing_ls    {-ls must}       [dict remove $design -ls]] {
+    ladder_refuses_missing_ls    {-ls must}       [dict remove $design -ls] \
+    ladder_refuses_zero_cgate    {-cgate must}    [dict merge $design {-cgate 0}] \
+    ladder_refuses_text_cgate    {-cgate must}    [dict merge $design {-cgate 0.62p}] \
+    ladder_refuses_large_cgate   {not below L3}   [dict merge $design {-cgate 10e-12}]] {
     case $name {
         refused $pattern {*}$arguments
     }

@@ -12,7 +12,7 @@ T {rppd 0.5u x 20u, about 10 kohm: gate biased towards VDD, small body on FG} -3
 T {W 70u in 10u fingers at 4.2 mA: gm kept low enough for S22 at ff, 85 C} 80 -160 0 0 0.2 0.2 {}
 T {W 96u in 48 fingers, L 0.26u: saturated at 0.3 V at ss_hot, gm held under S22 at ff, 85 C} 80 20 0 0 0.2 0.2 {}
 T {5 kohm and 1.9 pF keep the bias noise on NTAIL out of the output, which it reaches through MT} -330 170 0 0 0.2 0.2 {}
-T {5.4 pF: DC block, under 10 ohm at 3.1 GHz} 260 -100 0 0 0.2 0.2 {}
+T {8.5 pF, the largest single MIM: DC block, 6 ohm at 3.1 GHz, where S22 is worst} 260 -100 0 0 0.2 0.2 {}
 N -200 -260 -200 -240 {lab=LD}
 N -200 -180 -200 -130 {lab=FG}
 N -200 -130 -20 -130 {lab=FG}
@@ -41,7 +41,7 @@ C {lab_pin.sym} -100 80 0 0 {name=l22 lab=TG}
 C {lab_pin.sym} -100 140 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 30 2 0 {name=l8 lab=VSS}
 C {lab_pin.sym} 20 90 0 0 {name=l9 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 200 -30 0 0 {name=COUT model=cap_cmim w=60u l=60u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -30 0 0 {name=COUT model=cap_cmim w=75u l=75u m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -60 0 0 {name=l10 lab=FS}
 C {lab_pin.sym} 200 0 0 0 {name=l11 lab=RFOUT}
 C {iopin.sym} -380 -480 0 0 {name=p1 lab=LD}
