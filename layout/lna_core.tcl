@@ -604,24 +604,32 @@ lassign $pullSource x1 y1 x2
 rect m1 $x1 $y1 $x2 [expr {$ntapY + 0.2}]
 rect nwell 2.5 [expr {$upperY - 0.31}] $wellEnd [expr {$ntapY + 0.9}]
 
-# bias MIMs, each with its top plate dropped to a Metal5 landing below it
-proc mimpins {plates top bottom} {
+# bias MIMs stacked over the right end of the upper row, each plate led out
+# to a drop column beside the row (bottom plate on Metal5, top plate on
+# TopMetal1). The upper MIM's columns lie outside, or its runs would cross
+# the lower MIM's drops.
+proc mimpins {plates top bottom xBottom xTop} {
     lassign [dict get $plates bottom] bx1 by1 bx2 by2
     lassign [dict get $plates top] tx1 ty1 tx2 ty2
-    rect m6 [expr {$tx1 + 0.9}] [expr {$by1 - 4.0}] [expr {$tx1 + 3.6}] [expr {$ty1 + 2.0}]
-    via 5 [expr {$tx1 + 1.3}] [expr {$by1 - 3.6}] [expr {$tx1 + 3.2}] [expr {$by1 - 1.7}]
-    pin $top 5 [expr {$tx1 + 2.25}] [expr {$by1 - 2.65}] upper
-    rect m5 [expr {$bx2 - 4.0}] [expr {$by1 - 0.5}] [expr {$bx2 - 2.0}] [expr {$by1 + 1.0}]
-    pin $bottom 5 [expr {$bx2 - 3.0}] [expr {$by1 - 0.25}] upper
+    set yb [expr {$by1 + 2.0}]
+    rect m5 [expr {$bx2 - 1.0}] [expr {$yb - 0.5}] [expr {$xBottom + 0.25}] [expr {$yb + 0.5}]
+    pin $bottom 5 $xBottom $yb upper
+    set yt [expr {$ty2 - 3.0}]
+    rect m6 [expr {$tx2 - 2.0}] [expr {$yt - 1.0}] [expr {$xTop + 0.82}] [expr {$yt + 1.0}]
+    via 5 [expr {$xTop - 0.5}] [expr {$yt - 0.5}] [expr {$xTop + 0.5}] [expr {$yt + 0.5}]
+    pin $top 5 $xTop $yt upper
 }
 
-set x [expr {$wellEnd + 3.0}]
+set y [expr {$ntapY + 3.0}]
+set column [expr {$wellEnd + 1.0}]
 foreach name {CNGATE CPGATE} {
-    set plates [mim $name $x [expr {$channelTop + 5.0}]]
-    mimpins $plates [net $name 0] [net $name 1]
-    set x [expr {$x + [size $name w] + 4.0}]
+    set outer [expr {[size $name w] + 1.2}]
+    set plates [mim $name [expr {$wellEnd - 0.5 - $outer}] $y]
+    mimpins $plates [net $name 0] [net $name 1] $column [expr {$column + 1.2}]
+    set column [expr {$column + 2.4}]
+    set y [expr {$y + $outer + 4.0}]
 }
-lassign [dict get $plates bottom] - - biasMimRight biasMimTop
+set biasColumns [expr {$column - 1.2}]
 
 # ------------------------------------------------------------------------------
 # Trunks
@@ -842,14 +850,14 @@ lassign [dict get $cp bottom] cpx1 cpy1 cpx2 cpy2
 rect m6 [expr {$x2bPadX + 4.0}] [expr {$rowB + $padSize - 1.0}] [expr {$x2bPadX + 16.0}] [expr {$ty1 + 2.0}]
 
 # Cp's ground: its bottom plate straight to the VSS pad on TopMetal1, over C1,
-# down beside the bias MIMs and along the top of the VSS pad
+# down past the end of the upper row and along the top of the VSS pad
 set strapLow  [expr {[lindex [dict get $c1 bottom] 3] + 3.0}]
 set strapHigh [expr {$strapLow + 8.0}]
-set downLeft  [expr {$biasMimRight + 0.9}]
+set downLeft  [expr {$biasColumns + 3.0}]
 set downRight [expr {$rfinPadX - 4.0}]
 set runLow    [expr {$rowA + $padSize + 1.64}]
 if {$downRight - $downLeft < 4.0} {
-    error "Cp's ground strap has no room between the bias MIMs and the RFIN pad"
+    error "Cp's ground strap has no room between the bias MIMs' columns and the RFIN pad"
 }
 rect m5 [expr {$cpx1 - 6.0}] $cpy1 [expr {$cpx1 + 1.0}] $strapHigh
 via 5 [expr {$cpx1 - 5.5}] [expr {$cpy1 + 0.5}] [expr {$cpx1 - 1.5}] [expr {$strapHigh - 0.5}]
@@ -886,7 +894,7 @@ rect m5 [expr {$cpx2 - 1.0}] [expr {$cpy1 + 4.0}] [expr {$filtX + 1.0}] [expr {$
 # VBG leaves the channel at its right end under Cp's ground strap and runs
 # over the top of the input pads to the filter, away from RFIN and X2
 set vbgX   [expr {$downLeft + 2.0}]
-set vbgTop [expr {max($biasMimTop, $cpy2) + 3.0}]
+set vbgTop [expr {max($strapHigh, $cpy2) + 3.0}]
 rect m5 [expr {$vbgX - 0.2}] [expr {$vbgTop - 0.4}] [expr {$filtX - 1.5}] $vbgTop
 rect m5 [expr {$filtX - 4.0}] [expr {$vbgTop - 1.0}] [expr {$filtX - 1.5}] [expr {$vbgTop + 0.6}]
 via 5 [expr {$filtX - 3.8}] [expr {$vbgTop - 0.8}] [expr {$filtX - 1.7}] [expr {$vbgTop + 0.4}]
