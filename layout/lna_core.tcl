@@ -830,13 +830,19 @@ pad $x2bPadX $rowB
 rect m7 [expr {$x2cPadX + 10.0}] [expr {$rowA + 5.0}] [expr {$x2bPadX + 10.0}] [expr {$rowA + 15.0}]
 rect m7 [expr {$x2bPadX + 5.0}] [expr {$rowA + 10.0}] [expr {$x2bPadX + 15.0}] [expr {$rowB + 10.0}]
 
-# C1 under LN1, its bottom plate to the RFIN pad
+# C1 under LN1, its bottom plate to the RFIN pad. LN1 stays at the pad pitch
+# from X2; C1 rises clear of row A's TopMetal1 when centring would not.
 set c1Side [size C1 w]
-set c1X [expr {$x2bPadX - 3.0 - $c1Side - 1.2}]
-set c1 [mim C1 $c1X [expr {$rowB + 10.0 - ($c1Side + 1.2) / 2}]]
+set c1Outer [expr {$c1Side + 1.2}]
+set c1X [expr {$x2bPadX - 3.0 - $c1Outer}]
+set c1 [mim C1 $c1X [expr {max($rowB + 10.0 - $c1Outer / 2, $rowA + $padSize + 2.0)}]]
 lassign [dict get $c1 top] tx1 ty1 tx2 ty2
 lassign [dict get $c1 bottom] bx1 by1 bx2 by2
-pad [expr {($tx1 + $tx2 - $padSize) / 2}] [expr {($ty1 + $ty2 - $padSize) / 2}] LN1
+set ln1PadX [expr {$x2bPadX - $padPitch}]
+if {$ln1PadX < $tx1 || $ln1PadX + $padSize > $tx2 || $rowB < $ty1 || $rowB + $padSize > $ty2} {
+    error "the LN1 pad at x $ln1PadX does not lie on C1's top plate"
+}
+pad $ln1PadX $rowB LN1
 set rfinPadX [expr {$bx1 - 4.0 - $padSize}]
 pad $rfinPadX $rowB RFIN
 rect m5 [expr {$rfinPadX + $padSize - 4.0}] [expr {$rowB + 4.0}] [expr {$bx1 + 1.0}] [expr {$rowB + 16.0}]
@@ -859,8 +865,11 @@ set runLow    [expr {$rowA + $padSize + 1.64}]
 if {$downRight - $downLeft < 4.0} {
     error "Cp's ground strap has no room between the bias MIMs' columns and the RFIN pad"
 }
-rect m5 [expr {$cpx1 - 6.0}] $cpy1 [expr {$cpx1 + 1.0}] $strapHigh
-via 5 [expr {$cpx1 - 5.5}] [expr {$cpy1 + 0.5}] [expr {$cpx1 - 1.5}] [expr {$strapHigh - 0.5}]
+if {$strapLow > $cpy2 - 2.0} {
+    error "Cp's ground strap at y $strapLow misses Cp's bottom plate"
+}
+rect m5 [expr {$cpx1 - 6.0}] $strapLow [expr {$cpx1 + 1.0}] $strapHigh
+via 5 [expr {$cpx1 - 5.5}] [expr {$strapLow + 0.5}] [expr {$cpx1 - 1.5}] [expr {$strapHigh - 0.5}]
 rect m6 $downLeft $strapLow [expr {$cpx1 - 0.9}] $strapHigh
 rect m6 $downLeft $runLow $downRight $strapHigh
 rect m6 $vssPadX $runLow $downRight [expr {$runLow + 8.0}]
