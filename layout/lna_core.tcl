@@ -995,8 +995,10 @@ stack [expr {$fx + 1.0}] [expr {$t1 + 0.25}] [expr {$mtRight - 5.0}] [expr {$t2 
 lassign [dict get $mf bus] - mfBus1
 rect m6 [expr {$fx + 0.5}] [expr {$t1}] [expr {$fx + 3.5}] [expr {$mfBus1 + 0.3}]
 
+# RT between CT and Cout
+set rtX [expr {$fx + [size CT w] + 1.2 + 3.0}]
 set coutSide [size COUT w]
-set coutX [expr {max($mtRight, $fx + [size CT w] + 1.2) + 3.5}]
+set coutX [expr {max($mtRight + 3.5, $rtX + 3.0)}]
 set cout [mim COUT $coutX [expr {$ccTop - $coutSide - 1.2}]]
 lassign [dict get $cout top] otx1 oty1 otx2 oty2
 lassign [dict get $cout bottom] obx1 oby1 obx2 oby2
@@ -1035,9 +1037,8 @@ rect m6 [expr {$tgX - 0.32}] [expr {$tty2 - 1.0}] [expr {$tgX + 2.12}] [expr {$t
 rect m5 [expr {$fx + 0.55}] [expr {$mtTie + 0.2}] [expr {$tgX - 0.75}] [expr {$tby2 - 0.5}]
 stack [expr {$fx + 0.6}] [expr {$mtTie + 0.0}] [expr {$tgX - 0.8}] [expr {$mtTie + 0.4}] 1 5
 
-# RT beside CT, NTAIL on Metal4 from its trunk
-set rtX [expr {$tbx2 + 3.0}]
-set rtY [expr {$oby1 - 4.0 - [size RT l] - 0.86}]
+# RT beside CT, level with its middle, NTAIL on Metal4 from its trunk
+set rtY [expr {($tby1 + $tby2 - [size RT l] - 0.86) / 2}]
 set rt [res RT $rtX $rtY]
 lassign [dict get $rt top] h1 h2
 rect m1 [expr {$rtX + 0.02}] $h1 [expr {$rtX + 0.98}] [expr {$h2 + 1.6}]
