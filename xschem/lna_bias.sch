@@ -242,7 +242,7 @@ C {lab_pin.sym} 2700 0 0 1 {name=l70 lab=VDD}
 T {84 x 2u/1u, 10.5 times the follower
 reference, about 0.19 mA for 4.6 mA in MT} 2540 75 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_lv_nmos.sym} 2600 300 0 0 {name=MTAIL l=0.26u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2600 300 0 0 {name=MTAIL l=0.26u w=4.2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 2620 270 2620 250 {lab=NTAIL}
 C {lab_pin.sym} 2620 250 0 1 {name=l71 lab=NTAIL}
 C {lab_pin.sym} 2580 300 0 0 {name=l72 lab=NTAIL}
@@ -250,8 +250,8 @@ N 2620 330 2620 350 {lab=VSS}
 C {lab_pin.sym} 2620 350 0 1 {name=l73 lab=VSS}
 N 2620 300 2700 300 {lab=VSS}
 C {lab_pin.sym} 2700 300 0 1 {name=l74 lab=VSS}
-T {two 2u fingers of MT, 1:24 mirror:
-one finger spread S22 by 0.8 dB in mismatch} 2540 375 0 0 0.2 0.2 {}
+T {two fingers against MT's 48, 5% wider:
+S22 holds at ff, 1.32 V, 85 C} 2540 375 0 0 0.2 0.2 {}
 
 
 T {---- Follower gm reference ----} 3160 -120 0 0 0.3 0.3 {}
