@@ -200,7 +200,7 @@ MISMATCH_SAMPLES := 20
 MISMATCH_CORNER  ?= ss_hot
 MISMATCH_CORNERS := ss_hot ss_bcs_hot ff_hot_lv
 MISMATCH_DIR      = build/sweeps/mismatch_$(MISMATCH_CORNER)
-MISMATCH_WORST   := s21_mismatch=least,nf_mismatch=greatest,s11_max_db=greatest,s22_max_db=greatest,power_mismatch=greatest
+MISMATCH_WORST   := s21_mismatch=least,nf_mismatch=greatest,power_mismatch=greatest,s11_mismatch_corners=greatest,s22_mismatch_corners=greatest
 
 mismatch: netlists layout
 	@case "$(MISMATCH_CORNER)" in \

@@ -504,3 +504,78 @@ and the supply power 13.54 mW at tt. ``make mismatch`` gives 8.34 to
 8.69 dB over 20 samples at ss_hot, and ``make inductor-sweep`` 8.27 dB at
 worst at ss_hot with any one inductor at 0.95 or 1.05 times its value. M1's
 drain is 0.206 V at worst (ss with bcs passives at -40 C).
+
+24. S11 and S22 margin, first attempt
+=====================================
+
+S11 was worst at 4.1 to 4.2 GHz at every corner (-6.10 dB at ss_bcs_hot)
+and S22 at 3.1 GHz (-8.07 dB at ff, 1.32 V, 85 C, and -7.95 dB in one of 20
+mismatch samples at ff, 1.08 V, 85 C). Both were measured by edits of the
+extracted decks of the earlier core at the six corners and fourteen
+crossings (``signoff sim signoff/lna.toml sp --corner NAME --samples 0``,
+copies run by hand, made once and not kept).
+
+The ladder was synthesised for a gate of 0.82 pF behind 50 ohm, but the
+gate seen through the degenerated M1 is about 0.62 pF with 19 to 24 ohm of
+real part between 3 and 7 GHz. This was read from a deck with the ladder
+removed and the gate driven through a DC block. The gate loop (Lg + Ls,
+1.0 nH) therefore resonated near 6.4 GHz instead of the ladder's centre of
+5.55 GHz. ``scripts/ladder.tcl`` now takes the gate's capacitance
+(``-cgate``) and sizes the gate loop to resonate it at the centre. With
+0.62 pF and Ls of 0.26 nH, Lg is 1.07 nH (0.74 nH before).
+
+The table gives the trials at ss_bcs_hot (S11) and ss_hot (S21), Ls of
+0.26 nH and LL of 2.55 nH.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ladder
+     - Lg (nH)
+     - S11 at ss_bcs_hot (dB)
+     - S21 at ss_hot (dB)
+   * - 0.1 dB ripple
+     - 0.85 / 0.95 / 1.07 / 1.15 / 1.25
+     - -6.29 / -6.45 / -6.63 / -6.75 / -6.87
+     - 8.63 / 8.71 / 8.62 / 8.48 / 8.23
+   * - 0.05 dB ripple
+     - 1.07
+     - -7.00
+     - 8.60
+   * - 0.02 dB ripple
+     - 1.07
+     - -7.24 (worst of all 20)
+     - 8.62 (worst of all 20)
+
+A ripple of 0.3 dB (-5.60 dB), a wider design band (2.6 to 11.0 GHz,
+-5.88 dB) and a larger Ls (0.30 nH, S21 7.93 dB) were worse. Ripples of
+0.01 and 0.04 dB, bands of 2.7 to 11.0, 3.0 to 11.0 and 2.8 to 11.5 GHz and
+a grid of Ls from 0.24 to 0.30 nH and LL from 2.45 to 2.65 nH gave no better
+balance than 0.02 dB, 2.8 to 11.0 GHz, 0.26 nH and 2.55 nH. The flatter
+ladder also lowered the worst NF over the twenty conditions from 4.93 to
+4.59 dB. Halving the D1-to-SRC coupling (61 to 30 fF) gave S21 0.04 dB and
+cost S11 0.08 dB, so it was not pursued.
+
+S22 follows the follower's current. Over 20 samples (seed 11) at ff,
+1.08 V, 85 C it went from -8.75 dB at 5.57 mA to -7.95 dB at 6.30 mA, and
+the real part of the output impedance is 23 to 28 ohm. The spread came
+from the one-finger tail reference MTAIL against MT's 48 fingers. MTAIL now
+has two fingers and MPTAIL, which feeds it, twice its width, so the tail
+current is the same and its spread falls. With this and the larger COUT,
+20 samples (seeds 1 to 20) there gave -9.40 to -8.91 dB. COUT grew from 60 to 75 um, the largest single MIM, which lowers
+its reactance at 3.1 GHz from 9.5 to 6 ohm. A follower current 9% lower
+(MTAIL 2.2 um) gave S22 -8.55 dB but cost 0.17 dB of S21, and four
+MTAIL fingers gave S22 -8.87 dB with the same S21 but four times the
+reference current, so two were kept.
+
+25. M1's drain headroom
+=======================
+
+M1's drain (D1) sits one gate-source voltage of M2 below VCAS, and VCAS is
+already tied to VDD. At ss with bcs passives at -40 C, D1 is 0.205 V. A
+wider M2 lowers its gate-source voltage. With M2's fingers 1.2 times as
+wide, D1 rose to 0.231 V and S21 at ss_hot fell to 8.07 dB. With 1.4 times,
+D1 was 0.251 V and S21 7.53 dB, because M2's drain capacitance loads LD at
+10.6 GHz (edits of the extracted decks, made once and not kept). A drain
+of 0.25 V at every corner can therefore not be had without missing the
+specification's S21 limit, and the design's own row m1_drain holds 0.2 V.

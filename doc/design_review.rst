@@ -13,7 +13,9 @@ The first circuit was then measured by a review of its own (cases C1 to C8),
 and the change of design that followed (design note 13) was read by one more
 reviewer, given only the specification and the changed plan, whose cases are
 D1 to D7. The drawn core was then reviewed as a layout, an extraction and a
-model (cases E1 to E9). The table below gives each finding, its severity, the fix and the
+model (cases E1 to E9), the band-group plan was measured (cases V1 to V5),
+and the redrawn core was measured at conditions outside the records (cases
+F1 to F8). The table below gives each finding, its severity, the fix and the
 test or run that covers it, with what that run showed. Figures are from the
 extracted layout of the drawn core, from ``signoff run signoff/lna.toml``
 unless a row names another run.
@@ -375,3 +377,43 @@ unless a row names another run.
        3.4 fF, LD 16 fF in all (28 fF before), D1 85 fF. S21 at 10.6 GHz at
        ss_hot 8.56 dB with the earlier ladder and LL (``signoff sim``).
        Shared diffusion stays in ``signoff/pending``.
+   * - V1
+     - Band-group plan, low mode (3.1 to 6.3 GHz at 0.67 of the cascode
+       current, RL doubled): least S21 7.85 dB at ss_hot and 9.73 dB at tt
+       against a 10 dB target, because a doubled RL across LL flattens the
+       peaking.
+     - high
+     - Mode dropped.
+     - Edits of the extracted ss_hot and tt decks with the split load, run
+       outside the project. The variant is listed as not built in
+       ``signoff/pending`` (``band_group_variant``).
+   * - V2
+     - Low mode power at tt: 11.42 mW simulated against 10 mW, because the
+       follower and bias draw 5.11 mA in every mode.
+     - high
+     - Mode dropped.
+     - tt power of the same decks, run outside the project.
+   * - V3
+     - High mode (1.18 times the cascode current): S21 at 10.6 GHz 8.15 dB
+       at ss_hot, M1's drain 0.216 V, 15.86 mW at tt.
+     - high
+     - Mode dropped.
+     - ss_hot and tt decks with six replica fingers added, run outside the
+       project.
+   * - V4
+     - A PMOS switch in the wideband load moves 1.42 times from tt to
+       ss_hot against 1.10 for rppd. A 100 um switch gives 7.89 dB at
+       ss_hot.
+     - high
+     - No switch in the wideband path.
+     - ss_hot deck with the switch on, run outside the project. The
+       product's load is rppd alone (``s21_band`` at every corner).
+   * - V5
+     - Tuned tank with a switched MIM bank: least S21 at ss_hot of 1.7 to
+       15.0 dB over the five band groups, K 0.94 and S22 -4.1 dB at ff_cold
+       in the top group without a parallel resistor, and NF 6.1 dB in the
+       lowest group.
+     - high
+     - Variant deferred until a design gains in every group.
+     - ss_hot, tt and ff_cold decks of the tank, run outside the project.
+       Listed as not built in ``signoff/pending``.

@@ -4,17 +4,51 @@
 
 Netlist: extracted layout (configured).
 
-| Figure | ss_hot | ss_hot sample 1 | ss_hot sample 2 | ss_hot sample 3 | ss_hot sample 4 | ss_hot sample 5 | ss_hot sample 6 | ss_hot sample 7 | ss_hot sample 8 | ss_hot sample 9 | ss_hot sample 10 | ss_hot sample 11 | ss_hot sample 12 | ss_hot sample 13 | ss_hot sample 14 | ss_hot sample 15 | ss_hot sample 16 | ss_hot sample 17 | ss_hot sample 18 | ss_hot sample 19 | ss_hot sample 20 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| s21_band (dB) | 8.549 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| nf_band (dB) | 4.624 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| s11_band (dB) | -6.647 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| s22_band (dB) | -11.31 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| k_wide | 17.43 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| power_tt (mW) | 10.88 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| s21_mismatch (dB) | not run | 8.581 | 8.344 | 8.69 | 8.484 | 8.564 | 8.563 | 8.518 | 8.609 | 8.461 | 8.533 | 8.475 | 8.538 | 8.557 | 8.516 | 8.537 | 8.553 | 8.504 | 8.538 | 8.514 | 8.559 |
-| nf_mismatch (dB) | not run | 4.626 | 4.677 | 4.581 | 4.645 | 4.624 | 4.623 | 4.632 | 4.614 | 4.65 | 4.624 | 4.638 | 4.63 | 4.62 | 4.639 | 4.611 | 4.615 | 4.64 | 4.627 | 4.626 | 4.611 |
-| power_mismatch (mW) | not run | 11.02 | 10.32 | 11.64 | 10.74 | 10.95 | 10.92 | 10.79 | 11.21 | 10.66 | 10.88 | 10.68 | 10.89 | 11.06 | 10.83 | 11.06 | 11.11 | 10.8 | 10.84 | 10.83 | 11.18 |
-| nf_6g5 (dB) | 3.551 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| m1_drain (V) | 0.249 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
-| ld_headroom (V) | 0.7223 | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run | not run |
+The nominal run, without mismatch, gave these figures.
+
+| Figure | ss_hot |
+|---|---|
+| s21_band (dB) | 8.658 |
+| nf_band (dB) | 4.523 |
+| s11_band (dB) | -7.761 |
+| s22_band (dB) | -12.02 |
+| k_wide | 17.59 |
+| power_tt (mW) | 10.79 |
+| nf_6g5 (dB) | 3.386 |
+| m1_drain (V) | 0.249 |
+| ld_headroom (V) | 0.7223 |
+
+Each mismatch sample gave these figures.
+
+| Sample | s21_mismatch (dB) | nf_mismatch (dB) | power_mismatch (mW) | s11_mismatch_corners (dB) | s22_mismatch_corners (dB) |
+|---|---|---|---|---|---|
+| ss_hot sample 1 | 8.66 | 4.563 | 10.53 | -7.747 | -11.95 |
+| ss_hot sample 2 | 8.636 | 4.513 | 11 | -7.748 | -12.02 |
+| ss_hot sample 3 | 8.597 | 4.566 | 10.65 | -7.756 | -12 |
+| ss_hot sample 4 | 8.529 | 4.6 | 10.31 | -7.747 | -11.98 |
+| ss_hot sample 5 | 8.667 | 4.499 | 11.04 | -7.75 | -12.02 |
+| ss_hot sample 6 | 8.627 | 4.525 | 10.79 | -7.757 | -12.02 |
+| ss_hot sample 7 | 8.617 | 4.531 | 10.73 | -7.757 | -11.98 |
+| ss_hot sample 8 | 8.693 | 4.522 | 10.86 | -7.753 | -12.01 |
+| ss_hot sample 9 | 8.568 | 4.507 | 10.93 | -7.748 | -11.9 |
+| ss_hot sample 10 | 8.528 | 4.564 | 10.35 | -7.755 | -11.87 |
+| ss_hot sample 11 | 8.703 | 4.527 | 10.77 | -7.764 | -12.03 |
+| ss_hot sample 12 | 8.647 | 4.546 | 10.68 | -7.754 | -12.04 |
+| ss_hot sample 13 | 8.516 | 4.564 | 10.4 | -7.752 | -11.87 |
+| ss_hot sample 14 | 8.749 | 4.522 | 10.84 | -7.745 | -11.93 |
+| ss_hot sample 15 | 8.603 | 4.576 | 10.63 | -7.761 | -11.85 |
+| ss_hot sample 16 | 8.577 | 4.57 | 10.46 | -7.757 | -12 |
+| ss_hot sample 17 | 8.697 | 4.517 | 10.95 | -7.754 | -11.9 |
+| ss_hot sample 18 | 8.768 | 4.498 | 10.94 | -7.761 | -11.94 |
+| ss_hot sample 19 | 8.629 | 4.546 | 10.55 | -7.762 | -11.99 |
+| ss_hot sample 20 | 8.704 | 4.516 | 10.81 | -7.745 | -12.03 |
+
+The worst sample of each figure is its least or its greatest, as named.
+
+| Figure | Worst | Value | Sample |
+|---|---|---|---|
+| s21_mismatch (dB) | least | 8.516 | ss_hot sample 13 |
+| nf_mismatch (dB) | greatest | 4.6 | ss_hot sample 4 |
+| power_mismatch (mW) | greatest | 11.04 | ss_hot sample 5 |
+| s11_mismatch_corners (dB) | greatest | -7.745 | ss_hot sample 20 |
+| s22_mismatch_corners (dB) | greatest | -11.85 | ss_hot sample 15 |
