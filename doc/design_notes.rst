@@ -579,3 +579,63 @@ D1 was 0.251 V and S21 7.53 dB, because M2's drain capacitance loads LD at
 10.6 GHz (edits of the extracted decks, made once and not kept). A drain
 of 0.25 V at every corner can therefore not be had without missing the
 specification's S21 limit, and the design's own row m1_drain holds 0.2 V.
+
+26. S11 and S22 margin, second attempt
+======================================
+
+After design note 24 the thinnest row was S22 at the crossing ff, 1.32 V,
+85 C: -8.46 dB on the core with the layout repairs below, against the
+design's aim of -8.5 dB at every corner and crossing. The repairs of the
+drawn core came first, each rerun with the sp bench at tt, ss_hot and
+ss_bcs_hot (``signoff sim signoff/lna.toml sp --corner NAME --samples 0``,
+extracted layout):
+
+- the VSS link from the pad to the follower and the bias generator is a
+  10 um band of Metal5 and TopMetal1 in parallel (a 1 um Metal5 line
+  102 um long before), with the bias ground returned at the VSS pad, where
+  Ls meets ground;
+- Cp's bottom plate is strapped straight to the VSS pad on TopMetal1;
+- SRC is tapped at the middle of M1 as well as under its pad;
+- COUT's bottom plate is on FS and its top plate on RFOUT, which gave S22
+  about 0.1 dB at every corner;
+- VBG reaches its filter over the input pads, away from RFIN, REPGATE and
+  VCAS;
+- MREP's dummies share its end strips, and the PMOS mirror dummies sit at
+  finger pitch;
+- the bias MIMs are stacked over the right end of the upper row and C1 is
+  raised clear of the first pad row, so that the wider straps fit.
+
+With these S21 at ss_hot rose from 8.62 to 8.74 dB and S11 at ss_bcs_hot
+was -7.27 dB (-7.24 dB before). S22 at ff, 1.32 V, 85 C stayed at
+-8.46 dB, where the output impedance has a real part of about 23 ohm, flat
+from 3 to 5 GHz. The follower's current rises 16% from 1.08 to 1.32 V at
+ff, 85 C: 8.5% from the PTAT reference (0.246 to 0.267 mA through NTAIL)
+and the rest from MT's drain-source voltage, 0.40 to 0.59 V against the
+0.62 V of MTAIL.
+
+Trials on edits of the extracted decks (made once and not kept, except the
+last row):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - S22 at ff, 1.32 V, 85 C (dB)
+     - S21 at ss_hot (dB)
+   * - MT and MTAIL at L = 0.5 um, widths doubled
+     - -8.27
+     - not run
+   * - MTAIL 2 x 2.2 um (4.4 um in all)
+     - -8.98
+     - 8.57
+   * - MTAIL 2 x 2.1 um (4.2 um in all), kept
+     - -8.72
+     - 8.66
+
+The longer channel raised the follower's current instead of holding it,
+and 2 x 2.2 um cost 0.17 dB of S21 at ss_hot against 0.08 dB for
+2 x 2.1 um. With MTAIL at 4.2 um (``signoff sim``, extracted layout):
+S22 -8.72 dB at ff, 1.32 V, 85 C (14.84 mA from the supply), -9.12 dB at
+ff_hot_lv and -10.22 dB at ss_bcs_hot; S21 8.66 dB at ss_hot and 8.79 dB at
+ss_bcs_hot; S11 -7.27 dB at ss_bcs_hot. The whole crossing run and the
+mismatch records are in Section 9 of the datasheet.
