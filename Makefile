@@ -131,11 +131,11 @@ plots:
 # ------------------------------------------------------------------------------
 # Touchstone files
 # ------------------------------------------------------------------------------
-# The sp bench on the extracted core at the four corners, one lna_CORNER.s2p
+# The sp bench on the extracted core at the six corners, one lna_CORNER.s2p
 # each. A missed row still leaves its sp.dat, which the converter checks.
 
-TOUCHSTONE_CORNERS := tt,ss_hot,ss_cold,ff_cold
-TOUCHSTONE_RUN     := signoff sim $(CONFIG) sp --corner $(TOUCHSTONE_CORNERS) --samples 0 -j 2 --out build/touchstone/runs
+TOUCHSTONE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_bcs_hot,ff_hot_lv
+TOUCHSTONE_RUN     := signoff sim $(CONFIG) sp --corner $(TOUCHSTONE_CORNERS) --samples 0 -j 6 --out build/touchstone/runs
 
 .PHONY: touchstone
 

@@ -43,14 +43,15 @@ series resistance of 2 pi 6.5 GHz L / 10.
 
 The corners are those of the specification: tt (1.2 V, 27 C), ss_hot (ss,
 1.08 V, 85 C, passives wcs), ss_cold (ss, 1.08 V, -40 C, wcs) and ff_cold
-(ff, 1.32 V, -40 C, bcs). The sign-off adds ss_bcs_hot (ss, 1.08 V, 85 C,
-passives bcs), where RL and the ladder MIMs are low, a crossing of the
-ranges that once missed S21 and is now held like the others. Every figure
-is from the extracted layout of the drawn core (``make layout``,
-capacitance extraction) with the five lumped inductors, unless it says
-otherwise. S-parameters and noise figure are the worst over 3.1 to
-10.6 GHz, and K and mu the least over 0.1 to 30 GHz. Noise figure is from
-.noise with the 50 ohm source referred to 290 K at every temperature.
+(ff, 1.32 V, -40 C, bcs). The sign-off adds two crossings of the ranges:
+ss_bcs_hot (ss, 1.08 V, 85 C, passives bcs), where RL and the ladder MIMs
+are low and S11 is thinnest, and ff_hot_lv (ff, 1.08 V, 85 C, passives
+bcs), where S22 is thinnest. Every figure is from the extracted layout of
+the drawn core (``make layout``, capacitance extraction) with the five
+lumped inductors, unless it says otherwise. S-parameters and noise figure
+are the worst over 3.1 to 10.6 GHz, and K and mu the least over 0.1 to
+30 GHz. Noise figure is from .noise with the 50 ohm source referred to
+290 K at every temperature.
 
 The table gives each row of the specification and the bias point at every
 corner, from the sign-off run ``signoff run signoff/lna.toml``.
@@ -65,83 +66,95 @@ corner, from the sign-off run ``signoff run signoff/lna.toml``.
      - ss_cold
      - ff_cold
      - ss_bcs_hot
+     - ff_hot_lv
    * - S21 (dB), least
      - at least 8
-     - 10.35
-     - 8.55
-     - 9.35
-     - 11.40
-     - 8.25
+     - 10.61
+     - 8.66
+     - 9.43
+     - 11.71
+     - 8.79
+     - 9.63
    * - S21 at 3.1 / 6.5 / 10.6 GHz (dB)
      -
-     - 10.35 / 14.0 / 10.6
-     - 8.55 / 11.9 / 8.55
-     - 9.35 / 12.9 / 9.40
-     - 11.4 / 15.3 / 11.8
-     - 8.25 / 12.6 / 9.49
+     - 10.79 / 14.0 / 10.61
+     - 9.00 / 12.0 / 8.66
+     - 9.73 / 13.0 / 9.43
+     - 11.87 / 15.2 / 11.71
+     - 8.79 / 12.7 / 9.48
+     - 10.04 / 13.0 / 9.63
    * - Noise figure (dB), greatest
      - at most 5.5
-     - 3.90
-     - 4.62
-     - 3.30
-     - 3.28
-     - 4.89
+     - 3.45
+     - 4.52
+     - 3.12
+     - 2.78
+     - 4.39
+     - 4.09
    * - Noise figure at 6.5 GHz (dB)
      - at most 3.5 at tt (stretch)
-     - 2.65
-     - 3.55
-     - 2.37
-     - 1.94
-     - 3.35
+     - 2.55
+     - 3.39
+     - 2.25
+     - 1.88
+     - 3.25
+     - 3.02
    * - S11 (dB), greatest
      - at most -6
-     - -6.71
-     - -6.65
-     - -6.84
-     - -6.62
-     - -6.10
+     - -7.94
+     - -7.76
+     - -8.02
+     - -7.94
+     - -7.27
+     - -7.30
    * - S22 (dB), greatest
      - at most -8
-     - -9.88
-     - -11.31
-     - -11.70
-     - -9.01
-     - -9.45
+     - -10.63
+     - -12.02
+     - -11.01
+     - -9.74
+     - -10.21
+     - -9.12
    * - Rollett K, least
      - above 1
-     - 12.8
-     - 17.4
-     - 16.7
-     - 10.0
-     - 13.9
+     - 13.0
+     - 17.6
+     - 17.0
+     - 10.2
+     - 14.0
+     - 11.9
    * - mu, least
      -
-     - 1.03
-     - 1.04
-     - 1.05
-     - 1.03
-     - 1.03
+     - 1.08
+     - 1.11
+     - 1.12
+     - 1.06
+     - 1.06
+     - 1.06
    * - Gain at 6.5 GHz, transient (dB)
      - at least 8
-     - 13.90
-     - 11.87
-     - 12.84
-     - 15.19
-     - 12.60
+     - 13.89
+     - 11.97
+     - 12.88
+     - 15.08
+     - 12.61
+     - 12.90
    * - Supply power (mW)
      - at most 16 at tt
-     - 13.54
-     - 10.88
-     - 9.07
-     - 16.37
-     - 13.01
+     - 13.41
+     - 10.79
+     - 8.99
+     - 16.22
+     - 12.91
+     - 13.93
    * - Supply current (mA)
      -
-     - 11.28
-     - 10.08
-     - 8.40
-     - 12.40
-     - 12.04
+     - 11.17
+     - 9.99
+     - 8.33
+     - 12.29
+     - 11.96
+     - 12.89
    * - Cascode current (mA)
      -
      - 6.67
@@ -149,6 +162,7 @@ corner, from the sign-off run ``signoff run signoff/lna.toml``.
      - 5.57
      - 7.66
      - 6.96
+     - 7.15
    * - M1 drain (V)
      - at least 0.2
      - 0.375
@@ -156,6 +170,7 @@ corner, from the sign-off run ``signoff run signoff/lna.toml``.
      - 0.230
      - 0.494
      - 0.222
+     - 0.318
    * - Cascode drain LD (V)
      - at least 0.45
      - 0.826
@@ -163,13 +178,15 @@ corner, from the sign-off run ``signoff run signoff/lna.toml``.
      - 0.745
      - 0.926
      - 0.718
+     - 0.708
    * - Power-down current (uA)
      -
-     - 0.088
-     - 0.23
-     - 0.0056
-     - 0.019
-     - 0.22
+     - 0.098
+     - 0.24
+     - 0.0097
+     - 0.024
+     - 0.24
+     - 2.57
 
 The power limit applies at tt. The M1 drain and LD rows are the design's
 own, which keep M1 and M2 saturated. The transient gain is read 1.85 us
@@ -179,16 +196,22 @@ after PD falls, once the bias has settled (Section 4.4).
 
 .. image:: img/noise_figure.png
 
-The two plots are drawn by ``scripts/plots.tcl`` (``make plots
-PLOT_RUN=build/plots/runs``) from ``signoff sim signoff/lna.toml sp noise
---corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 7 --out build/plots/runs``
-on the extracted layout, which gives the same figures as the sign-off run at
-those corners.
+The two plots are drawn by ``scripts/plots.tcl`` (``make plots``) from the
+sp and noise folders of the sign-off run above (``build/signoff/lna``), on
+the extracted layout, at the four corners of the specification.
 
-Ten mismatch samples at tt (the sign-off run's rows s21_mismatch,
-nf_mismatch and power_mismatch) give a least S21 of 10.01 to 10.74 dB, a
-greatest noise figure of 3.85 to 3.97 dB and a supply power of 12.77 to
-14.57 mW. Twenty samples at ss_hot are given in Section 9.
+Mismatch samples ran at tt, ss_bcs_hot and ff_hot_lv in the sign-off run,
+and at ss_hot, ss_bcs_hot and ff_hot_lv in the records of Section 9; no
+other corner or crossing was sampled. Ten samples at tt (rows
+s21_mismatch, nf_mismatch and power_mismatch) give a least S21 of 10.42 to
+10.66 dB, a greatest noise figure of 3.42 to 3.53 dB and a supply power of
+12.76 to 13.74 mW. Ten samples at each of ss_bcs_hot and ff_hot_lv (the
+sp bench alone, the design's rows s11_mismatch_corners and
+s22_mismatch_corners) give S11 of -7.20 dB at worst (ss_bcs_hot, sample 9)
+and S22 of -8.96 dB at worst (ff_hot_lv, sample 1). signoff draws the
+samples from fixed seeds, so the ten of the sign-off run at a corner are the
+first ten of the twenty in its record (sample 9 at ss_bcs_hot reads
+-7.196 dB in both).
 
 2.1 Stability
 -------------
@@ -196,7 +219,7 @@ greatest noise figure of 3.85 to 3.97 dB and a supply power of 12.77 to
 The amplifier is unconditionally stable at every corner from 0.1 to 30 GHz,
 with K and mu above 1 at every point. K is least near 8.5 GHz and mu at
 0.1 GHz, where both ports reflect almost fully. The plot below is drawn by
-``make plots PLOT_RUN=build/plots/runs`` from the sp run named above, on the
+``make plots`` from the sign-off run named above, on the
 extracted layout.
 
 .. image:: img/stability.png
@@ -229,24 +252,28 @@ the start-up branch.
      - Start-up branch once running (% of reference)
    * - tt
      - 0.00011
-     - 0.00000
-     - 0.0004
+     - 0.000033
+     - 0.00037
    * - ss_hot
      - 0.00028
-     - 0.00020
+     - 0.00030
      - 0.0010
    * - ss_cold
-     - 0.00005
-     - 0.00003
-     - 0.0000004
+     - 0.000052
+     - 0.000062
+     - 0.00000040
    * - ff_cold
-     - 0.00005
-     - 0.00004
-     - 0.00004
+     - 0.000053
+     - 0.000026
+     - 0.000044
    * - ss_bcs_hot
      - 0.00012
-     - 0.00010
-     - 0.0008
+     - 0.000096
+     - 0.00083
+   * - ff_hot_lv
+     - 0.00019
+     - 0.00045
+     - 0.019
 
 3.2 Power-down
 --------------
@@ -255,13 +282,13 @@ With PD high the inverter turns the start-up off, pulls the PMOS mirror
 gates of both loops to VDD, switches VCAS from VDD to VSS and pulls VBG,
 NTAIL and the follower loop's NMOS gate to VSS. The power bench reads the
 power-down current 6 to 8 us after PD rises, and Section 2 gives it at the
-corners (0.0056 to 0.23 uA).
+corners (0.0097 to 2.57 uA).
 
 Leakage is worst at ff, 1.32 V, 85 C. There the crossings run
 (``make crossings``, record "Crossings of the corner ranges", extracted
-layout) reads 2.80 uA with bcs passives and 2.73 uA with wcs passives, so
-this datasheet gives 2.8 uA as the maximum power-down current. The corners
-alone would understate it 12 to 500 times.
+layout) reads 2.81 uA with bcs passives and 2.75 uA with wcs passives, so
+this datasheet gives 2.8 uA as the maximum power-down current. Of the
+sign-off corners, ff_hot_lv comes closest (2.57 uA).
 
 4. Integration
 ==============
@@ -310,7 +337,7 @@ Each inductor lands on a pair of neighbouring pads, so that no on-chip
 wiring of the core adds to it. The pads of the input sit in two rows above
 M1, and those of LL beside Cc under the cascode. The table gives the centre
 of each pad from the lower left corner of the core's bounding box, which
-lies at (0.18, -97.40) um in the GDS of ``make layout``, and the centre
+lies at (0.18, -79.58) um in the GDS of ``make layout``, and the centre
 spacing of each pair.
 
 .. list-table::
@@ -321,29 +348,30 @@ spacing of each pair.
      - Second pad (x, y in um)
      - Centre spacing (um)
    * - L1
-     - LN1 (350.5, 145.3)
-     - X2 (375.8, 145.3)
-     - 25.3
+     - LN1 (353.9, 127.5)
+     - X2 (378.9, 127.5)
+     - 25.0
    * - Lp
-     - X2 (375.8, 120.3)
-     - VBG (400.8, 120.3)
+     - X2 (378.9, 102.5)
+     - VBG (403.9, 102.5)
      - 25.0
    * - Lg
-     - GATE (325.8, 120.3)
-     - X2 (350.8, 120.3)
+     - GATE (328.9, 102.5)
+     - X2 (353.9, 102.5)
      - 25.0
    * - Ls
-     - SRC (300.8, 120.3)
-     - VSS (275.8, 120.3)
+     - SRC (303.9, 102.5)
+     - VSS (278.9, 102.5)
      - 25.0
    * - LL
-     - LD (322.5, 78.2)
-     - LR (292.6, 83.2)
+     - LD (325.6, 60.3)
+     - LR (295.7, 65.4)
      - 30.3
 
 The three X2 pads are joined on TopMetal2, and any of them may take L1, Lp
-or Lg. RFIN is at (324.3, 145.3), RFOUT at (463.4, 63.4), VDD at
-(255.6, 35.4) and PD at (14.8, 80.8).
+or Lg. RFIN is at (322.8, 127.5), RFOUT at (484.0, 38.1), VDD at
+(258.7, 17.6) and PD at (14.8, 63.0). The centres were read from the pads
+and labels of the GDS with KLayout.
 
 4.2 Inductors
 -------------
@@ -351,7 +379,8 @@ or Lg. RFIN is at (324.3, 145.3), RFOUT at (463.4, 63.4), VDD at
 The five inductors are the integrator's. The table gives the values that
 every figure of this datasheet assumes, with the series resistance of the
 lumped model. L1, Lp and Lg come from the ladder synthesis
-(``scripts/ladder.tcl``), Ls and LL are design values.
+(``scripts/ladder.tcl``, ``spice/ladder.spice``), Ls and LL are design
+values.
 
 .. list-table::
    :header-rows: 1
@@ -359,50 +388,88 @@ lumped model. L1, Lp and Lg come from the ladder synthesis
    * - Inductor
      - Value (nH)
      - Series resistance (ohm)
-     - Tolerance at the four corners
-     - Tolerance with ss_bcs_hot
+     - Tolerance at the six corners
    * - L1
-     - 1.001
-     - 4.09
+     - 0.702
+     - 2.87
      - 10%
-     - -0 / +10%
    * - Lp
-     - 1.846
-     - 7.54
-     - -10 / +5%
-     - -10 / +0%
-   * - Lg
-     - 0.741
-     - 3.03
+     - 2.039
+     - 8.33
      - 10%
-     - 5%
+   * - Lg
+     - 1.066
+     - 4.36
+     - 10%
    * - Ls
      - 0.260
      - 1.06
      - 10%
-     - -0 / +10%
    * - LL
      - 2.55
      - 10.41
-     - 5%
-     - -0 / +10%
+     - 10%
 
 The tolerance is the largest change of one inductor, the others at their
 values, at which every row still holds. Each inductor was set to 0.9, 0.95,
-1.05 and 1.1 times its value at the five corners (``make inductor-sweep``,
+1.05 and 1.1 times its value at the six corners (``make inductor-sweep``,
 record "l1 at 0.9 to 1.1 times its design value" and the four after it,
-extracted layout), and LL also to 0.8 and 1.2 times (``make ll-sweep``). At
-the specification's four corners S21 at ss_hot sets LL's tolerance (7.98 dB
-with LL at 0.9 times) and S11 at ff_cold that of Lp (-5.89 dB with Lp at
-1.1 times). At ss_bcs_hot, where S11 is -6.10 dB at the design values, S11
-rises above -6 dB with L1, Lp or Ls 5% off in one direction (-5.93, -5.74
-and -5.95 dB) and S21 falls to 7.93 dB with LL at 0.95 times. The noise
-figure, S22 and K stay met over every sweep, and with any one inductor at
-0.95 or 1.05 times S21 at ss_hot is 8.27 dB or more. The tolerances at
-ss_bcs_hot stand as an open item of the pending list.
+extracted layout), and LL also to 0.8 and 1.2 times (``make ll-sweep``).
+Over the whole sweep the least S21 is 8.15 dB (LL at 0.9 times at
+ss_bcs_hot) and the greatest S11 -6.52 dB (Lp at 1.1 times at
+ss_bcs_hot); with any one inductor at 0.95 or 1.05 times, S21 is 8.47 dB
+or more. The noise figure, S22 and K stay met over every setting. LL is the
+most sensitive: at 0.8 times it gives S21 7.50 dB at ss_bcs_hot and
+7.86 dB at ss_hot, outside this tolerance.
 
-4.3 Supply and power-down sequencing
-------------------------------------
+4.3 Supply, decoupling and power-down sequencing
+------------------------------------------------
+
+The core holds no supply decoupling of its own: VDD and VSS face each other
+through 64 fF of extracted wiring. RL and the follower's drain return their
+RF current through VDD, so the receiver must decouple VDD to VSS at the
+core's VDD and VSS pads. Every figure of this datasheet assumes an ideal
+supply. Copies of the sign-off run's sp decks at tt, ss_hot and ff_hot_lv
+were run once by hand with 1 nH and 0.1 ohm in series with the supply (a
+bond wire) and a capacitor from VDD to VSS with 0.2 ohm in series:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling at the pads
+     - S21 least, tt / ss_hot / ff_hot_lv (dB)
+     - S22 greatest, tt / ss_hot / ff_hot_lv (dB)
+   * - ideal supply
+     - 10.61 / 8.66 / 9.63
+     - -10.63 / -12.02 / -9.12
+   * - none
+     - 4.12 / 1.95 / 3.18
+     - +2.32 / +1.84 / +1.63
+   * - 20 pF
+     - 10.51 / 8.69 / 9.66
+     - -10.14 / -11.59 / -8.71
+   * - 50 pF
+     - 10.62 / 8.67 / 9.64
+     - -10.47 / -11.97 / -8.99
+   * - 100 pF
+     - 10.61 / 8.66 / 9.63
+     - -10.58 / -12.02 / -9.08
+
+The receiver should therefore place at least 100 pF of MIM from VDD to VSS
+beside the core's pads, with under 0.2 ohm in series; S11 moved by 0.03 dB
+or less with any of the capacitors above. A bank of that size on chip would
+be about 67,000 um^2 of MIM at the kit's 1.5 fF/um^2, more than half the
+core's 119,000 um^2, so it is left to the receiver's supply network, which
+it can share.
+
+The VSS pad is also the ground of Ls. The follower and the bias generator
+return to it over a link 10 um wide of Metal5 and TopMetal1 in parallel,
+about 14 squares: about 0.21 ohm with the sheet resistances of the kit's
+Magic extraction rules (88 and 18 mohm per square, typical) and 0.24 ohm
+with their high values, so about 1 mV at the follower's 4.5 mA. This is a
+hand estimate from the drawn geometry; the sign-off extraction holds
+capacitance only.
+
 
 PD may be low or high while the supply rises. With PD low, the bias starts
 from a supply ramp of 100 us (startup bench) or of 1 us (power bench) at
@@ -421,7 +488,7 @@ each current stays within 1% of its final value. The follower's current is
 the supply current less the cascode current, so it carries the bias
 generator's 0.4 mA as well. The figures are from ``make settling``
 (``signoff sim -j 7 sweeps/settling.toml settling --corner
-tt,ss_hot,ss_cold,ff_cold,ss_bcs_hot --samples 0 --out
+tt,ss_hot,ss_cold,ff_cold,ss_bcs_hot,ff_hot_lv --samples 0 --out
 build/sweeps/settling``, record "Bias settling after PD falls"), on the
 extracted layout.
 
@@ -434,32 +501,37 @@ extracted layout.
      - Follower (us)
      - Cascode current (mA)
    * - tt
-     - 1.15
-     - 1.07
-     - 0.50
+     - 1.17
+     - 1.09
+     - 0.55
      - 6.67
    * - ss_hot
-     - 1.51
-     - 1.42
-     - 0.71
+     - 1.54
+     - 1.44
+     - 0.76
      - 5.88
    * - ss_cold
-     - 1.47
-     - 1.40
-     - 0.72
+     - 1.49
+     - 1.42
+     - 0.78
      - 5.57
    * - ff_cold
-     - 0.88
-     - 0.82
-     - 0.37
+     - 0.89
+     - 0.84
+     - 0.42
      - 7.66
    * - ss_bcs_hot
-     - 1.14
-     - 1.07
-     - 0.65
+     - 1.16
+     - 1.09
+     - 0.69
      - 6.96
+   * - ff_hot_lv
+     - 0.96
+     - 0.89
+     - 0.41
+     - 7.15
 
-The amplifier is ready 1.5 us after PD falls at the slowest corner, and the
+The amplifier is ready 1.54 us after PD falls at the slowest corner, and the
 cascode is the last current to settle. The record's own row holds every
 corner under the 1.85 us after which the tran bench reads its gain (Design
 notes, note 19).
@@ -467,9 +539,10 @@ notes, note 19).
 4.5 S-parameter files
 ---------------------
 
-``make touchstone`` runs the sp bench on the extracted core at the four
-corners of the specification (``signoff sim signoff/lna.toml sp --corner
-tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 --out build/touchstone/runs``)
+``make touchstone`` runs the sp bench on the extracted core at the six
+corners of the sign-off (``signoff sim signoff/lna.toml sp --corner
+tt,ss_hot,ss_cold,ff_cold,ss_bcs_hot,ff_hot_lv --samples 0 -j 6 --out
+build/touchstone/runs``)
 and writes ``build/touchstone/lna_CORNER.s2p`` for each. The files are
 Touchstone 1.1 (``# GHz S RI R 50``), with S11, S21, S12 and S22 from 0.1 to
 30 GHz in 0.1 GHz steps, and a comment line naming the corner, the netlist
@@ -480,12 +553,12 @@ Section 4.2, so other inductors need a run of their own.
 =========
 
 The drawn core (``layout/lna_core.tcl``, built by ``make layout``) is
-543 x 236 um, the bounding box of its GDS. It holds the cascode, the
-follower, the bias generator, their MIM capacitors, the ladder MIMs C1 and
-Cp, and a 20 um TopMetal2 pad for each inductor terminal (LN1, X2 three
-times, VBG, GATE, SRC, LD, LR) and for RFIN, RFOUT, VDD, VSS and PD. The
-script reads every device's size and nets from the leaf netlists, so the
-drawing follows the schematics.
+546 x 218 um (119,053 um^2), the bounding box of its GDS. It holds the
+cascode, the follower, the bias generator, their MIM capacitors, the ladder
+MIMs C1 and Cp, and a 20 um TopMetal2 pad for each inductor terminal (LN1,
+X2 three times, VBG, GATE, SRC, LD, LR) and for RFIN, RFOUT, VDD, VSS and
+PD. The script reads every device's size and nets from the leaf netlists, so
+the drawing follows the schematics.
 
 .. image:: img/layout.png
 
@@ -494,25 +567,40 @@ layout-image``.
 
 The bias generator fills the left part: its NMOS and resistors in a lower
 row, its PMOS in an upper row, and a channel of Metal4 rails between them.
+Its MIMs are stacked over the right end of the upper row. The PMOS mirrors
+of each loop are one device in a common-centroid order, its right half
+mirroring its left, with a dummy pair at each end that shares the group's
+end strips at the finger pitch.
+
 The cascode sits at the right end of the lower row. M1 is one row of 155
-fingers of 2 um, and its replica MREP (4 fingers of the same width and
-length, a dummy finger on each side) stands at its left end in the same row.
-M2 lies under the middle of M1, with contacts on a fifth of each strip and
-its gates joined by a poly bar above it. D1 rises from M2 on Metal2 to the
-bar of M1's drains, and LD falls on Metal1 to a Metal4 bus under M2, so that
-D1, LD and VCAS do not cross. A closed substrate-tie ring holds MREP, M1 and
-M2, with a Metal5 VSS strap along its top joined to the VSS pad. Cc lies
-under the ring with the LD pad on its top plate, and the follower, its tail
-and Cout to its right. The input pads stand in two rows over the ring, with
-LN1 on the top plate of C1 and Cp over the X2 pads, and the VBG filter (four
-62 um MIMs) beside the VBG pad. The PMOS mirrors of each loop are one device
-in a common-centroid order, its right half mirroring its left, with a dummy
-pair at each end. Every bypass and shunt MIM has its bottom plate on VSS,
-except CPGATE, whose plate is on VDD.
+fingers of 2 um. Its replica MREP (4 fingers of the same width and length)
+stands at its left end in the same row, with a dummy finger each side that
+shares MREP's end strips, so the three are one active area. M1 follows at
+the least active space (0.21 um), on MREP's finger pitch; the kit's devices
+can share a diffusion only where their facing strips are one net, and MREP
+and M1 have none in common. M2 lies under the middle of M1, with contacts
+on a fifth of each strip and its gates joined by a poly bar above it. D1
+rises from M2 on Metal2 to the bar of M1's drains, and LD falls on Metal1
+to a Metal4 bus under M2, so that D1, LD and VCAS do not cross. SRC is
+tapped at the middle of M1 as well as under its pad. A closed substrate-tie
+ring holds MREP, M1 and M2, with a Metal5 VSS strap along its top joined to
+the VSS pad. Cc lies under the ring with the LD pad on its top plate, and
+the follower, its tail and Cout to its right. Cout's bottom plate is on the
+follower's source and its top plate on RFOUT.
+
+The input pads stand in two rows over the ring, with LN1 on the top plate of
+C1 and Cp above the X2 pads. Cp's bottom plate is strapped straight to the
+VSS pad on TopMetal1, over C1. The VBG filter (four MIMs in a square) lies
+beside the VBG pad, and VBG reaches it over the top of the input pads, away
+from RFIN and X2. The follower and the bias generator return to the VSS
+pad over a link 10 um wide of Metal5 and TopMetal1 (Section 4.3). Every
+bypass and shunt MIM has its bottom plate on VSS, except CPGATE, whose
+plate is on VDD.
 
 The extracted capacitance on the signal nodes is given below, summed from
-``signoff extract signoff/lna_core.toml lna_core`` (capacitance only). D1,
-FG and FS are the inner nets xcas_d1, xfol_fg and xfol_fs.
+the capacitors of the extracted netlist of ``signoff run
+signoff/lna_core.toml`` (Magic, capacitance only). D1, FG and FS are the
+inner nets xcas_d1, xfol_fg and xfol_fs.
 
 .. list-table::
    :header-rows: 1
@@ -530,29 +618,33 @@ FG and FS are the inner nets xcas_d1, xfol_fg and xfol_fs.
      - 13
      - LD, 3 fF
    * - GATE
-     - 56
-     - 28
+     - 55
+     - 27
      - SRC, 17 fF
    * - SRC
-     - 99
-     - 19
-     - D1, 61 fF
-   * - D1
-     - 85
-     - 8
-     - SRC, 61 fF
-   * - RFIN
+     - 104
      - 23
-     - 13
-     - VBG, 4 fF
+     - D1, 62 fF
+   * - D1
+     - 86
+     - 8
+     - SRC, 62 fF
+   * - RFIN
+     - 21
+     - 17
+     - LN1, 3 fF
    * - RFOUT
-     - 47
-     - 42
+     - 24
+     - 17
      - FS, 6 fF
 
 FG's capacitance to VSS is mostly Cc's bottom plate (about 10 fF). Most of
 D1's capacitance couples to SRC through the source strap over M1's drain
-strips, which costs little gain (Design notes, note 15). The core passes the
+strips, which costs little gain (Design notes, note 15); halving it was
+measured and bought 0.04 dB of S21 for 0.08 dB of S11 (note 24). With
+Cout's plates swapped RFOUT carries 24 fF (47 fF with the bottom plate on
+RFOUT), and VBG couples no extracted capacitance to RFIN and 0.1 fF to
+VCAS. The core passes the
 kit's DRC and LVS in ``signoff run signoff/lna_core.toml``, and the
 project's own LU.b and wide-line spacing scripts (``make rules``) find no
 violation.
@@ -584,30 +676,35 @@ tone has fallen 1 dB below its gain at -40 dBm. The table gives both sources.
      - ss_cold
      - ff_cold
      - ss_bcs_hot
+     - ff_hot_lv
    * - IIP3 (dBm), -40 dBm a tone
      - transistors
-     - -9.63
+     - -10.06
+     -
      -
      -
      -
      -
    * - IIP3 (dBm), -35 dBm a tone
      - transistors
-     - -9.71
+     - -10.13
+     -
      -
      -
      -
      -
    * - IIP3 (dBm), -35 dBm a tone
      - model
-     - -9.53
-     - -7.89
-     - -10.57
-     - -11.25
-     - -7.89
+     - -9.78
+     - -8.21
+     - -10.74
+     - -11.43
+     - -8.11
+     - -10.48
    * - IM3 slope, -40 to -35 dBm (dB/dB)
      - transistors
      - 3.02
+     -
      -
      -
      -
@@ -616,19 +713,22 @@ tone has fallen 1 dB below its gain at -40 dBm. The table gives both sources.
      - model
      - 3.00
      - 3.01
-     - 3.04
+     - 3.03
      - 2.99
      - 3.00
+     - 2.97
    * - Input P1dB (dBm)
      - transistors
-     - -18.32
+     - -18.90
+     -
      -
      -
      -
      -
    * - Output P1dB (dBm)
      - transistors
-     - -5.36
+     - -5.95
+     -
      -
      -
      -
@@ -638,9 +738,9 @@ The transistor figures are from ``make linearity``, which runs ``signoff sim
 -j 7 sweeps/linearity.toml twotone --corner tt --samples 0 --at
 pin=-40,-35`` and ``signoff sim -j 7 sweeps/linearity.toml compression
 --corner tt --samples 0`` on the extracted layout. The model figures are from
-the model bench of ``signoff run signoff/lna.toml``. The model reads 0.18 dB
+the model bench of ``signoff run signoff/lna.toml``. The model reads 0.35 dB
 above the transistors at tt. The specification's stretch row asks for at
-least -12 dBm from the model, and the least is -11.25 dBm at ff_cold, where
+least -12 dBm from the model, and the least is -11.43 dBm at ff_cold, where
 the gain is highest. The products rise 3.0 dB per dB at -40 and -35 dBm a
 tone, so both levels lie in the weakly nonlinear range.
 
@@ -693,39 +793,44 @@ specification's gain of at least 8 dB. The table gives the figures of
      - ss_cold
      - ff_cold
      - ss_bcs_hot
+     - ff_hot_lv
    * - S21 of the model less the transistors, greatest (dB)
      - at most 1
      - 0.11
+     - 0.10
+     - 0.10
      - 0.11
-     - 0.11
-     - 0.11
+     - 0.10
      - 0.11
    * - S21 at 6.5 GHz, model (dB)
      - at least 8 (design row)
      - 13.93
-     - 11.88
-     - 12.88
-     - 15.26
-     - 12.60
+     - 11.99
+     - 12.93
+     - 15.17
+     - 12.63
+     - 13.00
    * - S21 at 6.5 GHz, transistors (dB)
      -
      - 13.97
-     - 11.92
-     - 12.93
-     - 15.28
-     - 12.63
+     - 12.04
+     - 12.99
+     - 15.20
+     - 12.67
+     - 13.03
    * - IIP3, model (dBm)
      - at least -12 (stretch)
-     - -9.53
-     - -7.89
-     - -10.57
-     - -11.25
-     - -7.89
+     - -9.78
+     - -8.21
+     - -10.74
+     - -11.43
+     - -8.11
+     - -10.48
 
 The planted fault ``ls_takes_ll`` gives Ls the value of LL in
 ``spice/lna_top.spice``. In the fault run of ``signoff run
-signoff/lna.toml`` the model's S21 at 6.5 GHz fell to 4.84 to 7.39 dB over
-the five corners, so the row fails at every corner.
+signoff/lna.toml`` the model's S21 at 6.5 GHz fell to 5.20 to 7.77 dB over
+the six corners, so the row fails at every corner.
 
 After a sign-off run, each corner's fitted card is
 ``build/signoff/lna/spec/model/CORNER/model_card.spice``. A receiver
@@ -735,7 +840,7 @@ simulation can include it with ``spice/lna_top.spice``, whose include of
 build/model/lna.osdi``. The deck ``sp_model/run.sp`` in the same folder is
 built that way. The model was compared with the transistors at -40
 and -35 dBm a tone only. At higher levels the orders above the third, which
-the fit leaves out, matter, and the transistors compress 1 dB at -18.3 dBm.
+the fit leaves out, matter, and the transistors compress 1 dB at -18.9 dBm.
 
 8. Changes from the original design
 ===================================
@@ -760,10 +865,12 @@ compares it with this design and gives the reason for each change.
    * - Input match
      - two L sections of equal Q (Section III)
      - third-order Chebyshev band-pass ladder from its low-pass prototype,
-       2.8 to 11.0 GHz with 0.1 dB ripple
+       2.8 to 11.0 GHz with 0.02 dB ripple, its last resonator the gate's
+       0.62 pF with Lg and Ls
      - a synthesised ladder covers the band by construction, and the design
        band is wider than 3.1 to 10.6 GHz so that the MIM spread and the
-       VBG bypass keep both edges matched (Design notes, notes 6 and 23)
+       VBG bypass keep both edges matched (Design notes, notes 6, 23 and
+       24)
    * - Input device
      - 120 um, Ls 0.8 nH for a bond-wire package (Sections II and III)
      - M1 310 um (155 fingers of 2 um, L 0.13 um), Ls 0.26 nH on a pad
@@ -783,9 +890,10 @@ compares it with this design and gives the reason for each change.
    * - Output
      - source follower sized from its gm (Section IV)
      - MF 70 um (7 fingers, L 0.13 um), tail MT 96 um (48 fingers,
-       L 0.26 um) from a PTAT loop, Cc 1.4 pF, Cout 5.4 pF
+       L 0.26 um) mirrored from MTAIL (two fingers of 2.1 um) fed by a PTAT
+       loop, Cc 1.4 pF, Cout about 8.5 pF (a 75 um MIM)
      - the follower's gm must stay between the gain at ss_hot and S22 at
-       ff, 85 C (notes 13, 14 and 23)
+       ff, 85 C (notes 13, 14, 23, 24 and 26)
    * - Inductors
      - no loss stated
      - Q = 10 at 6.5 GHz, fixed series resistance (Section 4.2)
@@ -799,7 +907,7 @@ compares it with this design and gives the reason for each change.
        receiver (notes 7, 13 and 14)
    * - Power
      - 8.846 mW (Section IV)
-     - 13.54 mW at tt
+     - 13.41 mW at tt
      - the inductor loss and the slow and hot corner
 
 The ladder's elements are compared below by kind. The published values are
@@ -816,16 +924,16 @@ effective gate capacitance that M1 is sized to present.
      - This design
    * - series inductors
      - L1 0.8 nH
-     - L1 1.001 nH, Lg 0.741 nH
+     - L1 0.702 nH, Lg 1.066 nH
    * - series capacitors
      - C2 0.641 pF
-     - C1 0.822 pF, and C3 0.822 pF presented by M1
+     - C1 1.172 pF, and C3 0.62 pF presented by M1's gate
    * - shunt capacitor
      - C1 0.235 pF
-     - Cp 0.445 pF
+     - Cp 0.403 pF
    * - shunt inductor
      - L2 4 nH
-     - Lp 1.846 nH, to the bypassed VBG
+     - Lp 2.039 nH, to the bypassed VBG
    * - source inductor
      - Ls 0.8 nH
      - Ls 0.26 nH
@@ -857,12 +965,12 @@ startup bench.
      - gain at 3.1 GHz, LD voltage
    * - MF
      - 70 / 0.13 um, 7 fingers
-     - 4.61 mA with the bias
+     - 4.50 mA with the bias
      - S22, follower loss
    * - MT
      - 96 / 0.26 um, 48 fingers
-     - 4.61 mA with the bias
-     - follower current, mirrored 48:1 from MTAIL
+     - 4.50 mA with the bias
+     - follower current, mirrored from MTAIL (2 x 2.1 um)
    * - MREF1, MREF4
      - 4 / 0.13 um and 32 / 2 um
      - about 50 uA
@@ -877,7 +985,7 @@ startup bench.
      - M1's bias through RFILT, VBG and Lp
 
 The changes made to meet the corners are described in the Design notes,
-notes 12 to 17 and 21 to 23, and summarised here. The MIM bottom plates went
+notes 12 to 17 and 21 to 26, and summarised here. The MIM bottom plates went
 into the schematic's wire loads, with every bypass plate on VSS but
 CPGATE's (note 12). The design was then changed, not retuned: VCAS tied to
 VDD, the current split anew between the cascode and the follower, RL 30 um
@@ -891,25 +999,33 @@ placed on Cc's top plate (note 17). The cascode was then drawn again, with
 M2's contacts short and its gate bar above it, so that LD extracts to 16 fF
 instead of 28 fF (notes 21 and 22). The gain this freed at 10.6 GHz was
 traded for the low band: the ladder over 2.8 to 11.0 GHz, Ls 0.26 nH, LL
-2.55 nH, and MT 48 fingers for S22 at ff, 85 C (note 23).
+2.55 nH, and MT 48 fingers for S22 at ff, 85 C (note 23). The ladder then
+took the gate's real capacitance, 0.62 pF, with 0.02 dB ripple for S11 at
+4.2 GHz; Cout grew to a 75 um MIM and MTAIL to two fingers for S22 (note
+24). The layout was repaired (a wide VSS link, Cp's ground strap, a centred
+SRC tap, Cout's plates swapped, VBG kept from the input, the replica's and
+mirrors' dummies sharing strips) and MTAIL widened 5% for S22 at ff, 1.32 V,
+85 C (note 26). M1's drain is held at 0.2 V, not 0.25 V, because the wider
+M2 that would lift it costs S21 (note 25).
 
 9. Runs outside CI
 ==================
 
 Six sweeps are made on the extracted core and recorded, misses included
 (``make sweeps``). The crossings (``make crossings``) run sp, noise, power
-and startup at 15 combinations of the specification's ranges that the
+and startup at 16 combinations of the specification's ranges that the
 sign-off corners leave out: slow and cold at high supply, fast and hot at
-either supply, each process with the opposite passives at both
-temperatures, ss at 85 C with the resistor and capacitor corners apart, tt
-at both supply ends, and sf and fs. Twenty mismatch samples are run at
-ss_hot (``make mismatch``). LL is swept by 20% each way (``make ll-sweep``)
-and each inductor by 5 and 10% each way (``make inductor-sweep``) at the
-five sign-off corners (Section 4.2). The bias settling after PD falls is run
-at the five corners (``make settling``, Section 4.4), and the transistor
-linearity at tt (``make linearity``, Section 6). The crossings are given
-below, from the record "Crossings of the corner ranges" (``make sweeps
-SWEEP="signoff sim -j 7"``).
+high supply, slow and hot at high supply, each process with the opposite
+passives at both temperatures, ss at 85 C with the resistor and capacitor
+corners apart, tt at both supply ends and at 1.08 V, 85 C with bcs
+passives, and sf and fs. Twenty mismatch samples are run at each of ss_hot,
+ss_bcs_hot and ff_hot_lv (``make mismatch-all``). LL is swept by 20% each
+way (``make ll-sweep``) and each inductor by 5 and 10% each way (``make
+inductor-sweep``) at the six sign-off corners (Section 4.2). The bias
+settling after PD falls is run at the six corners (``make settling``,
+Section 4.4), and the transistor linearity at tt (``make linearity``,
+Section 6). The crossings are given below, from the record "Crossings of
+the corner ranges" (``make crossings SWEEP="signoff sim -j 7"``).
 
 .. list-table::
    :header-rows: 1
@@ -923,144 +1039,192 @@ SWEEP="signoff sim -j 7"``).
      - LD (V)
      - Power-down (uA)
    * - ss, 1.32 V, -40 C, wcs
-     - 10.49
-     - 3.13
-     - -7.20
-     - -11.99
+     - 10.62
+     - 2.85
+     - -8.46
+     - -12.09
      - 0.431
      - 0.945
-     - 0.0027
-   * - ff, 1.08 V, 85 C, bcs
-     - 9.53
-     - 4.66
-     - -6.12
-     - -8.42
-     - 0.318
-     - 0.708
-     - 2.55
+     - 0.0044
    * - ff, 1.32 V, 85 C, bcs
-     - 10.44
-     - 4.50
-     - -6.32
-     - -8.07
+     - 10.38
+     - 3.90
+     - -7.55
+     - -8.72
      - 0.509
      - 0.895
-     - 2.80
+     - 2.81
    * - ss, 1.08 V, -40 C, bcs
-     - 9.37
-     - 3.52
-     - -6.33
-     - -10.93
-     - 0.206
+     - 9.83
+     - 3.02
+     - -7.57
+     - -11.90
+     - 0.205
      - 0.737
-     - 0.0070
+     - 0.0122
    * - ss, 1.08 V, 85 C, res bcs, cap wcs
-     - 8.40
-     - 4.58
-     - -6.46
-     - -9.68
+     - 8.89
+     - 4.33
+     - -7.54
+     - -10.27
      - 0.222
      - 0.718
-     - 0.227
+     - 0.241
    * - ss, 1.08 V, 85 C, res wcs, cap bcs
-     - 8.40
-     - 4.93
-     - -6.29
-     - -10.95
+     - 8.51
+     - 4.59
+     - -7.49
+     - -12.02
      - 0.249
      - 0.722
-     - 0.223
+     - 0.234
    * - ff, 1.32 V, 85 C, wcs
-     - 9.14
-     - 4.30
-     - -6.88
-     - -9.50
+     - 9.25
+     - 4.10
+     - -8.05
+     - -10.20
      - 0.536
-     - 0.899
-     - 2.73
+     - 0.898
+     - 2.75
    * - ff, 1.32 V, -40 C, wcs
-     - 10.33
-     - 3.10
-     - -7.07
-     - -10.75
+     - 10.44
+     - 2.84
+     - -8.29
+     - -11.58
      - 0.520
-     - 0.936
-     - 0.0181
+     - 0.935
+     - 0.0224
    * - ff, 1.08 V, 85 C, wcs
-     - 8.53
-     - 4.47
-     - -6.66
-     - -10.02
+     - 8.62
+     - 4.35
+     - -7.78
+     - -10.79
      - 0.344
      - 0.714
-     - 2.50
+     - 2.51
+   * - tt, 1.08 V, 85 C, bcs
+     - 9.53
+     - 4.17
+     - -7.30
+     - -9.59
+     - 0.270
+     - 0.712
+     - 0.819
+   * - ss, 1.32 V, 85 C, wcs
+     - 9.78
+     - 4.20
+     - -8.20
+     - -11.52
+     - 0.446
+     - 0.919
+     - 0.256
    * - tt, 1.08 V, 27 C
-     - 9.64
-     - 4.00
-     - -6.55
-     - -10.25
+     - 10.05
+     - 3.58
+     - -7.74
+     - -11.06
      - 0.276
      - 0.727
-     - 0.0851
+     - 0.0958
    * - tt, 1.32 V, 27 C
-     - 10.85
-     - 3.85
-     - -6.81
-     - -9.56
+     - 11.01
+     - 3.39
+     - -8.07
+     - -10.27
      - 0.475
      - 0.924
-     - 0.0904
+     - 0.0994
    * - sf, 1.08 V, 85 C
-     - 8.87
-     - 4.64
-     - -6.43
-     - -9.90
+     - 9.31
+     - 4.29
+     - -7.59
+     - -10.67
      - 0.257
      - 0.711
-     - 0.442
+     - 0.457
    * - fs, 1.08 V, 85 C
-     - 9.22
-     - 4.58
-     - -6.43
-     - -9.61
+     - 9.26
+     - 4.22
+     - -7.59
+     - -10.37
      - 0.312
      - 0.720
      - 1.42
    * - sf, 1.32 V, -40 C
-     - 11.05
-     - 3.17
-     - -7.00
-     - -10.58
+     - 11.36
+     - 2.77
+     - -8.32
+     - -11.41
      - 0.436
      - 0.931
-     - 0.0047
+     - 0.0073
    * - fs, 1.32 V, -40 C
-     - 11.03
-     - 3.18
-     - -6.89
-     - -10.28
+     - 11.12
+     - 2.78
+     - -8.18
+     - -11.10
      - 0.486
      - 0.939
-     - 0.0118
+     - 0.0163
 
-Every row is met at every crossing. K is 10.4 or more, the start-up error
-0.0005% or less, and the start-up branch 0.027% or less once running. The
-twenty mismatch samples at ss_hot (record "20 mismatch samples at ss_hot")
-give a least S21 of 8.34 to 8.69 dB, a greatest noise figure of 4.58 to
-4.68 dB and a supply power of 10.32 to 11.64 mW. With LL 20% off its value
-S21 falls to 7.41 dB at ss_hot and 6.96 dB at ss_bcs_hot (record "LL at
-0.8, 1.0 and 1.2 times its design value"), which Section 4.2 bounds.
+Every row that applies at a crossing is met there: the power row of the
+specification applies at tt, and reads 19.58 mW at ff, 1.32 V, 85 C and
+16.32 mW at ff, 1.32 V, 85 C, wcs. K is 10.56 or more, the start-up error
+0.0004% or less, and the start-up branch 0.027% or less once running. M1's
+drain, 0.205 V at ss, 1.08 V, -40 C, bcs, is above the design's 0.2 V and
+below the 0.25 V that the design review asked for (Design notes, note 25).
+
+The mismatch records ("20 mismatch samples at ss_hot", "... at ss_bcs_hot"
+and "... at ff_hot_lv", ``make mismatch MISMATCH_CORNER=NAME`` at each) run
+the sp, noise and power benches on 20 samples at each corner. The worst
+sample of each figure is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ss_bcs_hot
+     - ff_hot_lv
+   * - S21, least (dB)
+     - 8.52 (sample 13)
+     - 8.70 (sample 4)
+     - 9.45 (sample 9)
+   * - Noise figure, greatest (dB)
+     - 4.60 (sample 4)
+     - 4.42 (sample 4)
+     - 4.16 (sample 4)
+   * - S11, greatest (dB)
+     - -7.75 (sample 20)
+     - -7.20 (sample 9)
+     - -7.29 (sample 9)
+   * - S22, greatest (dB)
+     - -11.85 (sample 15)
+     - -9.97 (sample 15)
+     - -8.91 (sample 15)
+   * - Supply power, greatest (mW)
+     - 11.04 (sample 5)
+     - 13.17 (sample 5)
+     - 14.22 (sample 5)
+
+Every sample meets every row of the specification at the three corners. No
+other corner or crossing was sampled. With LL 20% off its value S21 falls
+to 7.86 dB at ss_hot and 7.50 dB at ss_bcs_hot (record "LL at 0.8, 1.0 and
+1.2 times its design value"), outside the tolerance of Section 4.2.
 
 10. What was and was not run
 ============================
 
 The sign-off run covers every row of Section 2 and the model rows of
-Section 7 on the extracted core at the five corners, with ten mismatch
-samples at tt. The plots were drawn from a separate sp and noise run at the
-four corners of the specification. The sweeps of Section 9 were run once
-each. The bias settling was run at the five corners only, not at the
-crossings, and the transistor linearity at tt only. The power-down current
-at ff, 1.32 V, 85 C is from the crossings run, not a corner of the
-sign-off. The model is compared with the transistors on S21 over the band
+Section 7 on the extracted core at the six corners, with ten mismatch
+samples at tt for S21, noise figure and power and ten at each of ss_bcs_hot
+and ff_hot_lv for S11 and S22. The plots were drawn from the same run. The
+sweeps of Section 9 were run once each on the final design. The bias
+settling was run at the six corners only, not at the crossings, and the
+transistor linearity at tt only. The power-down current at ff, 1.32 V, 85 C
+is from the crossings run, not a corner of the sign-off. The supply
+decoupling of Section 4.3 was run by hand on copies of three sp decks and
+is not repeated by any target, and the VSS link's resistance is a hand
+estimate. The model is compared with the transistors on S21 over the band
 and on IIP3 at tt. Its S11, S22 and K are not compared, and it holds no
 noise.

@@ -562,8 +562,9 @@ the real part of the output impedance is 23 to 28 ohm. The spread came
 from the one-finger tail reference MTAIL against MT's 48 fingers. MTAIL now
 has two fingers and MPTAIL, which feeds it, twice its width, so the tail
 current is the same and its spread falls. With this and the larger COUT,
-20 samples (seeds 1 to 20) there gave -9.40 to -8.91 dB. COUT grew from 60 to 75 um, the largest single MIM, which lowers
-its reactance at 3.1 GHz from 9.5 to 6 ohm. A follower current 9% lower
+20 samples there (``make mismatch``) gave -9.40 to -8.91 dB. COUT grew
+from 60 to 75 um, the largest single MIM, which lowers its reactance at
+3.1 GHz from 9.5 to 6 ohm. A follower current 9% lower
 (MTAIL 2.2 um) gave S22 -8.55 dB but cost 0.17 dB of S21, and four
 MTAIL fingers gave S22 -8.87 dB with the same S21 but four times the
 reference current, so two were kept.

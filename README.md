@@ -32,39 +32,53 @@ from the extracted layout of the drawn core (`make layout`, Magic's
 capacitance extraction), with the five inductors as lumped models. The
 corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V,
 -40 C) and ff_cold (1.32 V, -40 C), with the passives at their matching
-corners, and ss_bcs_hot (ss, 1.08 V, 85 C, passives bcs), a crossing of the
-ranges that the sign-off holds as well.
+corners, and two crossings of the ranges that the sign-off holds as well:
+ss_bcs_hot (ss, 1.08 V, 85 C, passives bcs), where S21 and S11 are
+thinnest, and ff_hot_lv (ff, 1.08 V, 85 C, passives bcs), where S22 is.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_bcs_hot |
-|---|---|---|---|---|---|---|
-| S21, least over the band (dB) | at least 8 | 10.35 | 8.55 | 9.35 | 11.40 | 8.25 |
-| Noise figure, greatest over the band (dB) | at most 5.5 | 3.90 | 4.62 | 3.30 | 3.28 | 4.89 |
-| S11, greatest over the band (dB) | at most -6 | -6.71 | -6.65 | -6.84 | -6.62 | -6.10 |
-| S22, greatest over the band (dB) | at most -8 | -9.88 | -11.31 | -11.70 | -9.01 | -9.45 |
-| Rollett K, least over 0.1 to 30 GHz | above 1 | 12.8 | 17.4 | 16.7 | 10.0 | 13.9 |
-| Gain at 6.5 GHz, transient of the whole circuit (dB) | at least 8 | 13.90 | 11.87 | 12.84 | 15.19 | 12.60 |
-| Supply power (mW) | at most 16 at tt | 13.54 | | | | |
-| Start-up error after a 100 us ramp (%) | at most 5 | 0.0001 | 0.0003 | 0.00005 | 0.00005 | 0.0001 |
-| Start-up branch once running (%) | at most 1 | 0.0004 | 0.0010 | 0.0000004 | 0.00004 | 0.0008 |
-| Noise figure at 6.5 GHz (dB), stretch | at most 3.5 at tt | 2.65 | | | | |
-| S21 of the Verilog-A model less the transistors, greatest (dB) | at most 1 | 0.11 | 0.11 | 0.11 | 0.11 | 0.11 |
-| IIP3 at 6.5 GHz, model (dBm), stretch | at least -12 | -9.53 | -7.89 | -10.57 | -11.25 | -7.89 |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_bcs_hot | ff_hot_lv |
+|---|---|---|---|---|---|---|---|
+| S21, least over the band (dB) | at least 8 | 10.61 | 8.66 | 9.43 | 11.71 | 8.79 | 9.63 |
+| Noise figure, greatest over the band (dB) | at most 5.5 | 3.45 | 4.52 | 3.12 | 2.78 | 4.39 | 4.09 |
+| S11, greatest over the band (dB) | at most -6 | -7.94 | -7.76 | -8.02 | -7.94 | -7.27 | -7.30 |
+| S22, greatest over the band (dB) | at most -8 | -10.63 | -12.02 | -11.00 | -9.74 | -10.21 | -9.12 |
+| Rollett K, least over 0.1 to 30 GHz | above 1 | 13.0 | 17.6 | 17.0 | 10.2 | 14.0 | 11.9 |
+| Gain at 6.5 GHz, transient of the whole circuit (dB) | at least 8 | 13.89 | 11.97 | 12.88 | 15.08 | 12.61 | 12.91 |
+| Supply power (mW) | at most 16 at tt | 13.41 | | | | | |
+| Start-up error after a 100 us ramp (%) | at most 5 | 0.0001 | 0.0003 | 0.00006 | 0.00005 | 0.0001 | 0.0004 |
+| Start-up branch once running (%) | at most 1 | 0.0004 | 0.0010 | 0.0000004 | 0.00004 | 0.0008 | 0.019 |
+| Noise figure at 6.5 GHz (dB), stretch | at most 3.5 at tt | 2.55 | | | | | |
+| S21 of the Verilog-A model less the transistors, greatest (dB) | at most 1 | 0.11 | 0.10 | 0.10 | 0.11 | 0.10 | 0.11 |
+| IIP3 at 6.5 GHz, model (dBm), stretch | at least -12 | -9.78 | -8.21 | -10.74 | -11.43 | -8.11 | -10.48 |
 
-The ten mismatch samples at tt give a least S21 of 10.01 dB, a greatest
-noise figure of 3.97 dB and at most 14.57 mW. The drawn core alone passes
-DRC, LVS and its noise row in `signoff run signoff/lna_core.toml` (SIGNOFF
-PASS). The model rows come from the Verilog-A model `model/lna.va`, fitted
-at each corner to block runs of the extracted core by the model bench
-(`model/bench.tcl`). The model and the transistors run in the same top
-level, `spice/lna_top.spice`, and the design's own row model_gain_6g5 holds
-the model's S21 at 6.5 GHz to at least 8 dB (11.88 dB at ss_hot, its least,
-in the same run). On the transistors at tt (`make linearity`), IIP3 is
--9.71 dBm at -35 dBm a tone and input P1dB -18.32 dBm. Runs outside CI
-(fifteen crossings of the corner ranges, twenty mismatch samples at ss_hot,
-the inductor sweeps, bias settling, linearity) are recorded in
-`doc/records/`; every row is met at every crossing and in every sample, and
-the open items, the inductors' tolerance at ss_bcs_hot among them, are
-listed in `signoff/pending`.
+Mismatch samples ran at tt, ss_bcs_hot and ff_hot_lv in the sign-off run,
+and at ss_hot, ss_bcs_hot and ff_hot_lv in the records of `doc/records/`;
+no other corner or crossing was sampled. The ten samples at tt give a
+least S21 of 10.42 dB, a greatest noise figure of 3.53 dB and at most
+13.74 mW, and the ten at each of ss_bcs_hot and ff_hot_lv an S11 of
+-7.20 dB and an S22 of -8.96 dB at worst (the design's rows
+s11_mismatch_corners and s22_mismatch_corners). The drawn core alone
+passes DRC, LVS and its noise row in `signoff run signoff/lna_core.toml`
+(SIGNOFF PASS). The model rows come from the Verilog-A model
+`model/lna.va`, fitted at each corner to block runs of the extracted core
+by the model bench (`model/bench.tcl`). The model and the transistors run
+in the same top level, `spice/lna_top.spice`, and the design's own row
+model_gain_6g5 holds the model's S21 at 6.5 GHz to at least 8 dB (11.99 dB
+at ss_hot, its least, in the same run). On the transistors at tt (`make
+linearity`), IIP3 is -10.13 dBm at -35 dBm a tone and input P1dB
+-18.90 dBm.
+
+Runs outside CI are recorded in `doc/records/`: sixteen crossings of the
+corner ranges, where every row that applies is met (S21 8.51 dB, S11
+-7.31 dB and S22 -8.72 dB at worst); twenty mismatch samples at each of
+ss_hot, ss_bcs_hot and ff_hot_lv, where every sample meets every row (S21
+8.52 dB, S11 -7.20 dB and S22 -8.91 dB at worst); each inductor 10% off its
+value at the six corners, where every row holds; bias settling; and
+linearity. M1's drain is 0.205 V at worst (ss, 1.08 V, -40 C, bcs), above
+the design's 0.2 V but not the 0.25 V that the design review asked for
+(design note 25). The receiver must decouple VDD to VSS at the core's pads
+(at least 100 pF, datasheet Section 4.3). The open items are listed in
+`signoff/pending`.
 
 ## Build and test
 
@@ -91,7 +105,7 @@ simulates its extraction. It prints the table of each bench that ran and
 then fails, naming the benches, when one of them printed no figure at tt. A
 missed row does not stop it. The sweeps run two simulations at a time
 (`make sweeps SWEEP="signoff sim -j 7"` runs seven), at the sign-off's
-five corners where they run at corners, and take their inductor settings
+six corners where they run at corners, and take their inductor settings
 from the design values through `scripts/steps.tcl`.
 `make crossings CROSSINGS=tt_lv,tt_hv` runs a few of the crossings, and its
 record then holds only those.

@@ -4,12 +4,12 @@
 
 Netlist: extracted layout (configured).
 
-| Figure | tt | ss_hot | ss_cold | ff_cold | ss_bcs_hot |
-|---|---|---|---|---|---|
-| bias_settling (us) | 1.15 | 1.512 | 1.467 | 0.8764 | 1.135 |
-| cascode_settle_us | 1.15 | 1.512 | 1.467 | 0.8764 | 1.135 |
-| supply_settle_us | 1.073 | 1.417 | 1.396 | 0.8199 | 1.07 |
-| follower_settle_us | 0.5001 | 0.7056 | 0.7224 | 0.3731 | 0.645 |
-| cascode_ma | 6.673 | 5.883 | 5.572 | 7.657 | 6.96 |
-| supply_ma | 11.28 | 10.08 | 8.401 | 12.4 | 12.04 |
-| follower_ma | 4.609 | 4.192 | 2.829 | 4.748 | 5.084 |
+| Figure | tt | ss_hot | ss_cold | ff_cold | ss_bcs_hot | ff_hot_lv |
+|---|---|---|---|---|---|---|
+| bias_settling (us) | 1.171 | 1.537 | 1.492 | 0.8934 | 1.157 | 0.957 |
+| cascode_settle_us | 1.171 | 1.537 | 1.492 | 0.8934 | 1.157 | 0.957 |
+| supply_settle_us | 1.095 | 1.442 | 1.422 | 0.8373 | 1.091 | 0.8851 |
+| follower_settle_us | 0.5487 | 0.761 | 0.7762 | 0.4178 | 0.6931 | 0.4137 |
+| cascode_ma | 6.673 | 5.883 | 5.572 | 7.657 | 6.96 | 7.153 |
+| supply_ma | 11.17 | 9.99 | 8.328 | 12.29 | 11.96 | 12.9 |
+| follower_ma | 4.498 | 4.106 | 2.757 | 4.629 | 4.995 | 5.742 |
