@@ -355,7 +355,8 @@ unless a row names another run.
      - The benches and every sweep build the drawn core, and ``make`` fails,
        naming the bench, when a bench prints no figure at tt.
      - ``make`` on a clean clone with an empty HOME printed the six tables
-       at tt (S21 10.35 dB, NF 3.90 dB, 13.54 mW, transient gain 13.90 dB).
+       at tt (S21 10.61 dB, NF 3.45 dB, 13.41 mW, transient gain 13.89 dB)
+       in 4 min 36 s.
        With the sp bench pointed at the made-up subcircuit ``lna_nokit``,
        ``make benches BENCHES="sp power"`` printed the power table, named
        sp and exited 2.
