@@ -132,6 +132,7 @@ CI (`.ci/run`) installs its packages, builds everything from source (the
 leaf netlists, the drawn core and its flat schematic, the compiled model),
 runs `make test` and
 prints `signoff/pending`. A whole run on a clean clone, with an empty HOME,
-took 7 min 27 s on an 8-core machine (37 minutes of CPU time), most of it in
-the benches on the extracted core at the five corners. Both configurations ended in `SIGNOFF PASS`, with the open
+took 7 min 2 s on an 8-core machine (40 minutes of CPU time), most of it in
+the benches on the extracted core at the six corners and the mismatch
+samples. Both configurations ended in `SIGNOFF PASS`, with the open
 items of `signoff/pending` outside the rows they judge.
