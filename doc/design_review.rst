@@ -139,7 +139,7 @@ unless a row names another run.
      - lna_core gets its layout key and a kind analog configuration once
        drawn.
      - ``signoff run signoff/lna_core.toml``: DRC, LVS and extraction pass
-       and nf_band_drawn is met (NF_DRAWN dB at worst). ``signoff/lna.toml``
+       and nf_band_drawn is met (4.52 dB at worst). ``signoff/lna.toml``
        lists lna_core with its layout, so every row there runs on the
        extracted core.
    * - S1
