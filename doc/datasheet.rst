@@ -430,7 +430,7 @@ through 64 fF of extracted wiring. RL and the follower's drain return their
 RF current through VDD, so the receiver must decouple VDD to VSS at the
 core's VDD and VSS pads. Every figure of this datasheet assumes an ideal
 supply. Copies of the sign-off run's sp decks at tt, ss_hot and ff_hot_lv
-were run once by hand with 1 nH and 0.1 ohm in series with the supply (a
+(extracted layout) were run once by hand with 1 nH and 0.1 ohm in series with the supply (a
 bond wire) and a capacitor from VDD to VSS with 0.2 ohm in series:
 
 .. list-table::

@@ -163,31 +163,31 @@ case record_samples_table {
     }
 }
 
-case record_worst_in_first_sample {
-    set output [table {*}$sides $first Title]
-    foreach {figure want} {
-        "s21_mismatch (dB)"   {least 8.1 {ss_hot sample 1}}
-        "nf_mismatch (dB)"    {greatest 4.7 {ss_hot sample 3}}
-        s22_max_db            {greatest -9.5 {ss_hot sample 3}}
-        "power_mismatch (mW)" {greatest 11.9 {ss_hot sample 1}}
-    } {
+# The worst sample of each figure in a record, against a list of figure,
+# side, value and sample.
+proc expect_worst {output wants} {
+    foreach {figure want} $wants {
         if {[worst $output $figure] ne $want} {
             error "$figure: [worst $output $figure], not $want"
         }
     }
 }
 
+case record_worst_in_first_sample {
+    expect_worst [table {*}$sides $first Title] {
+        "s21_mismatch (dB)"   {least 8.1 {ss_hot sample 1}}
+        "nf_mismatch (dB)"    {greatest 4.7 {ss_hot sample 3}}
+        s22_max_db            {greatest -9.5 {ss_hot sample 3}}
+        "power_mismatch (mW)" {greatest 11.9 {ss_hot sample 1}}
+    }
+}
+
 case record_worst_in_last_sample {
-    set output [table {*}$sides $last Title]
-    foreach {figure want} {
+    expect_worst [table {*}$sides $last Title] {
         "s21_mismatch (dB)"   {least 8.1 {ss_hot sample 3}}
         "nf_mismatch (dB)"    {greatest 4.7 {ss_hot sample 1}}
         s22_max_db            {greatest -9.5 {ss_hot sample 1}}
         "power_mismatch (mW)" {greatest 11.9 {ss_hot sample 3}}
-    } {
-        if {[worst $output $figure] ne $want} {
-            error "$figure: [worst $output $figure], not $want"
-        }
     }
 }
 
