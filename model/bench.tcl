@@ -17,6 +17,8 @@ set tone_high   6.6e9
 set tone_dbm    {-40 -35}
 set sweep_v     0.05
 set charge_step 0.02
+set noise_points 16
+set noise_pairs {{d1 src} {ld d1} {gate d1} {rfin ln1} {fs rfout}}
 set osdi        [file join $root build model lna.osdi]
 
 # Core pins and the inner nets that the block runs hold: the cascode node
@@ -203,6 +205,18 @@ proc charge_run {directory bias name port} {
     list [expr {$b1 / 2.0}] [expr {$b2 / 3.0}]
 }
 
+# Short-circuit noise of every port, for the model's noise sources
+proc noise_run {directory bias} {
+    lassign [model::noise_deck $::ports $::noise_pairs vp5 $::noise_points $::band_low $::band_high] \
+        elements control
+    set deck [head "Noise of the held ports of the core"]
+    append deck ".include $::env(SIGNOFF_NETLIST)\n[held_ports $bias]$elements"
+    append deck ".control\n$control.endc\n.end\n"
+    set folder [file join $directory noise]
+    spice $folder $deck rotation.dat
+    model::read_noise $folder $::ports $::noise_pairs
+}
+
 # ------------------------------------------------------------------------------
 # Model and transistor runs
 # ------------------------------------------------------------------------------
@@ -215,18 +229,33 @@ proc model_card {parameters} {
     return $card
 }
 
-# The sp bench's own deck, with the top level in place of its include
-proc sp_run {folder top {prelude {}}} {
-    set deck [read_file $::root/benches/sp.sp]
+# A bench's own deck, with the top level in place of its include
+proc bench_deck {bench top prelude} {
+    set deck [read_file $::root/benches/$bench.sp]
     set include [regexp -line -inline {^\.include\s+spice/lna_top\.spice\s*$} $deck]
     if {$include eq {} || ![regexp -line {^\.control$} $deck]} {
-        error "benches/sp.sp has no include of spice/lna_top.spice or no control block"
+        error "benches/$bench.sp has no include of spice/lna_top.spice or no control block"
     }
     set deck [string map [list [lindex $include 0] ".include $::env(SIGNOFF_HEADER)\n$top"] $deck]
     regsub -line {^\.control$} $deck ".control\n$prelude" deck
-    spice $folder $deck {sp.dat}
+    return $deck
+}
+
+proc sp_run {folder top {prelude {}}} {
+    spice $folder [bench_deck sp $top $prelude] {sp.dat}
     set data [rf::load [file join $folder sp.dat]]
     list [rf::scale $data frequency] [lmap s [rf::column $data S_2_1 complex] {rf::db20 [rf::cabs $s]}]
+}
+
+# Noise figure over the band from the noise bench's own deck, with the source
+# referred to 290 K as benches/post/noise.tcl does
+proc noise_figure_run {folder top {prelude {}}} {
+    spice $folder [bench_deck noise $top $prelude] {noise.dat}
+    set data [rf::load [file join $folder noise.dat]]
+    set figure [lmap density [rf::column $data inoise_spectrum] \
+                     celsius [rf::column $data source_temp] \
+                     ohm [rf::column $data source_res] {rf::noise_figure_db $density $celsius $ohm}]
+    list [rf::scale $data frequency] $figure
 }
 
 proc two_tone_run {folder top dbm} {
@@ -280,6 +309,7 @@ rf::main {
         dict set parameters q${name}2 $q2
         dict set parameters q${name}3 $q3
     }
+    set parameters [dict merge $parameters [model::noise_parameters [noise_run $directory $bias]]]
     set card [model_card $parameters]
     write_file [file join $directory model_card.spice] $card\n
     if {![file isfile $osdi]} {
@@ -295,6 +325,16 @@ rf::main {
     set error_db [lmap a $model_db b $transistor_db {expr {abs($a - $b)}}]
     lassign [rf::worst $frequency $error_db $band_low $band_high max] worst where
 
+    # noise figure of the model and of the transistors
+    lassign [noise_figure_run [file join $directory noise_model] [model_top $card] "pre_osdi $osdi"] \
+        noise_frequency model_nf
+    lassign [noise_figure_run [file join $directory noise_transistors] [transistor_top]] scale transistor_nf
+    if {$scale ne $noise_frequency} {
+        error "the model's and the transistors' noise runs have other frequencies"
+    }
+    set nf_error [lmap a $model_nf b $transistor_nf {expr {abs($a - $b)}}]
+    lassign [rf::worst $noise_frequency $nf_error $band_low $band_high max] nf_worst nf_where
+
     # two tones on the model
     foreach dbm $tone_dbm {
         set result($dbm) [two_tone_run [file join $directory two_tone$dbm] [model_top $card] $dbm]
@@ -307,6 +347,10 @@ rf::main {
     rf::emit s21_error_freq_ghz    [expr {$where / 1e9}]
     rf::emit s21_model_6g5_db      [rf::at $frequency $model_db 6.5e9]
     rf::emit s21_transistor_6g5_db [rf::at $frequency $transistor_db 6.5e9]
+    rf::emit nf_error_db           $nf_worst
+    rf::emit nf_error_freq_ghz     [expr {$nf_where / 1e9}]
+    rf::emit nf_model_6g5_db       [rf::at $noise_frequency $model_nf 6.5e9]
+    rf::emit nf_transistor_6g5_db  [rf::at $noise_frequency $transistor_nf 6.5e9]
     rf::emit iip3_dbm              [dict get $result($high) iip3_dbm]
     rf::emit im3_slope             $slope
     rf::emit gate_resistance_ohm   [dict get $parameters r_gate]

@@ -246,3 +246,189 @@ proc model::parameters {admittance} {
     }
     return $result
 }
+
+# ------------------------------------------------------------------------------
+# Noise of the held ports
+# ------------------------------------------------------------------------------
+# With every port held by a source vpK, each source carries the short-circuit
+# noise current of its port. A current-controlled source turns it into a
+# voltage that .noise can take as its output. The cross spectrum of two
+# ports a and b comes from two more runs: a + b for its real part, and
+# a - rho b for its imaginary part, where rho = j omega L G is made by a
+# transconductance into an inductor and read back by an ac run.
+
+namespace eval model {
+    variable rotation_henry [expr {1 / (2 * acos(-1) * 6.5e9)}]
+}
+
+# Elements and control lines for a deck whose port sources are vp1 ... vpN
+# in the order of ports. input names the source that .noise refers to; its
+# gain sets only inoise, which is not read.
+proc model::noise_deck {ports pairs input points low high} {
+    variable rotation_henry
+    set elements {}
+    set runs {}
+    set index 0
+    foreach port $ports {
+        incr index
+        append elements [format "hsense%-3d sense_%s 0 vp%d 1\n" $index $port $index]
+        append elements [format "hminus%-3d minus_%s 0 vp%d -1\n" $index $port $index]
+        append elements [format "grot%-5d turn_%s 0 sense_%s 0 1\n" $index $port $port]
+        append elements [format "lrot%-5d turn_%s 0 %.10e\n" $index $port $rotation_henry]
+        lappend runs "v(sense_$port)" $port
+    }
+    foreach pair $pairs {
+        lassign $pair a b
+        foreach port $pair {
+            if {$port ni $ports} {
+                error "noise pair $a $b: $port is no port"
+            }
+        }
+        lappend runs "v(sense_$a,minus_$b)" sum_${a}_$b "v(sense_$a,turn_$b)" turn_${a}_$b
+    }
+
+    # Each run makes two plots, the spectra and the integrated noise.
+    set control "set num_threads=1\nset wr_singlescale\nset wr_vecnames\n"
+    set plot 1
+    foreach {output name} $runs {
+        append control "noise $output $input lin $points $low $high\n"
+        append control "setplot noise$plot\nwrdata $name.dat onoise_spectrum\nsetplot const\n"
+        incr plot 2
+    }
+
+    # rho, read with the first port driven
+    set first [lindex $ports 0]
+    append control "alter vp1 acmag = 1\nac lin $points $low $high\n"
+    append control "wrdata rotation.dat v(turn_$first) v(sense_$first)\nalter vp1 acmag = 0\n"
+    list $elements $control
+}
+
+# Spectra of the ports in A^2/Hz, and the cross spectrum of each pair as
+# {re im} lists
+proc model::read_noise {directory ports pairs} {
+    set frequency {}
+    foreach name [concat $ports [lmap pair $pairs {join [list sum {*}$pair] _}] \
+                               [lmap pair $pairs {join [list turn {*}$pair] _}]] {
+        set data [rf::load [file join $directory $name.dat]]
+        set scale [rf::scale $data frequency]
+        if {$frequency eq {}} {
+            set frequency $scale
+        } elseif {$scale ne $frequency} {
+            error "$name.dat has other frequencies than [lindex $ports 0].dat"
+        }
+        set density($name) [lmap v [rf::column $data onoise_spectrum] {expr {$v * $v}}]
+    }
+    set data [rf::load [file join $directory rotation.dat]]
+    if {[rf::scale $data frequency] ne $frequency} {
+        error "rotation.dat has other frequencies than the noise runs"
+    }
+    set first [lindex $ports 0]
+    set rho [lmap turned [rf::column $data v(turn_$first) complex] \
+                  sensed [rf::column $data v(sense_$first) complex] {cdiv $turned $sensed}]
+
+    set result [dict create frequency $frequency]
+    foreach port $ports {
+        dict set result auto $port $density($port)
+    }
+
+    # |a + b|^2 = Saa + Sbb + 2 Re Sab and |a - rho b|^2 = Saa + |rho|^2 Sbb
+    # - 2 Re(conj(rho) Sab)
+    foreach pair $pairs {
+        lassign $pair a b
+        set cross {}
+        foreach saa $density($a) sbb $density($b) sum $density(sum_${a}_$b) \
+                turn $density(turn_${a}_$b) r $rho {
+            lassign $r c d
+            if {abs($d) < 1e-3 * hypot($c, $d)} {
+                error "rotation.dat gives a rho with no imaginary part"
+            }
+            set re [expr {($sum - $saa - $sbb) / 2}]
+            set projection [expr {($saa + ($c * $c + $d * $d) * $sbb - $turn) / 2}]
+            lappend cross [list $re [expr {($projection - $c * $re) / $d}]]
+        }
+        dict set result cross $a $b $cross
+    }
+    return $result
+}
+
+# a + b omega^2 by least squares, neither below zero
+proc model::fit_white_and_charge {omega density} {
+    lassign [fit_polynomial [lmap w $omega {expr {$w * $w}}] $density 1] white charge
+    if {$white < 0} {
+        set white 0.0
+        set charge [slope_through_origin [lmap w $omega {expr {$w * $w}}] $density]
+    }
+    if {$charge < 0} {
+        set charge 0.0
+        set white [expr {[tcl::mathop::+ {*}$density] / [llength $density]}]
+    }
+    list [expr {max($white, 0.0)}] [expr {max($charge, 0.0)}]
+}
+
+proc model::slope_through_origin {x y} {
+    set xy 0.0
+    set xx 0.0
+    foreach xv $x yv $y {
+        set xy [expr {$xy + $xv * $yv}]
+        set xx [expr {$xx + $xv * $xv}]
+    }
+    expr {$xy / $xx}
+}
+
+# Noise parameters of lna.va from the held ports. A branch source i from a
+# to b is drawn out of a and into b, so it shows as -S in the cross spectrum
+# of a and b. M1's gate noise is j omega (q_gate_corr n + q_gate_free m)
+# against its drain noise sqrt(n_drain) n, with n and m of unit density.
+proc model::noise_parameters {spectra} {
+    variable pi
+    set omega [lmap f [dict get $spectra frequency] {expr {2 * $pi * $f}}]
+    set auto [dict get $spectra auto]
+    set cross [dict get $spectra cross]
+    set mean {{values} {expr {[tcl::mathop::+ {*}$values] / [llength $values]}}}
+
+    # channel noise of M1 and M2
+    set n_drain [apply $mean [lmap s [dict get $cross d1 src] {expr {-[lindex $s 0]}}]]
+    set n_cascode [apply $mean [lmap s [dict get $cross ld d1] {expr {-[lindex $s 0]}}]]
+    if {!($n_drain > 0) || !($n_cascode > 0)} {
+        error "the held ports give no drain noise of M1 ($n_drain) or M2 ($n_cascode)"
+    }
+
+    # M1's gate noise and its share correlated with the drain
+    set q_gate_corr [expr {[slope_through_origin $omega \
+        [lmap s [dict get $cross gate d1] {lindex $s 1}]] / sqrt($n_drain)}]
+    lassign [fit_white_and_charge $omega [dict get $auto gate]] gate_white gate_charge
+    set q_gate_free [expr {sqrt(max($gate_charge - $q_gate_corr ** 2, 0.0))}]
+
+    # MIM branches, C1 and Cout
+    set q_c1 [slope_through_origin [lmap w $omega {expr {$w * $w}}] \
+        [lmap s [dict get $cross rfin ln1] {expr {-[lindex $s 0]}}]]
+    set q_out [slope_through_origin [lmap w $omega {expr {$w * $w}}] \
+        [lmap s [dict get $cross fs rfout] {expr {-[lindex $s 0]}}]]
+    set q_c1 [expr {max($q_c1, 0.0)}]
+    set q_out [expr {max($q_out, 0.0)}]
+
+    set result [dict create n_drain $n_drain n_cascode $n_cascode \
+        q_gate_corr $q_gate_corr q_gate_free $q_gate_free q_c1 $q_c1 q_out $q_out]
+
+    # what is left at each port, as if from ground
+    foreach port [dict keys $auto] {
+        set rest [dict get $auto $port]
+        set white {}
+        set charge {}
+        switch -- $port {
+            src   {set white $n_drain}
+            d1    {set white [expr {$n_drain + $n_cascode}]}
+            ld    {set white $n_cascode}
+            gate  {set charge [expr {$q_gate_corr ** 2 + $q_gate_free ** 2}]}
+            rfin - ln1 {set charge $q_c1}
+            fs - rfout {set charge $q_out}
+        }
+        set rest [lmap s $rest w $omega {
+            expr {$s - ($white eq {} ? 0 : $white) - ($charge eq {} ? 0 : $charge * $w * $w)}
+        }]
+        lassign [fit_white_and_charge $omega $rest] n q
+        dict set result n_$port $n
+        dict set result q_$port $q
+    }
+    return $result
+}

@@ -7,6 +7,8 @@
 // admittance matrix (c_sg: current into the source from the gate voltage).
 // The weak nonlinearity is a cubic in each channel current (k, m, n, kf)
 // and in the charges on the inner gate, D1, LD and the follower (q).
+// Noise sources are densities from the held ports of the same core: n_ in
+// A^2/Hz, white, and q_ in C^2/Hz, a current density of omega^2 q_.
 
 `include "disciplines.vams"
 
@@ -14,6 +16,9 @@ module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
     inout rfin, ln1, x2, vbg, gate, src, ld, lr, rfout;
     electrical rfin, ln1, x2, vbg, gate, src, ld, lr, rfout;
     electrical gi, d1, fg, fs;
+    electrical channel_noise, gate_noise, c1_noise, out_noise;
+    electrical rfin_noise, ln1_noise, x2_noise, vbg_noise, gate_port_noise, src_noise;
+    electrical d1_noise, ld_noise, lr_noise, rfout_noise, fg_noise, fs_noise;
 
     // ------------------------------------------------------------------------
     // Ladder capacitors, pads and load resistor
@@ -102,6 +107,46 @@ module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
     parameter real qf2     = 0;
     parameter real qf3     = 0;
 
+    // ------------------------------------------------------------------------
+    // Noise
+    // ------------------------------------------------------------------------
+    // M1's drain noise runs from D1 to the source. Its gate noise has a share
+    // q_gate_corr driven by the same unit source as the drain, which gives
+    // the imaginary correlation of a MOS channel. C1 and Cout carry the
+    // noise of their plates' resistance from one terminal to the other, and
+    // every port keeps the rest as a source to ground.
+
+    parameter real n_drain     = 0 from [0:inf);
+    parameter real n_cascode   = 0 from [0:inf);
+    parameter real q_gate_corr = 0;
+    parameter real q_gate_free = 0 from [0:inf);
+    parameter real q_c1        = 0 from [0:inf);
+    parameter real q_out       = 0 from [0:inf);
+    parameter real n_rfin      = 0 from [0:inf);
+    parameter real q_rfin      = 0 from [0:inf);
+    parameter real n_ln1       = 0 from [0:inf);
+    parameter real q_ln1       = 0 from [0:inf);
+    parameter real n_x2        = 0 from [0:inf);
+    parameter real q_x2        = 0 from [0:inf);
+    parameter real n_vbg       = 0 from [0:inf);
+    parameter real q_vbg       = 0 from [0:inf);
+    parameter real n_gate      = 0 from [0:inf);
+    parameter real q_gate      = 0 from [0:inf);
+    parameter real n_src       = 0 from [0:inf);
+    parameter real q_src       = 0 from [0:inf);
+    parameter real n_d1        = 0 from [0:inf);
+    parameter real q_d1        = 0 from [0:inf);
+    parameter real n_ld        = 0 from [0:inf);
+    parameter real q_ld        = 0 from [0:inf);
+    parameter real n_lr        = 0 from [0:inf);
+    parameter real q_lr        = 0 from [0:inf);
+    parameter real n_rfout     = 0 from [0:inf);
+    parameter real q_rfout     = 0 from [0:inf);
+    parameter real n_fg        = 0 from [0:inf);
+    parameter real q_fg        = 0 from [0:inf);
+    parameter real n_fs        = 0 from [0:inf);
+    parameter real q_fs        = 0 from [0:inf);
+
     real vgs, vgsf, vx, channel, cascode, follower;
 
     analog begin
@@ -144,5 +189,45 @@ module lna_core_model(rfin, ln1, x2, vbg, gate, src, ld, lr, rfout);
         I(fs)        <+ g_of * V(fg) + g_oo * V(fs) + ddt(c_of * V(fg) + c_oo * V(fs)) - follower;
         I(fs, rfout) <+ g_out * V(fs, rfout) + c_out * ddt(V(fs, rfout));
         I(rfout)     <+ g_rfout * V(rfout) + c_rfout * ddt(V(rfout));
+
+        // Unit noise voltages. OpenVAF and ngspice drop the noise of a ddt()
+        // of a node held by a resistor, but keep it for a voltage branch.
+        V(channel_noise)   <+ white_noise(1, "channel");
+        V(gate_noise)      <+ white_noise(1, "gate");
+        V(c1_noise)        <+ white_noise(1, "c1");
+        V(out_noise)       <+ white_noise(1, "out");
+        V(rfin_noise)      <+ white_noise(1, "rfin");
+        V(ln1_noise)       <+ white_noise(1, "ln1");
+        V(x2_noise)        <+ white_noise(1, "x2");
+        V(vbg_noise)       <+ white_noise(1, "vbg");
+        V(gate_port_noise) <+ white_noise(1, "gate_port");
+        V(src_noise)       <+ white_noise(1, "src");
+        V(d1_noise)        <+ white_noise(1, "d1");
+        V(ld_noise)        <+ white_noise(1, "ld");
+        V(lr_noise)        <+ white_noise(1, "lr");
+        V(rfout_noise)     <+ white_noise(1, "rfout");
+        V(fg_noise)        <+ white_noise(1, "fg");
+        V(fs_noise)        <+ white_noise(1, "fs");
+
+        // device and branch noise
+        I(d1, src)   <+ sqrt(n_drain) * V(channel_noise);
+        I(gi, src)   <+ ddt(q_gate_corr * V(channel_noise) + q_gate_free * V(gate_noise));
+        I(ld, d1)    <+ white_noise(n_cascode, "cascode");
+        I(rfin, ln1) <+ ddt(sqrt(q_c1) * V(c1_noise));
+        I(fs, rfout) <+ ddt(sqrt(q_out) * V(out_noise));
+
+        // rest at each port
+        I(rfin)  <+ white_noise(n_rfin, "rfin_white")   + ddt(sqrt(q_rfin) * V(rfin_noise));
+        I(ln1)   <+ white_noise(n_ln1, "ln1_white")     + ddt(sqrt(q_ln1) * V(ln1_noise));
+        I(x2)    <+ white_noise(n_x2, "x2_white")       + ddt(sqrt(q_x2) * V(x2_noise));
+        I(vbg)   <+ white_noise(n_vbg, "vbg_white")     + ddt(sqrt(q_vbg) * V(vbg_noise));
+        I(gate)  <+ white_noise(n_gate, "gate_white")   + ddt(sqrt(q_gate) * V(gate_port_noise));
+        I(src)   <+ white_noise(n_src, "src_white")     + ddt(sqrt(q_src) * V(src_noise));
+        I(d1)    <+ white_noise(n_d1, "d1_white")       + ddt(sqrt(q_d1) * V(d1_noise));
+        I(ld)    <+ white_noise(n_ld, "ld_white")       + ddt(sqrt(q_ld) * V(ld_noise));
+        I(lr)    <+ white_noise(n_lr, "lr_white")       + ddt(sqrt(q_lr) * V(lr_noise));
+        I(rfout) <+ white_noise(n_rfout, "rfout_white") + ddt(sqrt(q_rfout) * V(rfout_noise));
+        I(fg)    <+ white_noise(n_fg, "fg_white")       + ddt(sqrt(q_fg) * V(fg_noise));
+        I(fs)    <+ white_noise(n_fs, "fs_white")       + ddt(sqrt(q_fs) * V(fs_noise));
     end
 endmodule

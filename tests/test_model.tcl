@@ -224,6 +224,90 @@ case twoport_missing_column {
 }
 
 # ------------------------------------------------------------------------------
+# Noise of the held ports
+# ------------------------------------------------------------------------------
+
+set noise_ports {rfin ln1 gate src d1 ld lr fs rfout}
+set noise_pairs {{d1 src} {ld d1} {gate d1} {rfin ln1} {fs rfout}}
+
+proc noise_fixture {name} {
+    set folder [file join $::scratch $name]
+    file mkdir $folder
+    lassign [model::noise_deck $::noise_ports $::noise_pairs vp3 16 3.1e9 10.6e9] elements control
+    set deck [file join $folder model_noise.cir]
+    set channel [open $deck w]
+    puts $channel [slurp [file join $::cases model_noise.cir]]
+    puts $channel "$elements.control\n$control.endc\n.end"
+    close $channel
+    simulate $deck $folder
+    return $folder
+}
+
+# The densities of model_noise.cir at 27 C, worked out by hand. A series
+# resistor r with capacitor c gives 4kTr (omega c)^2 / (1 + (omega r c)^2),
+# within 0.5% of q = 4kTr c^2 over the band.
+set four_kt [expr {4 * 1.380649e-23 * 300.15}]
+
+case noise_known {
+    set folder [noise_fixture noise_known]
+    set result [model::noise_parameters [model::read_noise $folder $noise_ports $noise_pairs]]
+    set vm [expr {$four_kt * 200}]
+    near n_drain     [dict get $result n_drain]     [expr {0.05 ** 2 * $vm}]   [expr {1e-3 * 0.05 ** 2 * $vm}]
+    near n_cascode   [dict get $result n_cascode]   [expr {$four_kt / 1e3}]    [expr {1e-3 * $four_kt / 1e3}]
+    near q_gate_corr [dict get $result q_gate_corr] [expr {-0.2e-12 * sqrt($vm)}] [expr {1e-3 * 0.2e-12 * sqrt($vm)}]
+    near q_gate_free [dict get $result q_gate_free] 0 [expr {0.05 * 0.2e-12 * sqrt($vm)}]
+    near q_c1        [dict get $result q_c1]        [expr {$four_kt * 1e-24}]  [expr {5e-3 * $four_kt * 1e-24}]
+    near q_out       [dict get $result q_out]       [expr {$four_kt * 2e-24}]  [expr {5e-3 * $four_kt * 2e-24}]
+    near n_lr        [dict get $result n_lr]        [expr {$four_kt / 45}]     [expr {1e-3 * $four_kt / 45}]
+
+    # nothing left over where the branches explain the port
+    foreach port {src d1 ld gate} {
+        near n_$port [dict get $result n_$port] 0 [expr {1e-3 * $four_kt / 45}]
+    }
+}
+
+case noise_missing_run {
+    set folder [noise_fixture noise_missing]
+    file delete [file join $folder turn_gate_d1.dat]
+    fails "cannot read" {
+        model::read_noise $folder $noise_ports $noise_pairs
+    }
+}
+
+case noise_garbled_run {
+    set folder [noise_fixture noise_garbled]
+    set text [slurp [file join $folder d1.dat]]
+    set channel [open [file join $folder d1.dat] w]
+    puts -nonewline $channel [regsub {\n(\s*\S+\s+)\S+} $text "\n\\1nan"]
+    close $channel
+    fails "not a finite number" {
+        model::read_noise $folder $noise_ports $noise_pairs
+    }
+}
+
+case noise_pair_of_no_port {
+    fails "vbg is no port" {
+        model::noise_deck $noise_ports {{d1 src} {vbg d1}} vp3 16 3.1e9 10.6e9
+    }
+}
+
+# White and charge densities given in both orders of size
+case noise_white_and_charge {
+    set omega_band [lmap f {3.1e9 5e9 6.5e9 8e9 10.6e9} {expr {2 * $pi * $f}}]
+    foreach {white charge} {1e-22 1e-45  1e-24 1e-43} {
+        set density [lmap w $omega_band {expr {$white + $charge * $w * $w}}]
+        lassign [model::fit_white_and_charge $omega_band $density] a b
+        near white $a $white [expr {1e-6 * $white}]
+        near charge $b $charge [expr {1e-6 * $charge}]
+    }
+
+    # a density that falls with frequency has no charge part
+    set density [lmap w $omega_band {expr {1e-22 - 1e-46 * $w * $w}}]
+    lassign [model::fit_white_and_charge $omega_band $density] a b
+    near charge_falling $b 0 0
+}
+
+# ------------------------------------------------------------------------------
 # Top level
 # ------------------------------------------------------------------------------
 
