@@ -73,6 +73,26 @@ build/spice/lna_core.spice: spice/ladder.spice spice/lna_core.spice scripts/flat
 	mv $@.tmp $@
 
 # ------------------------------------------------------------------------------
+# LEF abstract
+# ------------------------------------------------------------------------------
+# Written from the drawn core's GDS. The copy in lef/ is the committed view,
+# which signoff holds equal to the one built here.
+
+LEF := build/lef/lna_core.lef
+
+.PHONY: lef
+
+lef: $(LEF)
+	@mkdir -p lef
+	cp $(LEF) lef/lna_core.lef
+
+$(LEF): build/layout/lna_core.gds layout/lef.tcl
+	@mkdir -p build/lef
+	rm -f build/lef/lna_core_magic.lef $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/lef.tcl < /dev/null
+	@test -s $@
+
+# ------------------------------------------------------------------------------
 # Verilog-A model
 # ------------------------------------------------------------------------------
 # The model bench (model/bench.tcl) fits its parameters at each corner and
@@ -277,7 +297,7 @@ linearity: netlists layout
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-test: netlists layout model
+test: netlists layout model $(LEF)
 	@status=0; \
 	tclsh tests/run.tcl || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
