@@ -173,9 +173,9 @@ rules:
 SWEEP  := signoff sim -j 2
 RECORD := tclsh scripts/record.tcl
 
-.PHONY: sweeps crossings mismatch mismatch-all ll-sweep inductor-sweep linearity settling
+.PHONY: sweeps crossings mismatch mismatch-all ll-sweep inductor-sweep linearity settling rfin-load
 
-sweeps: crossings mismatch-all ll-sweep inductor-sweep linearity settling
+sweeps: crossings mismatch-all ll-sweep inductor-sweep linearity settling rfin-load
 
 # The crossings are the corners that sweeps/crossings.toml adds to those of
 # signoff/lna.toml, read from its [[corner]] tables. CROSSINGS=tt_lv,tt_hv
@@ -268,6 +268,31 @@ linearity: netlists layout
 	@mkdir -p doc/records
 	{ $(RECORD) build/sweeps/linearity/twotone "Two tones at 6.5 and 6.6 GHz, tt" fund_dbm im3_dbm gain_db && echo && \
 	  $(RECORD) build/sweeps/linearity/compression "One tone at 6.5 GHz in 2 dB steps, tt" gain_db op1db_dbm first_dbm last_dbm; } > doc/records/linearity.md
+
+# A shunt capacitance at RFIN from 0 to 300 fF, one table a corner, then the
+# kit's 2 kV and 4 kV ESD pairs with no added capacitance. The ESD pair is a
+# second signoff call, because the settings of two --at options would be
+# crossed. Exit 1 is a missed row, which the record tabulates, and any other
+# status stops make. The figures read from the logs come from each of the
+# three benches, so a run that printed nothing stops the record.
+
+RFIN_STEPS   := 0f,50f,100f,150f,200f,250f,300f
+RFIN_DIR     := build/sweeps/rfin_load
+RFIN_FIGURES := s21_6g5_db nf_6g5_db pad_g_us
+RFIN_LOAD    := $(SWEEP) sweeps/rfin_load.toml sp_rfin noise_rfin pad_cap --samples 0
+
+rfin-load: netlists layout
+	rm -rf $(RFIN_DIR)
+	@mkdir -p doc/records $(RFIN_DIR)
+	@for corner in $$(echo $(CORNERS) | tr , ' '); do \
+	    $(RFIN_LOAD) --corner $$corner --at crfin=$(RFIN_STEPS) --out $(RFIN_DIR)/$$corner || [ $$? -eq 1 ] || exit 1; \
+	    $(RECORD) $(RFIN_DIR)/$$corner "Shunt capacitance at RFIN, $$corner" $(RFIN_FIGURES) > $(RFIN_DIR)/$$corner.md || exit 1; \
+	    { [ -s $(RFIN_DIR)/record.md ] && sed 1d || cat; } < $(RFIN_DIR)/$$corner.md >> $(RFIN_DIR)/record.md; \
+	done
+	$(RFIN_LOAD) --corner $(CORNERS) --at esd=2,4 --out $(RFIN_DIR)/esd || [ $$? -eq 1 ]
+	$(RECORD) $(RFIN_DIR)/esd "The kit's ESD pairs at RFIN (esd=2 for 2 kV, esd=4 for 4 kV)" $(RFIN_FIGURES) > $(RFIN_DIR)/esd.md
+	sed 1d $(RFIN_DIR)/esd.md >> $(RFIN_DIR)/record.md
+	mv $(RFIN_DIR)/record.md doc/records/rfin_load.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
