@@ -131,21 +131,52 @@ plots:
 # ------------------------------------------------------------------------------
 # Touchstone files
 # ------------------------------------------------------------------------------
-# The sp bench on the extracted core at the six corners, one lna_CORNER.s2p
-# each. A missed row still leaves its sp.dat, which the converter checks.
+# The sp and noise benches on the extracted core at the six corners, one
+# lna_CORNER.s2p each. Its noise block is fitted by scripts/noise_parameters.tcl
+# to the noise bench at the five source impedances of benches/noise_source.sp,
+# and the fit must give back the noise bench's own figure at 50 ohm within
+# NOISE_CHECK_DB at every frequency. A missed row still leaves its data files,
+# which the scripts check. Every corner is fitted even after a failed one.
 
 TOUCHSTONE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_bcs_hot,ff_hot_lv
-TOUCHSTONE_RUN     := signoff sim $(CONFIG) sp --corner $(TOUCHSTONE_CORNERS) --samples 0 -j 6 --out build/touchstone/runs
+TOUCHSTONE_JOBS    ?= 6
+TOUCHSTONE_RUN     := signoff sim $(CONFIG) sp noise --corner $(TOUCHSTONE_CORNERS) --samples 0 -j $(TOUCHSTONE_JOBS) --out build/touchstone/runs
+NOISE_SOURCES      := 1,2,3,4,5
+NOISE_SOURCE_RUN   := signoff sim sweeps/noise_parameters.toml noise_source --corner $(TOUCHSTONE_CORNERS) --samples 0 \
+                      --at source=$(NOISE_SOURCES) -j $(TOUCHSTONE_JOBS) --out build/touchstone/noise_runs
+NOISE_CHECK_DB     := 0.1
 
 .PHONY: touchstone
 
 touchstone: netlists layout
 	-$(TOUCHSTONE_RUN)
-	@for corner in $$(echo $(TOUCHSTONE_CORNERS) | tr , ' '); do \
+	-$(NOISE_SOURCE_RUN)
+	@rm -f build/touchstone/lna_*.s2p build/touchstone/noise_*.dat build/touchstone/noise_*.log
+	@status=0; \
+	for corner in $$(echo $(TOUCHSTONE_CORNERS) | tr , ' '); do \
+	    fit=build/touchstone/noise_$$corner; \
+	    runs=$$(for source in $$(echo $(NOISE_SOURCES) | tr , ' '); do \
+	        echo build/touchstone/noise_runs/spec/noise_source/$${corner}_source_$$source.0/noise.dat; done); \
+	    if ! tclsh scripts/noise_parameters.tcl -reference build/touchstone/runs/spec/noise/$$corner/noise.dat \
+	            -limit $(NOISE_CHECK_DB) -output $$fit.dat $$runs > $$fit.log 2>&1; then \
+	        cat $$fit.log >&2; status=1; continue; \
+	    fi; \
 	    tclsh scripts/touchstone.tcl -corner $$corner -netlist "extracted layout of lna_core with its five lumped inductors" \
-	        -command "$(TOUCHSTONE_RUN)" build/touchstone/runs/spec/sp/$$corner/sp.dat build/touchstone/lna_$$corner.s2p || exit 1; \
+	        -command "$(TOUCHSTONE_RUN)" -noise $$fit.dat -noise_command "$(NOISE_SOURCE_RUN)" \
+	        build/touchstone/runs/spec/sp/$$corner/sp.dat build/touchstone/lna_$$corner.s2p || { status=1; continue; }; \
 	    echo "build/touchstone/lna_$$corner.s2p"; \
-	done
+	done; \
+	echo; \
+	echo "Fitted noise figure at 50 ohm less the noise bench's, worst over the band"; \
+	for corner in $$(echo $(TOUCHSTONE_CORNERS) | tr , ' '); do \
+	    log=build/touchstone/noise_$$corner.log; \
+	    difference=$$(sed -n 's/^nf50_difference_db = //p' $$log 2>/dev/null); \
+	    ghz=$$(sed -n 's/^nf50_difference_ghz = //p' $$log 2>/dev/null); \
+	    if [ -n "$$difference" ]; then line="$$difference dB at $$ghz GHz"; \
+	    else line="no fit: $$(tail -n 1 $$log 2>/dev/null)"; fi; \
+	    printf '  %-12s %s\n' $$corner "$$line"; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Layout rules of the specification

@@ -109,6 +109,73 @@ case touchstone_lpad_ngspice {
 }
 
 # ------------------------------------------------------------------------------
+# Noise parameter block
+# ------------------------------------------------------------------------------
+
+# Every column differs, so a swap shows, and the angles have both signs.
+set noise_table {frequency  nfmin_db  gamma_mag  gamma_deg  rn_norm
+3.1000000000e+09  2.500000  0.150000  105.0000  0.400000
+6.5000000000e+09  2.400000  0.060000  -171.0000  0.250000
+}
+set noise_labels {-noise_command "signoff sim noise_source"}
+
+# Writes the noise table beside sp.dat and converts both.
+proc convert_noise {name table args} {
+    set folder [place $name $::twoport]
+    set noise [file join $folder noise.dat]
+    set channel [open $noise w]
+    puts -nonewline $channel $table
+    close $channel
+    set output [file join $folder lna.s2p]
+    lassign [run $::script {*}$::labels -noise $noise {*}$args [file join $folder sp.dat] $output] status text
+    list $status $text $output
+}
+
+case touchstone_noise_block {
+    lassign [convert_noise noise_block $noise_table {*}$noise_labels] status text output
+    if {$status} {
+        error "exit $status: $text"
+    }
+    set lines [split [string trim [slurp $output]] \n]
+    set rows [data_lines $lines]
+    same_rows [lrange $rows 0 2] $known
+    set want {{3.1 2.500000 0.150000 105.0000 0.400000} {6.5 2.400000 0.060000 -171.0000 0.250000}}
+    same_rows [lrange $rows 3 end] $want
+    if {![string match "!*signoff sim noise_source*" [lsearch -inline -glob $lines {!*Noise*}]]} {
+        error "no comment line names the noise runs"
+    }
+}
+
+# A reader takes the first frequency that is not above the one before it as
+# the start of the noise block, so the block must start below the last
+# S-parameter frequency.
+case touchstone_noise_not_below {
+    set table [string map {3.1000000000e+09 1.0600000000e+10 6.5000000000e+09 1.1000000000e+10} $noise_table]
+    lassign [convert_noise noise_not_below $table {*}$noise_labels] status text output
+    if {$status == 0 || ![string match "*not below the last S-parameter*" $text] || [file exists $output]} {
+        error "exit $status, file [file exists $output]: $text"
+    }
+}
+
+foreach {name pattern table arguments} [list \
+    touchstone_noise_garbled  {not a finite number} [string map {0.400000 O.400000} $noise_table] $noise_labels \
+    touchstone_noise_column   {no column rn_norm}   [string map {rn_norm rn_50} $noise_table]         $noise_labels \
+    touchstone_noise_command  {-noise_command is required} $noise_table {}] {
+    case $name {
+        lassign [convert_noise $name $table {*}$arguments] status text output
+        if {$status == 0 || ![string match "*$pattern*" $text] || [file exists $output]} {
+            error "exit $status, file [file exists $output]: $text"
+        }
+    }
+}
+
+case touchstone_noise_missing {
+    set folder [place noise_missing $twoport]
+    refused {cannot read} $script {*}$labels -noise [file join $folder noise.dat] {*}$noise_labels \
+        [file join $folder sp.dat] [file join $folder lna.s2p]
+}
+
+# ------------------------------------------------------------------------------
 # Bad input
 # ------------------------------------------------------------------------------
 
