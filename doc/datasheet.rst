@@ -539,15 +539,178 @@ notes, note 19).
 4.5 S-parameter files
 ---------------------
 
-``make touchstone`` runs the sp bench on the extracted core at the six
-corners of the sign-off (``signoff sim signoff/lna.toml sp --corner
-tt,ss_hot,ss_cold,ff_cold,ss_bcs_hot,ff_hot_lv --samples 0 -j 6 --out
-build/touchstone/runs``)
-and writes ``build/touchstone/lna_CORNER.s2p`` for each. The files are
+``make touchstone`` runs the sp and noise benches on the extracted core at
+the six corners of the sign-off, and the noise bench again at five source
+impedances (``benches/noise_source.sp``, ``sweeps/noise_parameters.toml``).
+It writes ``build/touchstone/lna_CORNER.s2p`` for each corner. The files are
 Touchstone 1.1 (``# GHz S RI R 50``), with S11, S21, S12 and S22 from 0.1 to
-30 GHz in 0.1 GHz steps, and a comment line naming the corner, the netlist
-and the command. They hold the core with the five lumped inductors of
-Section 4.2, so other inductors need a run of their own.
+30 GHz in 0.1 GHz steps, followed by the two-port noise block from 3.1 to
+10.6 GHz in 0.1 GHz steps (NFmin in dB, the magnitude and angle of the
+optimum source reflection against 50 ohm, and Rn over 50 ohm). Comment lines
+name the corner, the netlist and both commands. The files hold the core with
+the five lumped inductors of Section 4.2, so other inductors need a run of
+their own.
+
+The noise parameters are fitted by ``scripts/noise_parameters.tcl`` to
+``F = Fmin + Rn / Gs |Ys - Yopt|^2`` by least squares at each frequency over the
+five impedances below. The series inductor and capacitor are noiseless, so
+the source resistance alone sets the source noise.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Resistance (ohm)
+     - Series element
+   * - 1
+     - 50
+     - none
+   * - 2
+     - 25
+     - none
+   * - 3
+     - 100
+     - none
+   * - 4
+     - 50
+     - 1 nH (+19 to +67 ohm over the band)
+   * - 5
+     - 50
+     - 0.5 pF (-103 to -30 ohm over the band)
+
+The target fails unless the fitted F at 50 ohm gives back the noise bench's
+own figure within 0.1 dB at every frequency of the band. In the run of
+``make touchstone`` on the final design the greatest difference was under
+4e-9 dB at every corner, because the extracted core is a linear noisy
+two-port at each frequency. The table gives the fitted parameters at tt from
+the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - NFmin (dB)
+     - \|Gamma_opt\|
+     - Angle of Gamma_opt (deg)
+     - Rn / 50 ohm
+   * - 3.1
+     - 3.378
+     - 0.144
+     - 105.0
+     - 0.407
+   * - 6.5
+     - 2.536
+     - 0.064
+     - -171.4
+     - 0.256
+   * - 10.6
+     - 3.320
+     - 0.187
+     - 43.8
+     - 0.530
+
+At 6.5 GHz the 50 ohm source lies close to the optimum, so NFmin is 0.011 dB
+below the noise bench's 2.547 dB there.
+
+4.6 Load at RFIN
+----------------
+
+The chip's bond pad and its ESD protection are placed in parallel with RFIN,
+outside the core. The capacitance that they add from RFIN to VSS must not
+exceed 100 fF, beyond the core's own 16.7 fF of pad and C1 plate. With
+100 fF every row of the specification is met at the six sign-off corners.
+S11 is thinnest, at -6.33 dB at ss_bcs_hot (ss, 1.08 V, 85 C, passives bcs),
+and at 150 fF it reaches -5.90 dB there and -5.94 dB at ff_hot_lv. At tt,
+ss_hot and ff_cold alone, 150 fF still holds every row and 200 fF misses S21
+and S11 at ss_hot (7.83 dB and -5.89 dB). A larger pad capacitance must be
+taken into the ladder by synthesising it again (``make ladder``).
+
+The table gives the figures at each added capacitance at ss_bcs_hot, where
+the limit is set, from ``make rfin-load`` (``doc/records/rfin_load.md``,
+extracted layout, 50 fF steps from 0 to 300 fF at the six corners).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Added capacitance (fF)
+     - 0
+     - 50
+     - 100
+     - 150
+     - 200
+   * - S11, greatest over the band (dB)
+     - -7.27
+     - -6.79
+     - -6.33
+     - -5.90
+     - -5.51
+   * - S21, least over the band (dB)
+     - 8.79
+     - 8.76
+     - 8.73
+     - 8.70
+     - 8.64
+   * - Noise figure, greatest over the band (dB)
+     - 4.39
+     - 4.48
+     - 4.65
+     - 4.89
+     - 5.17
+
+The kit's own ESD pairs were run at RFIN as they are meant to be connected
+(``diodevdd`` from RFIN to VDD, ``diodevss`` from VSS to RFIN), with no other
+added capacitance, in the same target. The 2 kV pair presents 51 to 58 fF at
+6.5 GHz over the six corners and costs at most 0.59 dB of S11, 0.17 dB of S21
+and 0.16 dB of noise figure. It leaves S11 at -6.72 dB at worst
+(ss_bcs_hot), so about 45 fF is left for the bond pad. The 4 kV pair
+presents 102 to 115 fF and leaves S11 at -6.20 dB at ss_bcs_hot, so it
+leaves no room for a pad. The diodes' own noise is under 0.6% of F - 1. A
+pair together with an added pad capacitance was not simulated.
+
+4.7 Deliverables
+----------------
+
+The views of the core for a receiver's design are listed below. The GDS and
+the Touchstone files are built and not committed, and every other view is
+committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View
+     - File
+     - Made by
+   * - Layout
+     - ``build/layout/lna_core.gds``
+     - ``make layout`` (``layout/lna_core.tcl`` in Magic)
+   * - LEF abstract
+     - ``lef/lna_core.lef``
+     - ``make lef`` (Magic's ``lef write`` on the GDS, ``layout/lef.tcl``)
+   * - Symbol of the amplifier with its inductors
+     - ``xschem/lna_top.sym``
+     - drawn in xschem, subcircuit ``lna_top`` of ``spice/lna_top.spice``
+   * - Symbol of the core
+     - ``xschem/lna_core.sym``
+     - drawn in xschem, subcircuit ``lna_core`` of ``spice/lna_core.spice``
+   * - Black box for digital simulation and floorplanning
+     - ``verilog/lna_core.v``
+     - written by hand
+   * - Behavioural model with noise
+     - ``model/lna.va``, ``model/lna_model.spice`` and each corner's card
+     - ``make model`` and the model bench (Section 7)
+   * - S-parameters with noise parameters
+     - ``build/touchstone/lna_CORNER.s2p``
+     - ``make touchstone`` (Section 4.5)
+
+Each pin of the LEF is the TopMetal2 of its net, pads and straps, and every
+other shape is obstruction. PD is an input, VDD power, VSS ground and every
+other pin an analog inout. The LEF's size is the drawn layout's, 546.315 by
+217.92 um. ``signoff run signoff/lna_core.toml`` holds the LEF true of the
+layout (its lef check) and the committed file equal to one built in the same
+run (its rebuilt check). The two symbols and the black box keep the pin
+order of the SPICE subcircuits, which ``tests/test_views.tcl`` checks by
+netlisting a schematic that places each symbol and by compiling the black
+box with Icarus Verilog.
 
 5. Layout
 =========
@@ -750,7 +913,7 @@ tone, so both levels lie in the weakly nonlinear range.
 ``model/lna.va`` is a Verilog-A model of the drawn core (module
 ``lna_core_model``), compiled by OpenVAF (``make model`` writes
 ``build/model/lna.osdi``). It is a signal model. Every node sits at 0 V, and
-the bias, power-down, start-up and noise are not modelled. It holds:
+the bias, power-down and start-up are not modelled. It holds:
 
 * the admittance matrix between the core's pins, the cascode node D1 and the
   follower's gate and source, each entry a conductance and a capacitance,
@@ -758,7 +921,11 @@ the bias, power-down, start-up and noise are not modelled. It holds:
 * a series gate resistance in front of M1,
 * a cubic in the current of M1 (in its gate-source voltage), of M2 (in D1
   and in LD) and of the follower, and in the charges on M1's gate, D1, LD
-  and the follower's gate.
+  and the follower's gate,
+* noise sources: M1's drain noise from D1 to its source, M1's gate noise
+  with its share correlated to the drain noise, M2's drain noise from LD to
+  D1, the plate-resistance noise of C1 and Cout across each capacitor, and
+  the rest of each node's noise as a source to ground.
 
 The model bench (``model/bench.tcl``, bench ``model`` of
 ``signoff/lna.toml``) fits it at every corner of every sign-off run, from
@@ -771,13 +938,30 @@ block runs of the extracted core at that corner:
   fitted with a fifth-order polynomial of which the second and third
   coefficients are kept,
 * the capacitance at 6.5 GHz at five bias points 20 mV apart at the same
-  four nodes, fitted with a quadratic.
+  four nodes, fitted with a quadratic,
+* .noise runs with the same twelve nodes held, at 16 frequencies from 3.1
+  to 10.6 GHz, giving each node's short-circuit noise current and the cross
+  spectrum of five pairs (D1 and the source, LD and D1, the gate and D1,
+  RFIN and LN1, the follower's source and RFOUT).
+
+The noise sources are densities. A white source is the mean of its density
+over the band, and a source that rises with frequency is a charge density
+(omega^2 q) fitted by least squares. The gate noise's correlated share is
+read from the imaginary part of the gate and D1 cross spectrum. At tt it is
+0.345j of the gate and drain noise together, the value expected of a MOS
+channel, and its real part is at most 0.031 in size. The drain noise of M1 is
+9.0e-22 A^2/Hz at tt and that of M2 5.8e-22 A^2/Hz. Note that ngspice drops
+the noise of a ddt() of a resistor-held inner node of an OSDI model, so each
+unit noise source in ``lna.va`` is a voltage branch.
 
 The bench then runs the sp bench's deck twice on ``spice/lna_top.spice``
 itself, once with the extracted core and once with the model as its
 ``lna_core`` (``model/lna_model.spice``, a subcircuit with the core's ports
 around the fitted instance), and prints the greatest difference of S21 over
-3.1 to 10.6 GHz. Both runs share the top level, so a slip in it moves the
+3.1 to 10.6 GHz. It runs the noise bench's deck the same two ways and
+prints the greatest difference of noise figure over the same band, which
+lies at 10.6 GHz at every corner. Both
+runs share the top level, so a slip in it moves the
 model and the transistors alike and leaves the difference. The design's own
 row ``model_gain_6g5`` therefore holds the model's S21 at 6.5 GHz to the
 specification's gain of at least 8 dB. The table gives the figures of
@@ -802,6 +986,30 @@ specification's gain of at least 8 dB. The table gives the figures of
      - 0.11
      - 0.10
      - 0.11
+   * - NF of the model less the transistors, greatest (dB)
+     - at most 0.5 (design row)
+     - 0.09
+     - 0.15
+     - 0.11
+     - 0.06
+     - 0.08
+     - 0.08
+   * - NF at 6.5 GHz, model (dB)
+     -
+     - 2.58
+     - 3.44
+     - 2.29
+     - 1.90
+     - 3.28
+     - 3.05
+   * - NF at 6.5 GHz, transistors (dB)
+     -
+     - 2.55
+     - 3.39
+     - 2.26
+     - 1.88
+     - 3.25
+     - 3.02
    * - S21 at 6.5 GHz, model (dB)
      - at least 8 (design row)
      - 13.93
@@ -1011,7 +1219,7 @@ M2 that would lift it costs S21 (note 25).
 9. Runs outside CI
 ==================
 
-Six sweeps are made on the extracted core and recorded, misses included
+Seven sweeps are made on the extracted core and recorded, misses included
 (``make sweeps``). The crossings (``make crossings``) run sp, noise, power
 and startup at 16 combinations of the specification's ranges that the
 sign-off corners leave out: slow and cold at high supply, fast and hot at
@@ -1023,8 +1231,9 @@ ss_bcs_hot and ff_hot_lv (``make mismatch-all``). LL is swept by 20% each
 way (``make ll-sweep``) and each inductor by 5 and 10% each way (``make
 inductor-sweep``) at the six sign-off corners (Section 4.2). The bias
 settling after PD falls is run at the six corners (``make settling``,
-Section 4.4), and the transistor linearity at tt (``make linearity``,
-Section 6). The crossings are given below, from the record "Crossings of
+Section 4.4), the transistor linearity at tt (``make linearity``,
+Section 6), and a shunt capacitance and the kit's ESD pairs at RFIN at the
+six corners (``make rfin-load``, Section 4.6). The crossings are given below, from the record "Crossings of
 the corner ranges" (``make crossings SWEEP="signoff sim -j 7"``).
 
 .. list-table::
@@ -1222,9 +1431,14 @@ and ff_hot_lv for S11 and S22. The plots were drawn from the same run. The
 sweeps of Section 9 were run once each on the final design. The bias
 settling was run at the six corners only, not at the crossings, and the
 transistor linearity at tt only. The power-down current at ff, 1.32 V, 85 C
-is from the crossings run, not a corner of the sign-off. The supply
+is from the crossings run, not a corner of the sign-off. The
+load at RFIN of Section 4.6 was run at the six corners without mismatch,
+and an ESD pair was not run together with an added pad capacitance. The
+noise parameters of Section 4.5 were fitted at the six corners without
+mismatch. The supply
 decoupling of Section 4.3 was run by hand on copies of three sp decks and
 is not repeated by any target, and the VSS link's resistance is a hand
-estimate. The model is compared with the transistors on S21 over the band
-and on IIP3 at tt. Its S11, S22 and K are not compared, and it holds no
-noise.
+estimate. The model is compared with the transistors on S21 and noise
+figure over the band at the six corners, and on IIP3 at tt. Its S11, S22,
+K and noise parameters are not compared, and its noise was fitted and
+compared without mismatch.

@@ -640,3 +640,28 @@ S22 -8.72 dB at ff, 1.32 V, 85 C (14.84 mA from the supply), -9.12 dB at
 ff_hot_lv and -10.22 dB at ss_bcs_hot; S21 8.66 dB at ss_hot and 8.79 dB at
 ss_bcs_hot; S11 -7.27 dB at ss_bcs_hot. The whole crossing run and the
 mismatch records are in Section 9 of the datasheet.
+
+27. Noise in the model and at five source impedances
+====================================================
+
+The first noise sources of ``model/lna.va`` gave M1's gate noise as the
+ddt() of an inner node held by a 1 ohm branch to ground and fed by a white
+noise current. ngspice's .noise through OSDI read no noise from that path at
+all, though the same ddt() of a terminal node and the resistive path from
+the inner node both carried their noise (a one-resistor test deck, run by
+hand). Fix: each unit noise source is a voltage branch, ``V(node) <+
+white_noise(1)``, whose ddt() ngspice keeps. The model's noise figure then
+came within 0.06 to 0.15 dB of the transistors over the band at the six
+corners (``signoff sim signoff/lna.toml model``, extracted layout). With the
+sign of the correlated gate share reversed, by hand on a copy of the tt
+deck, the model read 0.2 dB higher at 10.6 GHz, so the sign that the fit
+gives is kept.
+
+The noise deck with a source capacitor in series (``benches/noise_source.sp``)
+first failed its operating point, because C1 and the source capacitor leave
+RFIN with no DC path. ngspice fell back to a transient operating point
+without an error. Fix: a noiseless 1 H inductor from RFIN to ground, above
+19 Gohm in the band. A 1 F capacitor that first stood for "no capacitor"
+lost about three digits of the source impedance beside the 1 nH inductor
+(450.0 + j133.2 ohm read as 449.4 + j134.8 ohm), which moved F by 0.002 dB
+at 10.6 GHz. Fix: 10 nF, under 6 mohm in the band.

@@ -49,6 +49,7 @@ thinnest, and ff_hot_lv (ff, 1.08 V, 85 C, passives bcs), where S22 is.
 | Start-up branch once running (%) | at most 1 | 0.0004 | 0.0010 | 0.0000004 | 0.00004 | 0.0008 | 0.019 |
 | Noise figure at 6.5 GHz (dB), stretch | at most 3.5 at tt | 2.55 | | | | | |
 | S21 of the Verilog-A model less the transistors, greatest (dB) | at most 1 | 0.11 | 0.10 | 0.10 | 0.11 | 0.10 | 0.11 |
+| Noise figure of the Verilog-A model less the transistors, greatest (dB), design row | at most 0.5 | 0.09 | 0.15 | 0.11 | 0.06 | 0.08 | 0.08 |
 | IIP3 at 6.5 GHz, model (dBm), stretch | at least -12 | -9.78 | -8.21 | -10.74 | -11.43 | -8.11 | -10.48 |
 
 Mismatch samples ran at tt, ss_bcs_hot and ff_hot_lv in the sign-off run,
@@ -61,7 +62,8 @@ s11_mismatch_corners and s22_mismatch_corners). The drawn core alone
 passes DRC, LVS and its noise row in `signoff run signoff/lna_core.toml`
 (SIGNOFF PASS). The model rows come from the Verilog-A model
 `model/lna.va`, fitted at each corner to block runs of the extracted core
-by the model bench (`model/bench.tcl`). The model and the transistors run
+by the model bench (`model/bench.tcl`), noise sources included. The model
+and the transistors run
 in the same top level, `spice/lna_top.spice`, and the design's own row
 model_gain_6g5 holds the model's S21 at 6.5 GHz to at least 8 dB (11.99 dB
 at ss_hot, its least, in the same run). On the transistors at tt (`make
@@ -77,8 +79,17 @@ value at the six corners, where every row holds; bias settling; and
 linearity. M1's drain is 0.205 V at worst (ss, 1.08 V, -40 C, bcs), above
 the design's 0.2 V but not the 0.25 V that the design review asked for
 (design note 25). The receiver must decouple VDD to VSS at the core's pads
-(at least 100 pF, datasheet Section 4.3). The open items are listed in
+(at least 100 pF, datasheet Section 4.3). The pad and ESD protection may add
+at most 100 fF at RFIN (`make rfin-load`, datasheet Section 4.6), and the
+kit's 2 kV diode pair takes 51 to 58 fF of it. The open items are listed in
 `signoff/pending`.
+
+For a receiver's design the project gives the GDS (`make layout`), a LEF
+abstract (`lef/lna_core.lef`), xschem symbols of the amplifier and of the
+core (`xschem/lna_top.sym`, `xschem/lna_core.sym`), a Verilog black box
+(`verilog/lna_core.v`), the Verilog-A model with its noise, and Touchstone
+files with noise parameters (`make touchstone`). Datasheet Section 4.7
+lists them.
 
 ## Build and test
 
@@ -97,7 +108,9 @@ make inductor-sweep # each inductor at 0.9 to 1.1 times its value
 make plots      # the datasheet plots, from the folder named by PLOT_RUN
 make settling   # bias settling after PD falls
 make linearity  # two-tone IIP3 and input P1dB of the transistors at tt
-make touchstone # S-parameter files of the extracted core, build/touchstone/lna_CORNER.s2p
+make touchstone # S-parameter files of the extracted core with their noise parameters, build/touchstone/lna_CORNER.s2p
+make lef        # LEF abstract of the drawn core, build/lef/lna_core.lef, copied to lef/lna_core.lef
+make rfin-load  # shunt capacitance 0 to 300 fF and the kit's ESD pairs at RFIN, doc/records/rfin_load.md
 ```
 
 `make` builds the drawn core before the benches, and every bench and sweep
