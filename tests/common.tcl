@@ -91,6 +91,16 @@ proc slurp {path} {
     return $text
 }
 
+# Writes text into the scratch area under name, folders included.
+proc write {name text} {
+    set path [file join $::scratch $name]
+    file mkdir [file dirname $path]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
 # Writes text as the data file of the script in a new folder of the scratch area.
 proc place {name text} {
     set folder [file join $::scratch $name]

@@ -13,14 +13,6 @@ source [file join $root tests common.tcl]
 # Cases
 # ------------------------------------------------------------------------------
 
-proc write {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # A leaf as xschem writes it, its .subckt commented out, and a top that
 # names the ports in another order.
 set leaf [write leaf.spice "** sch_path: leaf.sch\n**.subckt amp IN OUT VSS\nXM1 OUT IN MID VSS sg13_lv_nmos w=2u l=0.13u ng=1 m=1\nXR1 MID VSS VSS rppd w=1u l=2u m=1 b=0\n**.ends\n.end\n"]

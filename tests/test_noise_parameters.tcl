@@ -32,11 +32,7 @@ proc simulate_source {name resistance inductance capacitance} {
     set text [regsub -line {^\.param source_r .*$} $text ".param source_r = $resistance"]
     set text [regsub -line {^\.param source_l .*$} $text ".param source_l = $inductance"]
     set text [regsub -line {^\.param source_c .*$} $text ".param source_c = $capacitance"]
-    set deck [file join $::scratch decks $name noise_source_twoport.cir]
-    file mkdir [file dirname $deck]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
+    set deck [write [file join decks $name noise_source_twoport.cir] $text]
     set folder [file join $::scratch $name]
     simulate $deck $folder
     file join $folder noise.dat

@@ -53,11 +53,7 @@ proc datafile {time values} {
 proc simulate_at {name pin} {
     set text [slurp [file join $::cases cubic_twotone.cir]]
     set text [regsub -line {^\.param pin .*$} $text ".param pin = $pin"]
-    set deck [file join $::scratch decks cubic_twotone.cir]
-    file mkdir [file dirname $deck]
-    set channel [open $deck w]
-    puts -nonewline $channel $text
-    close $channel
+    set deck [write [file join decks cubic_twotone.cir] $text]
     set folder [file join $::scratch $name]
     simulate $deck $folder
     return $folder

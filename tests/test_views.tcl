@@ -103,14 +103,6 @@ proc check_stub {path} {
     return $ports
 }
 
-proc write {name text} {
-    set path [file join $::scratch $name]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-    return $path
-}
-
 # The check must stop with a mismatch.
 proc mismatched {script} {
     if {![catch {uplevel 1 $script} message]} {
