@@ -1040,6 +1040,12 @@ The planted fault ``ls_takes_ll`` gives Ls the value of LL in
 signoff/lna.toml`` the model's S21 at 6.5 GHz fell to 5.20 to 7.77 dB over
 the six corners, so the row fails at every corner.
 
+The planted fault ``noise_density_unsquared`` reads the held-port noise runs
+without squaring them, so every fitted noise source is far too large. In the
+same fault run the model's noise figure differed from the transistors' by
+106.2 to 106.7 dB over the six corners, so the model_nf row fails at every
+corner.
+
 After a sign-off run, each corner's fitted card is
 ``build/signoff/lna/spec/model/CORNER/model_card.spice``. A receiver
 simulation can include it with ``spice/lna_top.spice``, whose include of

@@ -145,7 +145,7 @@ CI (`.ci/run`) installs its packages, builds everything from source (the
 leaf netlists, the drawn core and its flat schematic, the compiled model),
 runs `make test` and
 prints `signoff/pending`. A whole run on a clean clone, with an empty HOME,
-took 7 min 2 s on an 8-core machine (40 minutes of CPU time), most of it in
-the benches on the extracted core at the six corners and the mismatch
-samples. Both configurations ended in `SIGNOFF PASS`, with the open
+took 10 min 1 s on an 8-core machine (48 minutes of CPU time), most of it
+in the benches on the extracted core at the six corners, the mismatch
+samples and the planted faults. Both configurations ended in `SIGNOFF PASS`, with the open
 items of `signoff/pending` outside the rows they judge.
