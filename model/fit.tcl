@@ -360,9 +360,13 @@ proc model::fit_white_and_charge {omega density} {
     }
     if {$charge < 0} {
         set charge 0.0
-        set white [expr {[tcl::mathop::+ {*}$density] / [llength $density]}]
+        set white [expr {max([mean $density], 0.0)}]
     }
-    list [expr {max($white, 0.0)}] [expr {max($charge, 0.0)}]
+    list $white $charge
+}
+
+proc model::mean {values} {
+    expr {[tcl::mathop::+ {*}$values] / [llength $values]}
 }
 
 proc model::slope_through_origin {x y} {
@@ -384,11 +388,10 @@ proc model::noise_parameters {spectra} {
     set omega [lmap f [dict get $spectra frequency] {expr {2 * $pi * $f}}]
     set auto [dict get $spectra auto]
     set cross [dict get $spectra cross]
-    set mean {{values} {expr {[tcl::mathop::+ {*}$values] / [llength $values]}}}
 
     # channel noise of M1 and M2
-    set n_drain [apply $mean [lmap s [dict get $cross d1 src] {expr {-[lindex $s 0]}}]]
-    set n_cascode [apply $mean [lmap s [dict get $cross ld d1] {expr {-[lindex $s 0]}}]]
+    set n_drain [mean [lmap s [dict get $cross d1 src] {expr {-[lindex $s 0]}}]]
+    set n_cascode [mean [lmap s [dict get $cross ld d1] {expr {-[lindex $s 0]}}]]
     if {!($n_drain > 0) || !($n_cascode > 0)} {
         error "the held ports give no drain noise of M1 ($n_drain) or M2 ($n_cascode)"
     }
