@@ -617,7 +617,8 @@ below the noise bench's 2.547 dB there.
 
 The chip's bond pad and its ESD protection are placed in parallel with RFIN,
 outside the core. The capacitance that they add from RFIN to VSS must not
-exceed 100 fF, beyond the core's own 16.7 fF of pad and C1 plate. With
+exceed 100 fF, beyond the core's own 16.7 fF of pad and C1 plate (read
+from the extracted netlist of a ``make rfin-load`` run). With
 100 fF every row of the specification is met at the six sign-off corners.
 S11 is thinnest, at -6.33 dB at ss_bcs_hot (ss, 1.08 V, 85 C, passives bcs),
 and at 150 fF it reaches -5.90 dB there and -5.94 dB at ff_hot_lv. At tt,
@@ -705,7 +706,8 @@ committed.
 Each pin of the LEF is the TopMetal2 of its net, pads and straps, and every
 other shape is obstruction. PD is an input, VDD power, VSS ground and every
 other pin an analog inout. The LEF's size is the drawn layout's, 546.315 by
-217.92 um. ``signoff run signoff/lna_core.toml`` holds the LEF true of the
+217.92 um, as the lef check of ``signoff run signoff/lna_core.toml`` read
+it. ``signoff run signoff/lna_core.toml`` holds the LEF true of the
 layout (its lef check) and the committed file equal to one built in the same
 run (its rebuilt check). The two symbols and the black box keep the pin
 order of the SPICE subcircuits, which ``tests/test_views.tcl`` checks by
@@ -947,10 +949,12 @@ block runs of the extracted core at that corner:
 The noise sources are densities. A white source is the mean of its density
 over the band, and a source that rises with frequency is a charge density
 (omega^2 q) fitted by least squares. The gate noise's correlated share is
-read from the imaginary part of the gate and D1 cross spectrum. At tt it is
-0.345j of the gate and drain noise together, the value expected of a MOS
-channel, and its real part is at most 0.031 in size. The drain noise of M1 is
-9.0e-22 A^2/Hz at tt and that of M2 5.8e-22 A^2/Hz. Note that ngspice drops
+read from the imaginary part of the gate and D1 cross spectrum. The tt card
+of ``signoff run signoff/lna.toml`` (extracted layout) gives a correlation of
+0.345j between the gate and drain noise, the value expected of a MOS channel,
+a drain noise of 9.0e-22 A^2/Hz for M1 and 5.8e-22 A^2/Hz for M2. The real
+part of the correlation, at most 0.031 in size in one run of the held-port
+deck by hand at tt, is left out of the model. Note that ngspice drops
 the noise of a ddt() of a resistor-held inner node of an OSDI model, so each
 unit noise source in ``lna.va`` is a voltage branch.
 
