@@ -15,7 +15,7 @@ reviewer, given only the specification and the changed plan, whose cases are
 D1 to D7. The drawn core was then reviewed as a layout, an extraction and a
 model (cases E1 to E9), the band-group plan was measured (cases V1 to V5),
 and the redrawn core was measured at conditions outside the records (cases
-F1 to F8). The table below gives each finding, its severity, the fix and the
+F1 to F9). The table below gives each finding, its severity, the fix and the
 test or run that covers it, with what that run showed. Figures are from the
 extracted layout of the drawn core, from ``signoff run signoff/lna.toml``
 unless a row names another run.
@@ -528,3 +528,9 @@ unless a row names another run.
        rules``: no violation. The mismatch records at ss_hot, ss_bcs_hot
        and ff_hot_lv pass. The matching itself was not measured apart from
        those runs.
+   * - F9
+     - 0.1 nH between VSS and a shared port ground fails S22. 100 fF at RFIN
+       plus Lp or Lg 10% high fails S11 or S21.
+     - medium
+     - Stated in datasheet Sections 4.2, 4.3, 4.6 and README.
+     - Hand runs, extracted core.

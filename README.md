@@ -71,18 +71,21 @@ linearity`), IIP3 is -10.13 dBm at -35 dBm a tone and input P1dB
 -18.90 dBm.
 
 Runs outside CI are recorded in `doc/records/`: sixteen crossings of the
-corner ranges, where every row that applies is met (S21 8.51 dB, S11
--7.31 dB and S22 -8.72 dB at worst); twenty mismatch samples at each of
-ss_hot, ss_bcs_hot and ff_hot_lv, where every sample meets every row (S21
-8.52 dB, S11 -7.20 dB and S22 -8.91 dB at worst); each inductor 10% off its
-value at the six corners, where every row holds; bias settling; and
-linearity. M1's drain is 0.205 V at worst (ss, 1.08 V, -40 C, bcs), above
-the design's 0.2 V but not the 0.25 V that the design review asked for
-(design note 25). The receiver must decouple VDD to VSS at the core's pads
-(at least 100 pF, datasheet Section 4.3). The pad and ESD protection may add
-at most 100 fF at RFIN (`make rfin-load`, datasheet Section 4.6), and the
-kit's 2 kV diode pair takes 51 to 58 fF of it. The open items are listed in
-`signoff/pending`.
+corner ranges, where every row that applies is met (S21 8.51 dB, S11 -7.31
+dB and S22 -8.72 dB at worst); twenty mismatch samples at each of ss_hot,
+ss_bcs_hot and ff_hot_lv, where every sample meets every row (S21 8.52 dB,
+S11 -7.20 dB and S22 -8.91 dB at worst); each inductor 10% off its value at
+the six corners with nothing added at RFIN, where every row holds; bias
+settling; and linearity. M1's drain is 0.205 V at worst (ss, 1.08 V, -40 C,
+bcs), above the design's 0.2 V but not the 0.25 V that the design review
+asked for (design note 25). The receiver must decouple VDD to VSS at the
+core's pads (at least 100 pF) and return the 50 ohm source and load to the
+VSS pad, because inductance to a ground that both ports share fails S22 and
+K (datasheet Section 4.3). With the inductors at their values, the pad and
+ESD protection may add at most 100 fF at RFIN (`make rfin-load`, datasheet
+Section 4.6), and the kit's 2 kV diode pair takes 51 to 58 fF of it. The two
+allowances do not add, and 100 fF with one inductor 10% off fails S11 or
+S21. The open items are listed in `signoff/pending`.
 
 For a receiver's design the project gives the GDS (`make layout`), a LEF
 abstract (`lef/lna_core.lef`), xschem symbols of the amplifier and of the
