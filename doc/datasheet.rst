@@ -432,11 +432,12 @@ core's VDD and VSS pads. Every figure of this datasheet assumes an ideal
 supply and an ideal ground, with the 50 ohm source, the load and the
 decoupling returned to the VSS pad. Inductance from the VSS pad to a ground
 that both ports share adds to Ls and carries the follower's output current
-back to the input, so it fails S22 and Rollett K. With 100 pF of
-decoupling, 0.1 nH of it fails S22 at tt, ff_cold, ss_bcs_hot and
-ff_hot_lv, and 0.3 nH fails K. With the load returned to the VSS pad (an
-on-chip next stage) and only the source behind the inductance, K and S22
-hold up to 1 nH, and S11 fails at 1 nH (ss_bcs_hot and ff_hot_lv).
+back to the input, so it fails S22 and Rollett K. In hand runs on the
+extracted layout, with 1 nH and 0.1 ohm in series with the supply and 100 pF
+with 0.2 ohm from VDD to VSS, 0.1 nH of it fails S22 at tt, ff_cold,
+ss_bcs_hot and ff_hot_lv, and 0.3 nH fails K. With the load returned to the
+VSS pad (an on-chip next stage) and only the source behind the inductance, K
+and S22 hold up to 1 nH, and S11 fails at 1 nH (ss_bcs_hot and ff_hot_lv).
 
 Copies of the sign-off run's sp decks at tt, ss_hot and ff_hot_lv
 (extracted layout) were run once by hand with 1 nH and 0.1 ohm in series
@@ -631,14 +632,14 @@ exceed 100 fF, beyond the core's own 16.7 fF of pad and C1 plate (read from
 the extracted netlist of a ``make rfin-load`` run). With 100 fF every row of
 the specification is met at the six sign-off corners, with the inductors at
 their values. The allowance does not add to the inductor tolerance of
-Section 4.2. Together with one inductor 10% off, 100 fF fails S11 (Lp at 1.1
-times, at ss_bcs_hot and ff_hot_lv) and S21 (Lg at 1.1 times, at ss_hot).
-With 100 fF alone, S11 is thinnest, at -6.33 dB at ss_bcs_hot (ss, 1.08 V,
-85 C, passives bcs), and at 150 fF it reaches -5.90 dB there and -5.94 dB at
-ff_hot_lv. At tt, ss_hot and ff_cold alone, 150 fF still holds every row and
-200 fF misses S21 and S11 at ss_hot (7.83 dB and -5.89 dB). A larger pad
-capacitance must be taken into the ladder by synthesising it again (``make
-ladder``).
+Section 4.2. In hand runs on the extracted layout, 100 fF together with one
+inductor 10% off fails S11 (Lp at 1.1 times, at ss_bcs_hot and ff_hot_lv)
+and S21 (Lg at 1.1 times, at ss_hot). With 100 fF alone, S11 is thinnest, at
+-6.33 dB at ss_bcs_hot (ss, 1.08 V, 85 C, passives bcs), and at 150 fF it
+reaches -5.90 dB there and -5.94 dB at ff_hot_lv. At tt, ss_hot and ff_cold
+alone, 150 fF still holds every row and 200 fF misses S21 and S11 at ss_hot
+(7.83 dB and -5.89 dB). A larger pad capacitance must be taken into the
+ladder by synthesising it again (``make ladder``).
 
 The table gives the figures at each added capacitance at ss_bcs_hot, where
 the limit is set, from ``make rfin-load`` (``doc/records/rfin_load.md``,
@@ -1448,22 +1449,23 @@ to 7.86 dB at ss_hot and 7.50 dB at ss_bcs_hot (record "LL at 0.8, 1.0 and
 10. What was and was not run
 ============================
 
-The sign-off run covers every row of Section 2 and the model rows of Section
-7 on the extracted core at the six corners, with ten mismatch samples at tt
-for S21, noise figure and power and ten at each of ss_bcs_hot and ff_hot_lv
-for S11 and S22. The plots were drawn from the same run. The sweeps of
-Section 9 were run once each on the final design. The bias settling was run
-at the six corners only, not at the crossings, and the transistor linearity
-at tt only. The power-down current at ff, 1.32 V, 85 C is from the crossings
-run, not a corner of the sign-off. The load at RFIN of Section 4.6 was run
-at the six corners without mismatch, and an ESD pair was not run together
-with an added pad capacitance. The noise parameters of Section 4.5 were
-fitted at the six corners without mismatch. The supply decoupling of Section
-4.3 was run by hand on copies of three sp decks and is not repeated by any
-target, and the VSS link's resistance is a hand estimate. The ground
-inductance of Section 4.3 and the load at RFIN with an inductor off its
-value (Section 4.6) were run by hand on the extracted core, and no target
-repeats them. The model is compared with the transistors on S21 and noise
-figure over the band at the six corners, and on IIP3 at tt. Its S11, S22, K
-and noise parameters are not compared, and its noise was fitted and compared
-without mismatch.
+The sign-off run covers every row of Section 2 and the model rows of
+Section 7 on the extracted core at the six corners, with ten mismatch
+samples at tt for S21, noise figure and power and ten at each of ss_bcs_hot
+and ff_hot_lv for S11 and S22. The plots were drawn from the same run. The
+sweeps of Section 9 were run once each on the final design. The bias
+settling was run at the six corners only, not at the crossings, and the
+transistor linearity at tt only. The power-down current at ff, 1.32 V, 85 C
+is from the crossings run, not a corner of the sign-off. The
+load at RFIN of Section 4.6 was run at the six corners without mismatch,
+and an ESD pair was not run together with an added pad capacitance. The
+noise parameters of Section 4.5 were fitted at the six corners without
+mismatch. The supply
+decoupling of Section 4.3 was run by hand on copies of three sp decks and
+is not repeated by any target, and the VSS link's resistance is a hand
+estimate. The ground inductance of Section 4.3 and the load at RFIN with an
+inductor off its value (Section 4.6) were run by hand on the extracted
+core, and no target repeats them. The model is compared with the
+transistors on S21 and noise figure over the band at the six corners, and
+on IIP3 at tt. Its S11, S22, K and noise parameters are not compared, and
+its noise was fitted and compared without mismatch.

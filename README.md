@@ -83,9 +83,9 @@ core's pads (at least 100 pF) and return the 50 ohm source and load to the
 VSS pad, because inductance to a ground that both ports share fails S22 and
 K (datasheet Section 4.3). With the inductors at their values, the pad and
 ESD protection may add at most 100 fF at RFIN (`make rfin-load`, datasheet
-Section 4.6), and the kit's 2 kV diode pair takes 51 to 58 fF of it. The two
-allowances do not add, and 100 fF with one inductor 10% off fails S11 or
-S21. The open items are listed in `signoff/pending`.
+Section 4.6), and the kit's 2 kV diode pair takes 51 to 58 fF of it. With
+one inductor 10% off, 100 fF fails S11 or S21. The open items are listed in
+`signoff/pending`.
 
 For a receiver's design the project gives the GDS (`make layout`), a LEF
 abstract (`lef/lna_core.lef`), xschem symbols of the amplifier and of the
